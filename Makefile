@@ -4,15 +4,19 @@ PYTHON ?= python3
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := openloop follower step thd offset power noise oppoint tail
+BENCHES := openloop follower step thd offset power noise
+SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test check thd-floor $(BENCHES)
+.PHONY: typ test check thd-floor $(BENCHES) $(SCHEMATIC_BENCHES)
 
-typ: $(BENCHES)
+typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
 $(BENCHES): $(VENV)/ready
 	signoff sim signoff/almond.toml $@ --corner tt
+
+$(SCHEMATIC_BENCHES): $(VENV)/ready
+	signoff sim signoff/almond_schematic.toml $@ --corner tt
 
 test: $(VENV)/ready
 	python -m pytest -q tests

@@ -4,10 +4,13 @@ PYTHON ?= python3
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+CL ?= 5p
+GBW ?= 12e6
+
 BENCHES := openloop follower step thd offset power noise oppoint tail
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test check thd-floor $(BENCHES)
+.PHONY: typ test check thd-floor gmid size $(BENCHES)
 
 typ: $(BENCHES)
 
@@ -30,6 +33,14 @@ thd-floor: $(VENV)/ready
 	cd build/thd_floor && ngspice -D num_threads=1 -b ../../benches/thd_floor.spice > thd_floor.log 2>&1
 	python -m almond.measure thd build/thd_floor/thd.data --freq 10e3 | tee build/thd_floor/floor.txt
 	awk '$$1 == "thd_dbc" && $$3 < -95 { ok = 1 } END { exit !ok }' build/thd_floor/floor.txt
+
+# gm/ID, gm/gds and fT tables of the four MOS types at every corner, in build/gmid
+gmid: $(VENV)/ready
+	python -m almond.gmid
+
+# the cells' sizes against the budgets of the plan, from the gmid tables
+size: $(VENV)/ready
+	python -m almond.size --cl $(CL) --gbw $(GBW)
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)

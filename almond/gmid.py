@@ -176,9 +176,12 @@ def main(argv=None):
         outdir = Path(args.out)
         outdir.mkdir(parents=True, exist_ok=True)
         jobs = [(m, c) for c in corners for m in MOS]
-        with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+        pool = ThreadPoolExecutor(max(1, args.jobs))
+        try:
             futures = [pool.submit(run, m, c, ls[m], outdir) for m, c in jobs]
             paths = {job: f.result() for job, f in zip(jobs, futures)}
+        finally:
+            pool.shutdown(cancel_futures=True)
     except (GmidError, CellError) as e:
         sys.exit(f"gmid: {e}")
     except subprocess.TimeoutExpired as e:

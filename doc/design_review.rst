@@ -26,8 +26,11 @@ Plan review
      - blocks offset
      - Pair at 140/1.4, top sources grown (now 1750 um2), mirror at 400 um2,
        Cc of 3.6 pF. Design target 1.6 mV.
-     - offset row, 30 samples at tt: 1.39 mV. The 200-sample make mc and the
-       gm-ratio print of make size are not built yet (listed in
+     - offset row, 30 samples at tt: 1.39 mV. make size, a first-order model on
+       the schematic sizes and the kit's gm/ID tables, gives gm ratios of 2.77
+       (top sources) and 4.51 (mirror) at tt and predicts 1.64 mV. That misses
+       the 1.6 mV target and lies 18% above the run, outside the 15% asked
+       for. The 200-sample make mc is not built yet (listed in
        signoff/pending).
    * - R2
      - At ss_cold, with n-wells on vdd, the PMOS class-AB loop needed 1.75 V of
@@ -56,8 +59,12 @@ Plan review
      - 0.15 V each for the top source and its cascode, and ff_hot as a fifth
        CI corner.
      - Every row runs at ff_hot in CI. The first cut still read 63 dB there;
-       see the design notes. Now gain 86.2 dB at ff_hot. make size is not built
-       yet.
+       see the design notes. Now gain 86.2 dB at ff_hot. make size, from the
+       schematic sizes and the kit's tables, gives the top source and its
+       cascode 102 + 101 mV of saturation voltage in the 371 mV under gp at
+       ff_hot, and 79 + 77 mV in 754 mV at ss_cold. The mirror and its cascode
+       take 110 + 125 mV of 498 mV under gn at ff_hot. At ss_cold the tail
+       takes 79 mV of 272 mV and the PMOS loop sink 73 mV of 154 mV.
    * - R5
      - The lvt output PMOS at short L has a low Early voltage and 1 um NMOS
        cascodes give too little Rout1, which puts the worst corner on 80 dB.
@@ -65,7 +72,11 @@ Plan review
      - Output PMOS at L of 0.5 um or more (now 0.7 um), NMOS cascodes and
        mirror at 2 um.
      - gain at every corner: 86.2 dB or more. pm at every corner: 60.2 deg or
-       more (ff_hot), 61.9 deg at ff_cold. make gmid is not built yet.
+       more (ff_hot), 61.9 deg at ff_cold. make gmid prints gm/gds at
+       gm/ID = 10 /V and half the supply across the device. Over the five
+       corners pfet_01v8_lvt reads 13 to 15 at 0.35 um, 23 to 25 at 0.5 um, 70
+       to 75 at 1 um and 154 to 163 at 2 um, and nfet_01v8 164 to 180 at
+       2 um.
    * - R6
      - At the top of the THD swing the output PMOS carries about 210 uA and
        enters triode at ss_hot.

@@ -89,9 +89,11 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | Target | What it does |
 |---|---|
 | make typ | every bench at the typical corner, one at a time |
-| make test | the measurement tests (pytest) |
+| make test | the measurement and sizing tests (pytest) |
 | make thd-floor | the THD bench on an ideal linear amplifier, which must read below -95 dBc |
 | make check | make test, make thd-floor, then signoff run, then prints signoff/pending |
+| make gmid | gm/ID, gm/gds and fT tables of the four MOS types at every corner, in build/gmid |
+| make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6) |
 
 ## Benches
 

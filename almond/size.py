@@ -8,6 +8,10 @@ capacitance from the kit's parameter files. Branch currents are the 10 uA
 reference times the mirror ratios (W/L) of the cells. The output stage's
 currents solve the two translinear loops of the class-AB control. Every budget
 line says met or MISSED. Any miss, and any bad input, exits with status 1.
+
+The tables hold each source and body together. So the body effect of the
+floating NMOS and of the second NMOS diode is left out, and the two roughly
+cancel in their loop.
 """
 import argparse
 import os
@@ -63,6 +67,8 @@ DEVICES = {
     "cp": ("almond_miller", "XCP", "cap_mim_m3_1"),
     "cn": ("almond_miller", "XCN", "cap_mim_m3_1"),
 }
+# drain on gate, looked up in the diode rows of the tables
+DIODES = ("pd1", "pd2", "nd1", "nd2")
 PAIRS = (("pair", "pair_b"), ("top", "top_b"), ("mirror", "mirror_b"))
 
 
@@ -73,8 +79,9 @@ class SizeError(Exception):
 class Curves:
     """One device type and L at one corner, as functions of ID/W."""
 
-    def __init__(self, table, l, what):
-        keep = np.isclose(table["l_um"], l, rtol=0, atol=1e-4)
+    def __init__(self, table, l, diode, what):
+        what = f"{what}{', diode' if diode else ''}"
+        keep = np.isclose(table["l_um"], l, rtol=0, atol=1e-4) & (table["diode"] == diode)
         if not keep.any():
             raise SizeError(f"{what}: no rows for L = {l:g} um (make gmid takes the L of the cells)")
         t = {k: v[keep] for k, v in table.items()}
@@ -110,7 +117,8 @@ class Corner:
 
     def _curves(self, role):
         d = self.cells[role]
-        key = (d.model, round(d.l, 4))
+        diode = int(role in DIODES)
+        key = (d.model, round(d.l, 4), diode)
         if key not in self.curves:
             if d.model not in self.tables:
                 path = self.gmid_dir / f"{d.model}_{self.c.name}.csv"
@@ -120,7 +128,7 @@ class Corner:
                 head = path.read_text().splitlines()[1]
                 if f"vdd {self.c.vdd:g} V, {self.c.temp:g} C" not in head:
                     raise SizeError(f"{path}: header {head!r} is not corner {self.c.name}")
-            self.curves[key] = Curves(self.tables[d.model], d.l, f"{d.model} at {self.c.name}")
+            self.curves[key] = Curves(self.tables[d.model], d.l, diode, f"{d.model} at {self.c.name}")
         return self.curves[key]
 
     def get(self, role, current, name):

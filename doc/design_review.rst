@@ -61,10 +61,11 @@ Plan review
      - Every row runs at ff_hot in CI. The first cut still read 63 dB there;
        see the design notes. Now gain 86.2 dB at ff_hot. make size, from the
        schematic sizes and the kit's tables, gives the top source and its
-       cascode 102 + 101 mV of saturation voltage in the 371 mV under gp at
-       ff_hot, and 79 + 77 mV in 754 mV at ss_cold. The mirror and its cascode
-       take 110 + 125 mV of 498 mV under gn at ff_hot. At ss_cold the tail
-       takes 79 mV of 272 mV and the PMOS loop sink 73 mV of 154 mV.
+       cascode 102 + 101 mV of saturation voltage in the 391 mV under gp at
+       ff_hot, and 79 + 77 mV in 758 mV at ss_cold. The mirror and its cascode
+       take 110 + 125 mV of 517 mV under gn at ff_hot. At ss_cold the tail
+       takes 79 mV of 272 mV, and the PMOS loop sink has 149 mV, 1 mV short
+       of the 0.15 V the plan leaves it.
    * - R5
      - The lvt output PMOS at short L has a low Early voltage and 1 um NMOS
        cascodes give too little Rout1, which puts the worst corner on 80 dB.

@@ -110,7 +110,7 @@ def test_malformed_table_fails(tmp_path):
     shutil.copy(CASES / "gmid_malformed" / "nfet_01v8_lvt_tt.csv", tmp_path / "gmid")
     r = run(tables=tmp_path / "gmid")
     assert r.returncode == 1
-    assert re.search(r"nfet_01v8_lvt_tt\.csv:8: expected 11 numbers", r.stderr)
+    assert re.search(r"nfet_01v8_lvt_tt\.csv:9: expected 13 numbers", r.stderr)
 
 
 def test_table_without_the_cells_length_fails(tmp_path):

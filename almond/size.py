@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from almond.cells import KIT, CellError, read_cells, read_corners, spice_number
+from almond.cells import CellError, read_cells, read_corners, spice_number
 from almond.gmid import W as TABLE_W
 from almond.gmid import GmidError, read_table
 
@@ -105,7 +105,7 @@ class Curves:
         return float(np.exp(np.interp(vgs, self.t["vgs_v"], self.x)))
 
 
-class Corner:
+class Lookup:
     """Lookups of every role's device at one corner."""
 
     def __init__(self, corner, cells, gmid_dir):
@@ -356,7 +356,7 @@ def main(argv=None):
             ca, dw = mim(os.environ["PDK_ROOT"], {"high": "high", "low": "low"}.get(c.cap, "nom"))
             cc = sum(ca * (cells[r].w + dw) * (cells[r].l + dw) for r in ("cp", "cn"))
             rep.head("")
-            corner_report(rep, Corner(c, cells, args.gmid), cells, cc, gbw, cl)
+            corner_report(rep, Lookup(c, cells, args.gmid), cells, cc, gbw, cl)
             rep.info("MIM, from the kit's parameter files", f"{ca * 1e15:.3f} fF/um2, edges grow {dw:.3f} um")
     except (SizeError, CellError, GmidError) as e:
         sys.exit(f"size: {e}")

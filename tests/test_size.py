@@ -64,7 +64,7 @@ def test_output_stage_solves_the_translinear_loops():
     found = read_cells(ROOT / "cells")
     cells = {role: found[c, n] for role, (c, n, _) in size.DEVICES.items()}
     corner = next(c for c in size.read_corners(ROOT / "signoff" / "almond.limits.toml") if c.name == "tt")
-    k = size.Corner(corner, cells, TABLES)
+    k = size.Lookup(corner, cells, TABLES)
     i = size.mirror_currents(cells)
     assert 1e6 * i["tail"] == pytest.approx(10 * 583 / 97.2, rel=1e-6)
     r = size.output_stage(k, i, 0.9)

@@ -105,3 +105,18 @@ the supply current peaks at 0.96 mA and the output dips close to 0 V for
 about 160 ns (1.49 us to 1.65 us at tt), while ncasc is still coming up; it
 reaches 0.5 V at 1.55 us. No row is
 missed, but a pin that must stay quiet at power-up would see the dip.
+
+Output current in make size
+---------------------------
+
+make size finds the output stage's currents by solving the two translinear
+loops of the class-AB control on the gm/ID tables of make gmid. The first
+version read every device at half the supply across it. At tt it gave 89 uA in
+the output NMOS and 149 uA in the PMOS, against 126 uA and 186 uA in the
+oppoint bench on the schematic. The four loop diodes sit at a drain voltage
+equal to their gate voltage, near 0.55 V, and at L of 0.5 to 0.7 um their
+threshold rises 10 to 16 mV from drain-induced barrier lowering. So each loop
+voltage came out about 20 to 26 mV low. The gmid tables now hold a second set
+of rows with the drain on the gate, and make size reads the diodes there. It
+now gives 117 uA and 177 uA at tt, within 7% of the bench, and the currents at
+the swing ends come from the same solve.

@@ -12,7 +12,7 @@ XMRP ml vbpab tl tl sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.0
 XMRN tl vbnab ml vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.5 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96
 
 * PMOS loop, 10 uA. PD1 is the output PMOS over 12, for about 200 uA there with the load.
-XMPD1 pd1 pd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.7 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16
+XMPD1 pd1 pd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
 XMPD2 vbpab vbpab pd1 pd1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * weak-inversion sink keeps 0.15 V at ss_cold
 XMPS vbpab nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16

@@ -54,9 +54,42 @@ bench at ff_hot.
 The longer output PMOS raised the second-stage gain but cost phase margin at
 ff_cold (57.4 degrees against 55). The nulling resistors went from 530 Ohm to
 1 kOhm, about twice 1/gm of each output device, so that their zero adds phase
-near the unity-gain frequency. The follower margin at ff_cold is now 61.9
+near the unity-gain frequency. The follower margin at ff_cold was then 61.9
 degrees. At ss_hot the output PMOS sits 20 mV inside saturation at the top of
 the THD swing, with a second-stage gain of 8.0 there, as the plan intended.
+
+Gain at the ends of the swing
+-----------------------------
+
+The specification's 80 dB goes with a swing to 0.2 V from either rail, so the
+swing bench reads the loaded open-loop gain with out held at 0.2 V and at
+vdd - 0.2 V. With the output PMOS at 210/0.7 it read 79.2 dB at ff_hot with out
+at 1.42 V, and 80.7 dB with out at 0.2 V. Every other corner held 86 dB or more.
+At the top the output PMOS carries 225 uA (112 uA for the load and the feedback
+resistor, 108 uA that the class-AB control keeps in the NMOS) with 0.20 V
+across it and a saturation voltage of 0.21 V. Its output conductance rose to
+430 uS against 49 uS at mid-supply, and the gain from gp to out fell from 24 dB
+to 12 dB. We made two attempts, in plain decks built from the swing bench's
+ff_hot run.
+
+1. A wider output PMOS at L = 0.7 um, with PD1 scaled alongside so that the
+   quiescent current stays put. At W/L = 360 and 420 the top end read 79.4 and
+   79.3 dB, while the bottom end fell to 79.1 and 77.3 dB. The smaller
+   source-gate voltage lifts gp toward vdd and squeezes the top source and its
+   cascode when out sits low, which is the case of R4 in the plan review. Not
+   kept.
+2. The output PMOS at the same W/L = 300 but L = 1 um (300/1), and PD1 at
+   25/1 so that the loop keeps its ratio of 12. gp keeps its room and the
+   longer channel holds the output conductance down near the triode edge. The
+   swing bench reads 80.7 dB at the top and 83.2 dB at the bottom at ff_hot,
+   and the mid-supply gain there rose from 86.2 to 88.6 dB. The larger gate
+   costs phase margin, 58.6 degrees at ff_hot (60.2 before) and 60.0 at
+   ff_cold (61.9). Kept.
+
+After the second attempt the openloop, follower, step, thd, power, oppoint,
+tail and swing benches were rerun at the five corners with ``signoff sim`` on
+the schematic, and every row holds. The margin on gain_swing at ff_hot is only
+0.7 dB.
 
 Nulling resistor body
 ---------------------

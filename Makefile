@@ -4,10 +4,11 @@ PYTHON ?= python3
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := openloop follower step thd offset power noise oppoint tail
+BENCHES := openloop follower step thd offset power noise oppoint tail swing
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 4
 
-.PHONY: typ test check thd-floor $(BENCHES)
+.PHONY: typ test check thd-floor corners mc $(BENCHES)
 
 typ: $(BENCHES)
 
@@ -30,6 +31,34 @@ thd-floor: $(VENV)/ready
 	cd build/thd_floor && ngspice -D num_threads=1 -b ../../benches/thd_floor.spice > thd_floor.log 2>&1
 	python -m almond.measure thd build/thd_floor/thd.data --freq 10e3 | tee build/thd_floor/floor.txt
 	awk '$$1 == "thd_dbc" && $$3 < -95 { ok = 1 } END { exit !ok }' build/thd_floor/floor.txt
+
+# The report is written whatever the verdicts, so that misses are recorded too;
+# the target then fails if either run failed.
+corners: $(VENV)/ready
+	@status=0; \
+	signoff run -j $(JOBS) --out build/corners/almond signoff/almond.toml || status=1; \
+	signoff run -j $(JOBS) --out build/corners/crossings sweeps/crossings.toml || status=1; \
+	python -m almond.corners_report --out doc/corners.rst \
+		--run signoff/almond.toml build/corners/almond \
+		--run sweeps/crossings.toml build/corners/crossings || exit 1; \
+	echo "wrote doc/corners.rst"; exit $$status
+
+MC_OFFSET_SAMPLES := 200
+MC_CORNER_SAMPLES := 30
+
+mc: $(VENV)/ready
+	@status=0; \
+	signoff sim -j $(JOBS) --out build/mc/offset signoff/almond.toml offset \
+		--corner tt --samples $(MC_OFFSET_SAMPLES) || status=1; \
+	signoff sim -j $(JOBS) --out build/mc/corners signoff/almond.toml follower oppoint \
+		--corner ss_cold,ff_hot --samples $(MC_CORNER_SAMPLES) || status=1; \
+	python -m almond.mc_report --out doc/mc.rst --hist doc/plots/offset_hist.png \
+		--run build/mc/offset offset tt $(MC_OFFSET_SAMPLES) \
+		--run build/mc/corners follower ss_cold $(MC_CORNER_SAMPLES) \
+		--run build/mc/corners follower ff_hot $(MC_CORNER_SAMPLES) \
+		--run build/mc/corners oppoint ss_cold $(MC_CORNER_SAMPLES) \
+		--run build/mc/corners oppoint ff_hot $(MC_CORNER_SAMPLES) || exit 1; \
+	echo "wrote doc/mc.rst and doc/plots/offset_hist.png"; exit $$status
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)

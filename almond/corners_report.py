@@ -1,0 +1,241 @@
+"""Write doc/corners.rst from the signoff runs of make corners.
+
+    python3 -m almond.corners_report --run CONFIG FOLDER [--run ...] --out FILE
+
+Each FOLDER is the --out folder of ``signoff run CONFIG``, holding report.json
+and spec/values.csv. Missing or garbled input exits with status 1.
+"""
+import argparse
+import csv
+import json
+import math
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+VALUE_FIELDS = ["row", "where", "value", "unit", "netlist"]
+
+
+class ReportError(Exception):
+    pass
+
+
+def load_config(path):
+    """Corners and rows of a configuration, with its included files."""
+    try:
+        with open(path, "rb") as f:
+            config = tomllib.load(f)
+    except OSError as e:
+        raise ReportError(f"cannot read {path}: {e.strerror}") from None
+    except tomllib.TOMLDecodeError as e:
+        raise ReportError(f"{path}: {e}") from None
+    corners, rows = [], []
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more = load_config(name)
+        corners += more["corners"]
+        rows += more["rows"]
+    corners += config.get("corner", [])
+    rows += config.get("spec", [])
+    if not corners:
+        raise ReportError(f"{path}: no [[corner]]")
+    return {"corners": corners, "rows": rows}
+
+
+def load_run(folder):
+    """report.json and the values of spec/values.csv of one signoff run."""
+    folder = Path(folder)
+    try:
+        report = json.loads((folder / "report.json").read_text())
+    except OSError as e:
+        raise ReportError(f"cannot read {folder / 'report.json'}: {e.strerror}") from None
+    except json.JSONDecodeError as e:
+        raise ReportError(f"{folder / 'report.json'}: {e}") from None
+    for key in ("verdict", "name", "version", "checks"):
+        if key not in report:
+            raise ReportError(f"{folder / 'report.json'}: no {key!r}")
+    if "spec" not in report["checks"] or "items" not in report["checks"]["spec"]:
+        raise ReportError(f"{folder / 'report.json'}: no spec check")
+    path = folder / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as f:
+            lines = list(csv.reader(f))
+    except OSError as e:
+        raise ReportError(f"cannot read {path}: {e.strerror}") from None
+    if not lines or lines[0] != VALUE_FIELDS:
+        raise ReportError(f"{path}: header is not {','.join(VALUE_FIELDS)}")
+    values = []
+    for n, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(VALUE_FIELDS):
+            raise ReportError(f"{path}:{n}: {len(fields)} fields, expected {len(VALUE_FIELDS)}")
+        entry = dict(zip(VALUE_FIELDS, fields))
+        try:
+            entry["value"] = float(entry["value"])
+        except ValueError:
+            raise ReportError(f"{path}:{n}: value {entry['value']!r} is not a number") from None
+        if not math.isfinite(entry["value"]):
+            raise ReportError(f"{path}:{n}: value is not finite")
+        corner, _, condition = entry["where"].partition(" ")
+        entry["corner"] = corner.rstrip(",")
+        entry["condition"] = condition.strip(", ")
+        values.append(entry)
+    if not values:
+        raise ReportError(f"{path}: no values")
+    return report, values
+
+
+def outside(row, value):
+    low, high = row.get("min"), row.get("max")
+    return (low is not None and value < low) or (high is not None and value > high)
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def corner_text(corner):
+    parts = [corner.get("process", ""), f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+    if "res" in corner:
+        parts.append(f"res {corner['res']}, cap {corner['cap']}")
+    return ", ".join(p for p in parts if p)
+
+
+def row_status(report, row):
+    """signoff's own word on a row: its item, or its stretch note."""
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == row["name"]:
+            return {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+    for note in report["checks"]["spec"].get("notes", []):
+        if note.startswith(f"stretch row {row['name']},"):
+            return "stretch, " + note.split(",")[1].split(":")[0].strip().split()[0]
+    raise ReportError(f"report.json of {report['name']} has no item for row {row['name']}")
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 80) + [""]
+
+
+def table(header, body, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(w) for w in widths))
+    lines.append("")
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}".rstrip())
+        lines += [f"     - {c}".rstrip() for c in cells[1:]]
+    return lines + [""]
+
+
+def section(config_path, folder, config, report, values):
+    names = [c["name"] for c in config["corners"]]
+    rows = {r["name"]: r for r in config["rows"]}
+    title = f"``signoff run {config_path}``"
+    lines = [title, "-" * len(title), ""]
+    netlists = sorted({v["netlist"] for v in values})
+    lines += paragraph(
+        f"signoff {report['version']}, configuration {report['name']}, verdict "
+        f"{report['verdict']}, run folder {folder}. Every figure is from the "
+        f"{' and the '.join(netlists)} netlist, rounded to four digits. A value "
+        f"outside its row's limit is marked missed. The status is signoff's own "
+        f"verdict on the row.")
+    lines += table(["Corner", "Process, supply, temperature, passives"],
+                   [[c["name"], corner_text(c)] for c in config["corners"]], [20, 80])
+
+    body, misses = [], []
+    for name in dict.fromkeys(v["row"] for v in values):
+        if name not in rows:
+            raise ReportError(f"values.csv of {report['name']} has row {name!r}, which {config_path} lacks")
+        row = rows[name]
+        cells = {}
+        for v in (v for v in values if v["row"] == name):
+            if v["corner"] not in names:
+                raise ReportError(f"row {name}: corner {v['corner']!r} is not in {config_path}")
+            text = f"{v['value']:.4g}"
+            if v["condition"]:
+                text += f" ({v['condition']})"
+            if outside(row, v["value"]):
+                text += " missed"
+                misses.append((name, v["corner"], v["value"], v["unit"], row))
+                if row.get("stretch"):
+                    misses[-1] = misses[-1][:4] + ({**row, "name": f"{name} (stretch)"},)
+            cells[v["corner"]] = text
+        status = row_status(report, row)
+        if status == "missed" and not any(m[0] == name for m in misses):
+            raise ReportError(f"signoff misses row {name} in {report['name']}, but no value lies outside its limit")
+        unit = row.get("unit", "")
+        body.append([name, f"{limit_text(row)} {unit}".strip()] + [cells.get(n, "") for n in names] + [status])
+    lines += ["Figures", "~~~~~~~", ""]
+    lines += table(["Row", "Limit"] + names + ["Status"], body)
+
+    failed = [i for i in report["checks"]["spec"]["items"] if i["status"] != "pass"]
+    lines += ["Failures", "~~~~~~~~", ""]
+    if misses or failed:
+        for name, corner, value, unit, row in misses:
+            lines.append(f"- {row['name']} at {corner}: {value:.4g} {unit} against {limit_text(row)} {unit}.")
+        for item in failed:
+            if not any(m[0] == item["name"] for m in misses):
+                lines.append(f"- {item['name']}: {item['text']}.")
+    else:
+        lines.append("None. Every row holds at every corner of this run.")
+    lines.append("")
+    others = [f"{k} {v['status']}" for k, v in report["checks"].items() if k != "spec"]
+    lines += paragraph(f"Other checks of the run: {', '.join(others)}.")
+    return lines
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff", "sweeps"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with uncommitted changes to the circuit or benches" if dirty else "")
+
+
+def write(runs, out):
+    lines = [
+        ".. Generated by almond/corners_report.py (make corners). Do not edit.",
+        "",
+        "Corners and crossings",
+        "=====================",
+        "",
+    ]
+    lines += paragraph(
+        "make corners runs every bench of the sign-off configuration at its five "
+        "corners, then the shortest bench of each block at the crossings outside CI. "
+        f"The figures below come from those two runs at {commit()}. A crossing that "
+        "misses a row stays here as missed until the circuit is fixed, and is "
+        "listed in signoff/pending.")
+    for config_path, folder in runs:
+        config = load_config(config_path)
+        report, values = load_run(folder)
+        lines += section(config_path, folder, config, report, values)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines))
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        sys.exit(f"corners_report: {message}")
+
+
+def main(argv=None):
+    p = _Parser(prog="python3 -m almond.corners_report", description=__doc__.splitlines()[0])
+    p.add_argument("--run", nargs=2, action="append", required=True, metavar=("CONFIG", "FOLDER"))
+    p.add_argument("--out", required=True)
+    args = p.parse_args(argv)
+    try:
+        write(args.run, args.out)
+    except ReportError as e:
+        sys.exit(f"corners_report: {e}")
+
+
+if __name__ == "__main__":
+    main()

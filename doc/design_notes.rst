@@ -91,6 +91,50 @@ tail and swing benches were rerun at the five corners with ``signoff sim`` on
 the schematic, and every row holds. The margin on gain_swing at ff_hot is only
 0.7 dB.
 
+Phase margin with the passives low at the slow corner
+-----------------------------------------------------
+
+The crossing of ss at 1.62 V and -40 C with res and cap low read 53.1 degrees
+of follower phase margin against 55. The low MIM corner lowers Cc by 11%, so
+the unity-gain frequency rises to 20.8 MHz, while the slow and cold output
+devices carry only 86 uA and put the second pole low. The low resistor corner
+shrinks the nulling resistor as well. The longer output PMOS of the section
+above had cost 2 degrees there (55.2 degrees before). We lengthened both
+nulling resistors, each run as the follower bench at that crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nulling resistor
+     - Phase margin, ss with res and cap low, -40 C
+     - Least over the five CI corners
+     - Slowest 0.1% settling (ss_hot)
+   * - 1.0 kOhm (l = 3.1 um)
+     - 53.1 deg
+     - 58.6 deg (ff_hot)
+     - 108 ns
+   * - 1.2 kOhm (l = 3.9 um)
+     - 54.7 deg
+     - 59.9 deg (ff_hot)
+     - not run
+   * - 1.4 kOhm (l = 4.7 um)
+     - 56.2 deg
+     - 61.2 deg (ff_hot)
+     - not run
+   * - 1.6 kOhm (l = 5.5 um)
+     - 57.7 deg
+     - 62.4 deg (ff_hot)
+     - 125 ns
+   * - 1.8 kOhm (l = 6.3 um)
+     - 59.1 deg
+     - 63.6 deg (ff_hot)
+     - 129 ns
+
+We kept 1.6 kOhm, which leaves 2.7 degrees at that crossing. The zero moves
+below the unity-gain frequency and starts to form a doublet, which is why the
+settling time grows, but 125 ns is far inside the 1 us row. With it every row
+of signoff/almond.toml holds at the five corners (``signoff run``, schematic).
+
 Nulling resistor body
 ---------------------
 

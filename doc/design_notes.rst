@@ -135,6 +135,27 @@ below the unity-gain frequency and starts to form a doublet, which is why the
 settling time grows, but 125 ns is far inside the 1 us row. With it every row
 of signoff/almond.toml holds at the five corners (``signoff run``, schematic).
 
+PMOS class-AB loop when the PMOS is slow and cold
+-------------------------------------------------
+
+The kit's skewed corner sf slows the pfet_01v8_lvt by 0.149 V of threshold,
+more than ss does (0.09 V). At sf, 1.62 V, -40 C the oppoint bench read a
+saturation margin of -8.1 mV, an output NMOS current of 75.4 uA and tl - gp of
+56.8 mV, all three outside their rows. The PMOS loop's sink XMPS had 65 mV
+across it, since the two diodes took 0.80 V and 0.76 V of the 1.62 V supply. The
+gate of the floating PMOS sits one source-gate voltage below gp, so only a lower
+source-gate voltage of FP raises it while the output PMOS keeps its own. FP, its
+replica RP and the diode PD2 were made four times wider together (FP 144/0.5,
+RP 288/0.5, PD2 40/0.5), so the loop keeps its ratio and the output current
+stays put. Twice as wide gave 22 mV of margin, four times 56.5 mV. Run as the
+oppoint bench at that crossing, the sink now keeps 0.13 V, the output NMOS
+carries 78.8 uA and tl - gp is 41.9 mV.
+
+Every CI row still holds at the five corners (``signoff run``, schematic). The
+largest cost is gain_swing at ff_hot, which fell from 80.7 to 80.1 dB, so that
+row now holds by only 0.1 dB. The follower margin at ff_hot rose from 62.4 to
+63.1 degrees.
+
 Nulling resistor body
 ---------------------
 

@@ -156,6 +156,49 @@ largest cost is gain_swing at ff_hot, which fell from 80.7 to 80.1 dB, so that
 row now holds by only 0.1 dB. The follower margin at ff_hot rose from 62.4 to
 63.1 degrees.
 
+Gain at the top of the swing when the PMOS is fast and hot (open)
+-----------------------------------------------------------------
+
+The kit's skewed corner fs speeds the pfet_01v8_lvt by 0.155 V of threshold,
+more than ff does (0.09 V). At fs, 1.62 V, 85 C the swing bench reads 78.5 dB
+with out at 1.42 V and 81.2 dB with out at 0.2 V, against 80 dB. As at ff_hot,
+the output PMOS carries 226 uA at the top with 0.20 V across it and a
+saturation voltage of 0.22 V, so its output conductance is 400 uS. We tried
+the following in plain decks built from the swing bench at that crossing,
+after the fixes above, and kept none of them. These decks run without
+signoff's ngspice settings and read up to 0.1 dB below its runs of the same
+netlist (80.0 against 80.1 dB at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Top, fs_hot
+     - Top, ff_hot
+   * - as built
+     - 78.5 dB
+     - 80.0 dB
+   * - output PMOS 360/1.2 or 420/1.4, PD1 alongside
+     - 78.8 and 78.9 dB
+     - 80.2 and 80.3 dB
+   * - output NMOS 90/0.5 or 120/1, ND1 alongside
+     - 78.2 and 77.8 dB
+     - 79.1 and 78.9 dB
+   * - ND1 at 4 um, 40% more quiescent current in the output pair
+     - 79.6 dB
+     - 81.3 dB
+   * - ND1 at 4 um and PD1 at 30/1
+     - 79.8 dB
+     - 81.8 dB
+
+More quiescent current helps, but the best case still misses by 0.2 dB, raises
+the typical output current toward the top of the iq_out row and the power, and
+moves the diode that the planted fault narrows. A wider output PMOS lifts gp
+toward vdd and costs the bottom of the swing instead (the R4 case). So this is
+not an output sizing fix. The crossing stays listed as missed in
+signoff/pending (crossing_fs_hot) until the output stage or its class-AB
+control is reworked.
+
 Nulling resistor body
 ---------------------
 

@@ -26,8 +26,8 @@ Plan review
      - blocks offset
      - Pair at 140/1.4, top sources grown (now 1750 um2), mirror at 400 um2,
        Cc of 3.6 pF. Design target 1.6 mV.
-     - offset row, 30 samples at tt: 1.39 mV. The 200-sample make mc and the
-       gm-ratio print of make size are not built yet (listed in
+     - offset row, 30 samples at tt: 1.39 mV. make mc, 200 samples at tt:
+       1.52 mV. The gm-ratio print of make size is not built yet (listed in
        signoff/pending).
    * - R2
      - At ss_cold, with n-wells on vdd, the PMOS class-AB loop needed 1.75 V of
@@ -37,16 +37,18 @@ Plan review
      - Each PMOS of the loop in its own n-well on its source, in weak
        inversion, with one weak-inversion sink.
      - oppoint bench at every corner. Rows sat_margin (at least 50 mV) and
-       iq_out (within 40% of 126 uA). ss_cold: 60.9 mV and 88 uA. The sink
-       keeps 0.16 V there. pm at ss_cold: 66.5 deg. The crossings outside CI
-       are not run yet.
+       iq_out (within 40% of 126 uA). ss_cold: 60.9 mV and 85 uA. The sink
+       keeps 0.23 V there. pm at ss_cold: 70.7 deg. make corners runs the
+       crossings outside CI. At sf, 1.62 V, -40 C the loop first missed
+       (-8.1 mV), and a wider floating PMOS now gives 56.5 mV and 78.8 uA
+       there (design notes).
    * - R3
      - At ss_cold a cascoded tail was crushed, so the tail lost 15% on the
        falling edge and the slews differed.
      - costs slew_fall and ugb margin
      - One pfet_01v8 tail with no cascode, the pair's n-well on its common
        source.
-     - step at ss_cold: 15.7 and 13.2 V/us. tail bench, inn from 0.35 V to
+     - step at ss_cold: 17.0 and 13.7 V/us. tail bench, inn from 0.35 V to
        0.85 V, row tail (at most 5% from 60 uA): 2.0% at ss_cold, 4.5% at
        ff_cold.
    * - R4
@@ -56,16 +58,16 @@ Plan review
      - 0.15 V each for the top source and its cascode, and ff_hot as a fifth
        CI corner.
      - Every row runs at ff_hot in CI. The first cut still read 63 dB there;
-       see the design notes. Now gain 86.2 dB at ff_hot. make size is not built
-       yet.
+       see the design notes. Now gain 88.2 dB at ff_hot, and 80.1 dB with out
+       0.2 V from the rail (row gain_swing). make size is not built yet.
    * - R5
      - The lvt output PMOS at short L has a low Early voltage and 1 um NMOS
        cascodes give too little Rout1, which puts the worst corner on 80 dB.
      - blocks gain margin
-     - Output PMOS at L of 0.5 um or more (now 0.7 um), NMOS cascodes and
+     - Output PMOS at L of 0.5 um or more (now 1 um), NMOS cascodes and
        mirror at 2 um.
-     - gain at every corner: 86.2 dB or more. pm at every corner: 60.2 deg or
-       more (ff_hot), 61.9 deg at ff_cold. make gmid is not built yet.
+     - gain at every corner: 88.2 dB or more. pm at every corner: 63.1 deg or
+       more (ff_hot), 65.2 deg at ff_cold. make gmid is not built yet.
    * - R6
      - At the top of the THD swing the output PMOS carries about 210 uA and
        enters triode at ss_hot.
@@ -75,9 +77,9 @@ Plan review
        rest are 0.52 pF (PMOS) and 0.14 pF (NMOS), so C1 is near 0.9 pF with
        the junctions and wires, an estimate from the tt operating point.
      - thd bench prints both output devices' margins and the second-stage gain
-       at both peaks. ss_hot top peak: PMOS 19.7 mV inside saturation, gain
-       8.0, THD -97.4 dBc. ss_cold: 82 mV, 13.0, -107.0 dBc. ff_hot: 4.8 mV,
-       7.5, -95.9 dBc.
+       at both peaks. ss_hot top peak: PMOS 24.8 mV inside saturation, gain
+       9.1, THD -97.0 dBc. ss_cold: 81.8 mV, 15.4, -106.0 dBc. ff_hot:
+       11.2 mV, 8.5, -95.6 dBc.
    * - R7
      - A model without input capacitance settles 30 to 36% away from the
        transistors in the step bench.
@@ -98,8 +100,8 @@ Plan review
        voltages, and a 500 Ohm res_high_po at minimum width is mostly head.
      - cosmetic
      - Sentence corrected in the plan, nulling resistors 1.41 um wide.
-     - oppoint bench, row tl_gp (within 50 mV): 7.7 mV at tt, 36 mV at
-       ss_cold. The nulling resistors are 1.41 um wide and 1 kOhm.
+     - oppoint bench, row tl_gp (within 50 mV): 8.9 mV at tt, 34.3 mV at
+       ss_cold. The nulling resistors are 1.41 um wide and 1.6 kOhm.
 
 Second review
 -------------
@@ -124,4 +126,4 @@ Second review
        transistors' THD at 10 kHz, 1.2 Vpp before a sweep is recorded.
      - Not built yet. The rule stands in the model_settle row of
        signoff/pending. On the transistors the thd bench already prints the
-       second-stage gain at both peaks, 7.5 to 20.2 over the five corners.
+       second-stage gain at both peaks, 8.5 to 22.0 over the five corners.

@@ -38,7 +38,7 @@ input common mode is always 0.6 V.
 | almond_fold | input pair, tail, top sources, cascodes and NMOS mirror | vdd vss inp inn pbias pcasc ncasc gp gn tl ml |
 | almond_classab | floating class-AB pair, its replica and both translinear loops | vdd vss gp gn tl ml pbias nbias |
 | almond_output | common-source output pair | vdd vss gp gn out |
-| almond_miller | two 1.8 pF MIM capacitors with 1 kOhm nulling resistors | gp gn out vss |
+| almond_miller | two 1.8 pF MIM capacitors with 1.6 kOhm nulling resistors | gp gn out vss |
 | almond_drive | top cell with estimated wire loads | vdd vss ibias inp inn out |
 
 Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
@@ -46,25 +46,31 @@ size beside the device.
 
 ## Results at typical
 
-Figures from `signoff run signoff/almond.toml` on the schematic (no layout is
-drawn yet), at tt, 1.8 V, 27 C, except THD at 1.62 V. The worst corner is the
-worst of the five corners of the same run.
+Figures from `signoff run signoff/almond.toml` on the schematic, as `make
+corners` runs it (no layout is drawn yet), at tt, 1.8 V, 27 C, except THD at
+1.62 V. The worst corner is the worst of the five corners of the same run.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
-| loaded open-loop gain | at least 80 dB | 94.3 dB | 86.2 dB | ff_hot |
-| unity-gain bandwidth | at least 8 MHz | 16.2 MHz | 13.4 MHz | ss_hot |
-| phase margin, follower | at least 55 deg | 65.7 deg | 60.2 deg | ff_hot |
-| THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -101.3 dBc | -95.9 dBc | ff_hot |
-| slew rate, rising | at least 10 V/us | 16.4 V/us | 14.2 V/us | ss_hot |
-| slew rate, falling | at least 10 V/us | 14.8 V/us | 12.7 V/us | ss_hot |
+| loaded open-loop gain | at least 80 dB | 95.0 dB | 88.2 dB | ff_hot |
+| loaded gain, out 0.2 V from either rail | at least 80 dB | 89.2 dB | 80.1 dB | ff_hot |
+| unity-gain bandwidth | at least 8 MHz | 16.5 MHz | 13.6 MHz | ss_hot |
+| phase margin, follower | at least 55 deg | 69.4 deg | 63.1 deg | ff_hot |
+| THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -100.7 dBc | -95.6 dBc | ff_hot |
+| slew rate, rising | at least 10 V/us | 16.9 V/us | 14.8 V/us | ss_hot |
+| slew rate, falling | at least 10 V/us | 15.2 V/us | 13.1 V/us | ss_hot |
 | offset sigma, 30 samples | at most 2 mV | 1.39 mV | | tt only |
 | quiescent power | at most 1.1 mW | 0.83 mW | | tt only |
-| 0.1% settling, 0.5 V step | at most 1000 ns | 93 ns | 113 ns | ss_hot |
-| start-up | at most 10 us | 0.84 us | 1.12 us | ss_cold |
+| 0.1% settling, 0.5 V step | at most 1000 ns | 101 ns | 124 ns | ss_hot |
+| start-up | at most 10 us | 0.86 us | 1.13 us | ss_cold |
 | input noise at 100 kHz (stretch) | at most 25 nV/rtHz | 49.1 nV/rtHz | 54.0 nV/rtHz | ff_hot, missed |
-| THD at typical (stretch) | at most -80 dBc | -101.3 dBc | | tt only |
+| THD at typical (stretch) | at most -80 dBc | -100.7 dBc | | tt only |
 | model against transistors, settling | at most 15% | not built | | |
+
+The 200-sample mismatch run of make mc gives an offset sigma of 1.52 mV at tt.
+At the crossings outside CI every row holds except the loaded gain with out
+0.2 V from the rail at fs, 1.62 V, 85 C (78.5 dB), which signoff/pending lists.
+doc/corners.rst and doc/mc.rst hold every figure of those runs.
 
 The behavioural model, the layout and the extracted figures are not built yet.
 signoff/pending lists them with every other open item.
@@ -92,6 +98,8 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make test | the measurement tests (pytest) |
 | make thd-floor | the THD bench on an ideal linear amplifier, which must read below -95 dBc |
 | make check | make test, make thd-floor, then signoff run, then prints signoff/pending |
+| make corners | signoff run of every bench at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
+| make mc | 200 mismatch samples of the offset bench at tt and 30 of follower and oppoint at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
 
 ## Benches
 
@@ -110,6 +118,7 @@ measured by almond/measure.py from wrdata files, as the benches' post scripts.
 | power | power_mw, startup_us |
 | noise | noise_nv |
 | oppoint | sat_margin_mv, iq_n_ua, iq_p_ua, tl_gp_mv |
+| swing | gain_swing_db, the loaded gain with out 0.2 V from either rail, and both ends |
 | tail | tail_error_pct |
 
 doc/design_notes.rst keeps the failures met during the design and

@@ -7,11 +7,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CL ?= 5p
 GBW ?= 12e6
 
-BENCHES := openloop follower step thd offset power noise
+BENCHES := openloop follower step thd offset power noise swing
 SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 4
 
-.PHONY: typ test check thd-floor gmid size $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: typ test check thd-floor gmid size corners mc $(BENCHES) $(SCHEMATIC_BENCHES)
 
 typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
@@ -45,6 +46,38 @@ gmid: $(VENV)/ready
 # the cells' sizes against the budgets of the plan, from the gmid tables
 size: $(VENV)/ready
 	python -m almond.size --cl $(CL) --gbw $(GBW)
+
+# The report is written whatever the verdicts, so that misses are recorded too;
+# the target then fails if either run failed.
+corners: $(VENV)/ready
+	@status=0; \
+	signoff run -j $(JOBS) --out build/corners/almond signoff/almond.toml || status=1; \
+	signoff run -j $(JOBS) --out build/corners/schematic signoff/almond_schematic.toml || status=1; \
+	signoff run -j $(JOBS) --out build/corners/crossings sweeps/crossings.toml || status=1; \
+	python -m almond.corners_report --out doc/corners.rst \
+		--run signoff/almond.toml build/corners/almond \
+		--run signoff/almond_schematic.toml build/corners/schematic \
+		--run sweeps/crossings.toml build/corners/crossings || exit 1; \
+	echo "wrote doc/corners.rst"; exit $$status
+
+MC_OFFSET_SAMPLES := 200
+MC_CORNER_SAMPLES := 30
+
+mc: $(VENV)/ready
+	@status=0; \
+	signoff sim -j $(JOBS) --out build/mc/offset signoff/almond.toml offset \
+		--corner tt --samples $(MC_OFFSET_SAMPLES) || status=1; \
+	signoff sim -j $(JOBS) --out build/mc/follower signoff/almond.toml follower \
+		--corner ss_cold,ff_hot --samples $(MC_CORNER_SAMPLES) || status=1; \
+	signoff sim -j $(JOBS) --out build/mc/oppoint signoff/almond_schematic.toml oppoint \
+		--corner ss_cold,ff_hot --samples $(MC_CORNER_SAMPLES) || status=1; \
+	python -m almond.mc_report --out doc/mc.rst --hist doc/plots/offset_hist.png \
+		--run build/mc/offset offset tt $(MC_OFFSET_SAMPLES) \
+		--run build/mc/follower follower ss_cold $(MC_CORNER_SAMPLES) \
+		--run build/mc/follower follower ff_hot $(MC_CORNER_SAMPLES) \
+		--run build/mc/oppoint oppoint ss_cold $(MC_CORNER_SAMPLES) \
+		--run build/mc/oppoint oppoint ff_hot $(MC_CORNER_SAMPLES) || exit 1; \
+	echo "wrote doc/mc.rst and doc/plots/offset_hist.png"; exit $$status
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)

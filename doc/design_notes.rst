@@ -54,9 +54,150 @@ bench at ff_hot.
 The longer output PMOS raised the second-stage gain but cost phase margin at
 ff_cold (57.4 degrees against 55). The nulling resistors went from 530 Ohm to
 1 kOhm, about twice 1/gm of each output device, so that their zero adds phase
-near the unity-gain frequency. The follower margin at ff_cold is now 61.9
+near the unity-gain frequency. The follower margin at ff_cold was then 61.9
 degrees. At ss_hot the output PMOS sits 20 mV inside saturation at the top of
 the THD swing, with a second-stage gain of 8.0 there, as the plan intended.
+
+Gain at the ends of the swing
+-----------------------------
+
+The specification's 80 dB goes with a swing to 0.2 V from either rail, so the
+swing bench reads the loaded open-loop gain with out held at 0.2 V and at
+vdd - 0.2 V. With the output PMOS at 210/0.7 it read 79.2 dB at ff_hot with out
+at 1.42 V, and 80.7 dB with out at 0.2 V. Every other corner held 86 dB or more.
+At the top the output PMOS carries 225 uA (112 uA for the load and the feedback
+resistor, 108 uA that the class-AB control keeps in the NMOS) with 0.20 V
+across it and a saturation voltage of 0.21 V. Its output conductance rose to
+430 uS against 49 uS at mid-supply, and the gain from gp to out fell from 24 dB
+to 12 dB. We made two attempts, in plain decks built from the swing bench's
+ff_hot run.
+
+1. A wider output PMOS at L = 0.7 um, with PD1 scaled alongside so that the
+   quiescent current stays put. At W/L = 360 and 420 the top end read 79.4 and
+   79.3 dB, while the bottom end fell to 79.1 and 77.3 dB. The smaller
+   source-gate voltage lifts gp toward vdd and squeezes the top source and its
+   cascode when out sits low, which is the case of R4 in the plan review. Not
+   kept.
+2. The output PMOS at the same W/L = 300 but L = 1 um (300/1), and PD1 at
+   25/1 so that the loop keeps its ratio of 12. gp keeps its room and the
+   longer channel holds the output conductance down near the triode edge. The
+   swing bench reads 80.7 dB at the top and 83.2 dB at the bottom at ff_hot,
+   and the mid-supply gain there rose from 86.2 to 88.6 dB. The larger gate
+   costs phase margin, 58.6 degrees at ff_hot (60.2 before) and 60.0 at
+   ff_cold (61.9). Kept.
+
+After the second attempt the openloop, follower, step, thd, power, oppoint,
+tail and swing benches were rerun at the five corners with ``signoff sim`` on
+the schematic, and every row holds. The margin on gain_swing at ff_hot is only
+0.7 dB.
+
+Phase margin with the passives low at the slow corner
+-----------------------------------------------------
+
+The crossing of ss at 1.62 V and -40 C with res and cap low read 53.1 degrees
+of follower phase margin against 55. The low MIM corner lowers Cc by 11%, so
+the unity-gain frequency rises to 20.8 MHz, while the slow and cold output
+devices carry only 86 uA and put the second pole low. The low resistor corner
+shrinks the nulling resistor as well. The longer output PMOS of the section
+above had cost 2 degrees there (55.2 degrees before). We lengthened both
+nulling resistors, each run as the follower bench at that crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nulling resistor
+     - Phase margin, ss with res and cap low, -40 C
+     - Least over the five CI corners
+     - Slowest 0.1% settling (ss_hot)
+   * - 1.0 kOhm (l = 3.1 um)
+     - 53.1 deg
+     - 58.6 deg (ff_hot)
+     - 108 ns
+   * - 1.2 kOhm (l = 3.9 um)
+     - 54.7 deg
+     - 59.9 deg (ff_hot)
+     - not run
+   * - 1.4 kOhm (l = 4.7 um)
+     - 56.2 deg
+     - 61.2 deg (ff_hot)
+     - not run
+   * - 1.6 kOhm (l = 5.5 um)
+     - 57.7 deg
+     - 62.4 deg (ff_hot)
+     - 125 ns
+   * - 1.8 kOhm (l = 6.3 um)
+     - 59.1 deg
+     - 63.6 deg (ff_hot)
+     - 129 ns
+
+We kept 1.6 kOhm, which leaves 2.7 degrees at that crossing. The zero moves
+below the unity-gain frequency and starts to form a doublet, which is why the
+settling time grows, but 125 ns is far inside the 1 us row. With it every row
+of signoff/almond.toml holds at the five corners (``signoff run``, schematic).
+
+PMOS class-AB loop when the PMOS is slow and cold
+-------------------------------------------------
+
+The kit's skewed corner sf slows the pfet_01v8_lvt by 0.149 V of threshold,
+more than ss does (0.09 V). At sf, 1.62 V, -40 C the oppoint bench read a
+saturation margin of -8.1 mV, an output NMOS current of 75.4 uA and tl - gp of
+56.8 mV, all three outside their rows. The PMOS loop's sink XMPS had 65 mV
+across it, since the two diodes took 0.80 V and 0.76 V of the 1.62 V supply. The
+gate of the floating PMOS sits one source-gate voltage below gp, so only a lower
+source-gate voltage of FP raises it while the output PMOS keeps its own. FP, its
+replica RP and the diode PD2 were made four times wider together (FP 144/0.5,
+RP 288/0.5, PD2 40/0.5), so the loop keeps its ratio and the output current
+stays put. Twice as wide gave 22 mV of margin, four times 56.5 mV. Run as the
+oppoint bench at that crossing, the sink now keeps 0.13 V, the output NMOS
+carries 78.8 uA and tl - gp is 41.9 mV.
+
+Every CI row still holds at the five corners (``signoff run``, schematic). The
+largest cost is gain_swing at ff_hot, which fell from 80.7 to 80.1 dB, so that
+row now holds by only 0.1 dB. The follower margin at ff_hot rose from 62.4 to
+63.1 degrees.
+
+Gain at the top of the swing when the PMOS is fast and hot (open)
+-----------------------------------------------------------------
+
+The kit's skewed corner fs speeds the pfet_01v8_lvt by 0.155 V of threshold,
+more than ff does (0.09 V). At fs, 1.62 V, 85 C the swing bench reads 78.5 dB
+with out at 1.42 V and 81.2 dB with out at 0.2 V, against 80 dB. As at ff_hot,
+the output PMOS carries 226 uA at the top with 0.20 V across it and a
+saturation voltage of 0.22 V, so its output conductance is 400 uS. We tried
+the following in plain decks built from the swing bench at that crossing,
+after the fixes above, and kept none of them. These decks run without
+signoff's ngspice settings and read up to 0.1 dB below its runs of the same
+netlist (80.0 against 80.1 dB at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Top, fs_hot
+     - Top, ff_hot
+   * - as built
+     - 78.5 dB
+     - 80.0 dB
+   * - output PMOS 360/1.2 or 420/1.4, PD1 alongside
+     - 78.8 and 78.9 dB
+     - 80.2 and 80.3 dB
+   * - output NMOS 90/0.5 or 120/1, ND1 alongside
+     - 78.2 and 77.8 dB
+     - 79.1 and 78.9 dB
+   * - ND1 at 4 um, 40% more quiescent current in the output pair
+     - 79.6 dB
+     - 81.3 dB
+   * - ND1 at 4 um and PD1 at 30/1
+     - 79.8 dB
+     - 81.8 dB
+
+More quiescent current helps, but the best case still misses by 0.2 dB, raises
+the typical output current toward the top of the iq_out row and the power, and
+moves the diode that the planted fault narrows. A wider output PMOS lifts gp
+toward vdd and costs the bottom of the swing instead (the R4 case). So this is
+not an output sizing fix. The crossing stays listed as missed in
+signoff/pending (crossing_fs_hot) until the output stage or its class-AB
+control is reworked.
 
 Nulling resistor body
 ---------------------

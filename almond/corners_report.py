@@ -208,9 +208,9 @@ def write(runs, out):
         "",
     ]
     lines += paragraph(
-        "make corners runs every bench of the sign-off configuration at its five "
+        "make corners runs every bench of the sign-off configurations at their five "
         "corners, then the shortest bench of each block at the crossings outside CI. "
-        f"The figures below come from those two runs at {commit()}. A crossing that "
+        f"The figures below come from those {len(runs)} runs at {commit()}. A crossing that "
         "misses a row stays here as missed until the circuit is fixed, and is "
         "listed in signoff/pending.")
     for config_path, folder in runs:

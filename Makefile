@@ -63,7 +63,11 @@ corners: $(VENV)/ready
 MC_OFFSET_SAMPLES := 200
 MC_CORNER_SAMPLES := 30
 
+# make size exits 1 on any missed budget line, so its status is not taken here; the
+# report fails if the offset prediction is not in its output.
 mc: $(VENV)/ready
+	@test -d build/gmid || $(MAKE) gmid
+	@mkdir -p build/mc; python -m almond.size --corners tt > build/mc/size_tt.txt 2>&1 || true
 	@status=0; \
 	signoff sim -j $(JOBS) --out build/mc/offset signoff/almond.toml offset \
 		--corner tt --samples $(MC_OFFSET_SAMPLES) || status=1; \
@@ -72,6 +76,7 @@ mc: $(VENV)/ready
 	signoff sim -j $(JOBS) --out build/mc/oppoint signoff/almond_schematic.toml oppoint \
 		--corner ss_cold,ff_hot --samples $(MC_CORNER_SAMPLES) || status=1; \
 	python -m almond.mc_report --out doc/mc.rst --hist doc/plots/offset_hist.png \
+		--bench-config oppoint signoff/almond_schematic.toml --size-report build/mc/size_tt.txt \
 		--run build/mc/offset offset tt $(MC_OFFSET_SAMPLES) \
 		--run build/mc/follower follower ss_cold $(MC_CORNER_SAMPLES) \
 		--run build/mc/follower follower ff_hot $(MC_CORNER_SAMPLES) \

@@ -182,7 +182,8 @@ def commit():
     return f"commit {head}" + (" with uncommitted changes to the circuit or benches" if dirty else "")
 
 
-def write(runs, out, hist, hist_figure, config):
+def write(runs, out, hist, hist_figure, config, bench_config=None, predicted=None):
+    bench_config = bench_config or {}
     bench, _, name = hist_figure.partition(".")
     chosen = [r for r in runs if r["bench"] == bench]
     if not chosen or name not in chosen[0]["values"]:
@@ -206,7 +207,8 @@ def write(runs, out, hist, hist_figure, config):
         "that fails to simulate is counted and listed, never dropped.")
     body, failed, checks = [], [], []
     for run in runs:
-        given = signoff_sigma(run["folder"], run["bench"], run["corner"], run["samples"], config)
+        given = signoff_sigma(run["folder"], run["bench"], run["corner"], run["samples"],
+                              bench_config.get(run["bench"], config))
         if given and not run["failures"]:
             figure, sigma = given
             ours = run["values"][figure].std(ddof=1)
@@ -228,9 +230,17 @@ def write(runs, out, hist, hist_figure, config):
                     "Least", "Greatest"], body)
     for text in checks:
         lines += paragraph(text)
+    if predicted is not None:
+        sigma = chosen[0]["values"][name].std(ddof=1)
+        lines += paragraph(
+            f"make size predicts an offset sigma of {predicted:.2f} mV at tt from the gm ratios "
+            f"of the top sources and the mirror to the pair and the kit's threshold mismatch. "
+            f"The {len(chosen[0]['values'][name])} samples read {sigma:.2f} mV, so the prediction "
+            f"lies {100 * (predicted - sigma) / sigma:+.0f}% from the run.")
     lines += ["Runs", "----", ""]
     for run in runs:
-        lines.append(f"- ``signoff sim {config} {run['bench']} --corner {run['corner']} "
+        run_config = bench_config.get(run["bench"], config)
+        lines.append(f"- ``signoff sim {run_config} {run['bench']} --corner {run['corner']} "
                      f"--samples {run['samples']}``, in {run['folder']}.")
     lines.append("")
     lines += ["Failed samples", "--------------", ""]
@@ -250,6 +260,17 @@ def write(runs, out, hist, hist_figure, config):
     return failed
 
 
+def size_prediction(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise ReportError(f"cannot read make size's report {path}: {e.strerror}") from None
+    found = re.findall(r"^\s*offset sigma, root sum of squares\s+([0-9.]+) mV", text, re.M)
+    if len(found) != 1:
+        raise ReportError(f"{path} holds {len(found)} offset sigma lines, not one (run make size --corners tt)")
+    return float(found[0])
+
+
 class _Parser(argparse.ArgumentParser):
     def error(self, message):
         sys.exit(f"mc_report: {message}")
@@ -263,8 +284,12 @@ def main(argv=None):
     p.add_argument("--hist", required=True)
     p.add_argument("--hist-figure", default="offset.offset_mv")
     p.add_argument("--config", default="signoff/almond.toml")
+    p.add_argument("--bench-config", nargs=2, action="append", default=[], metavar=("BENCH", "CONFIG"),
+                   help="the configuration of a bench that --config does not hold")
+    p.add_argument("--size-report", help="make size's output at tt, for its predicted offset sigma")
     args = p.parse_args(argv)
     try:
+        predicted = size_prediction(args.size_report) if args.size_report else None
         runs = []
         for folder, bench, corner, samples in args.run:
             try:
@@ -272,7 +297,7 @@ def main(argv=None):
             except ValueError:
                 raise ReportError(f"samples {samples!r} is not a whole number") from None
             runs.append(read_run(folder, bench, corner, count))
-        failed = write(runs, args.out, args.hist, args.hist_figure, args.config)
+        failed = write(runs, args.out, args.hist, args.hist_figure, args.config, dict(args.bench_config), predicted)
     except ReportError as e:
         sys.exit(f"mc_report: {e}")
     if failed:

@@ -103,3 +103,16 @@ def test_mc_fails_without_runs(tmp_path):
     with pytest.raises(SystemExit, match="no such folder"):
         mc_report.main(["--run", str(tmp_path), "offset", "tt", "30", "--out", str(tmp_path / "x"),
                         "--hist", str(tmp_path / "h.png"), "--config", CONFIG])
+
+
+def test_mc_reads_the_size_prediction(tmp_path):
+    report = tmp_path / "size.txt"
+    report.write_text("corner tt\n  offset sigma, root sum of squares            1.64 mV\n")
+    assert mc_report.size_prediction(report) == 1.64
+
+
+def test_mc_size_report_without_prediction_fails(tmp_path):
+    report = tmp_path / "size.txt"
+    report.write_text("size: PDK_ROOT is not set\n")
+    with pytest.raises(mc_report.ReportError):
+        mc_report.size_prediction(report)

@@ -1,0 +1,470 @@
+"""Draws the almond_drive core: build/gds/almond_drive.gds, top cell almond_drive.
+
+Sizes come from cells/*.spice. The kit's Magic generators draw each distinct
+device once (layout/devices.tcl); this script places them by reference and wires
+them by coordinate. Each row of devices has a channel above it with one metal-4
+track per net, every terminal rises to its track on metal 3, and nets that reach
+more than one channel join on a metal-5 trunk.
+
+    python layout/almond_drive.py
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+BLOCKS = ["almond_bias", "almond_fold", "almond_classab", "almond_output", "almond_miller"]
+PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out"]
+
+NWELL, M1, M2, M3, M4, M5 = (64, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)
+VIA = {1: (68, 44), 2: (69, 44), 3: (70, 44), 4: (71, 44)}
+METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
+GAP, PITCH, TRUNK = 2.5, 1.5, 3.4     # between items, between tracks, between trunks
+
+
+def fail(msg):
+    sys.exit(f"almond_drive.py: {msg}")
+
+
+# netlist
+
+def read_cells():
+    """Every device of the five blocks, with its nets in the top cell."""
+    subckts = {}
+    for block in BLOCKS + ["almond_drive"]:
+        path = os.path.join(ROOT, "cells", block + ".spice")
+        if not os.path.exists(path):
+            fail(f"missing {path}")
+        body = None
+        for line in open(path):
+            tok = line.split()
+            if not tok or tok[0].startswith("*"):
+                continue
+            if tok[0].lower() == ".subckt":
+                body = subckts.setdefault(tok[1], {"ports": tok[2:], "lines": []})
+            elif tok[0].lower() == ".ends":
+                body = None
+            elif body is not None:
+                body["lines"].append(tok)
+    top = subckts.get("almond_drive") or fail("no subckt almond_drive")
+    devices = {}
+    for inst in top["lines"]:
+        sub = subckts.get(inst[-1]) or fail(f"no subckt {inst[-1]}")
+        nets = dict(zip(sub["ports"], inst[1:-1]))
+        for tok in sub["lines"]:
+            pos = [t for t in tok if "=" not in t]
+            par = dict(t.lower().split("=") for t in tok if "=" in t)
+            devices[tok[0].upper()] = {"nets": [nets.get(n, n) for n in pos[1:-1]],
+                                       "model": pos[-1], **{k: float(v) for k, v in par.items()}}
+    return devices
+
+
+# devices from the kit's generators
+
+GUARD = "viagt 100"     # metal 1 on the ring's top side
+
+
+def gen_list(dev):
+    """One generator call per distinct device: key -> generator line."""
+    keys = {}
+
+    def mos(name, nf, w=None):
+        d = dev[name]
+        wf = round((w or d["w"] / d["nf"]) / 0.005) * 0.005
+        model = d["model"].replace("sky130_fd_pr__", "")
+        key = f"{model}_w{wf:g}_l{d['l']:g}_nf{nf}".replace(".", "p")
+        keys[key] = f"{d['model']} w {wf:g} l {d['l']:g} nf {nf} m 1 {GUARD}"
+        return key
+
+    cells = {}
+    arrays = {"XM1", "XM2", "XMTO", "XMTM", "XMBO", "XMBM"}
+    for name, d in dev.items():
+        if "fet" in d["model"] and name not in arrays:
+            cells[name] = mos(name, int(d["nf"]))
+    # matched arrays: pair as four rows of half-width fingers, top sources in two rows,
+    # mirror in one, each row with a dummy finger at either end
+    cells["pair"] = mos("XM1", int(dev["XM1"]["nf"]) + 2, dev["XM1"]["w"] / dev["XM1"]["nf"] / 2)
+    cells["top"] = mos("XMTO", int(dev["XMTO"]["nf"]) + 2)
+    cells["mirror"] = mos("XMBO", 2 * int(dev["XMBO"]["nf"]) + 2)
+    for a, b in [("XM1", "XM2"), ("XMTO", "XMTM"), ("XMBO", "XMBM")]:
+        if any(dev[a][k] != dev[b][k] for k in ("w", "l", "nf")):
+            fail(f"{a} and {b} differ, so they cannot share one array")
+    units = [n for n in dev if n.startswith("XCP")]
+    caps = [dev[n] for n in dev if n.startswith("XC")]
+    if len({(c["w"], c["l"]) for c in caps}) != 1 or len(caps) != 2 * len(units):
+        fail("the Miller capacitors must be equal unit arrays")
+    nx = math.ceil(math.sqrt(len(units)))
+    if len(units) % nx:
+        fail(f"{len(units)} capacitor units do not fill a rectangle")
+    keys["mim"] = (f"sky130_fd_pr__cap_mim_m3_1 w {caps[0]['w']:g} l {caps[0]['l']:g} "
+                   f"nx {nx} ny {len(units) // nx} m 1")
+    r = dev["XRP"]
+    if (r["w"], r["l"]) != (dev["XRN"]["w"], dev["XRN"]["l"]):
+        fail("XRP and XRN differ")
+    keys["res"] = f"sky130_fd_pr__res_high_po_{r['w']:.2f}".replace(".", "p") + \
+        f" l {r['l']:g} nx 4 m 1 {GUARD}"
+    cells.update(mim="mim", res="res")
+    return keys, cells
+
+
+def generate(keys):
+    os.makedirs(OUT, exist_ok=True)
+    with open(os.path.join(OUT, "devices.txt"), "w") as f:
+        for key, line in keys.items():
+            f.write(f"{key} {line}\n")
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+    gds = os.path.join(OUT, "devices.gds")
+    if os.path.exists(gds):
+        os.remove(gds)
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "layout/devices.tcl"],
+                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if run.returncode or not os.path.exists(gds):
+        fail("magic did not write build/gds/devices.gds:\n" + run.stdout[-2000:] + run.stderr[-2000:])
+    lib = gdstk.read_gds(gds)
+    cells = {c.name: c for c in lib.cells}
+    missing = [k for k in keys if k not in cells]
+    if missing:
+        fail(f"magic drew no cell for {missing}")
+    return lib, cells
+
+
+def rects(cell, layer):
+    out = []
+    for p in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        out.append((x0, y0, x1, y1))
+    return sorted(out)
+
+
+class Device:
+    """Terminals of one generated cell: S/D stripes, gate pads and guard ring, on metal 1."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        m1 = rects(cell, M1)
+        li = rects(cell, (67, 20)) or [(self.x0, self.y0, self.x1, self.y1)]
+        rx0, ry0 = min(r[0] for r in li), min(r[1] for r in li)
+        rx1, ry1 = max(r[2] for r in li), max(r[3] for r in li)
+        self.ring = (rx0, ry0, rx1, ry1)
+        diff = rects(cell, (65, 20)) or rects(cell, (66, 13)) or [(0, 0, 0, 0)]
+        dy0, dy1 = min(r[1] for r in diff), max(r[3] for r in diff)
+        self.diff = (dy0, dy1)
+        inner = [r for r in m1 if r[0] > rx0 + 0.2 and r[2] < rx1 - 0.2 and r[1] > ry0 + 0.2 and r[3] < ry1 - 0.2]
+        self.stripes = [r for r in inner if r[1] > dy0 - 0.05 and r[3] < dy1 + 0.05]
+        self.top = [r for r in inner if r[1] + r[3] > 0 and r not in self.stripes]
+        self.bot = [r for r in inner if r[1] + r[3] < 0 and r not in self.stripes]
+
+
+# drawing helpers
+
+def grid(v, g=0.005):
+    return round(v / g) * g
+
+
+def box(c, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = map(grid, (x0, y0, x1, y1))
+    c.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                          layer=layer[0], datatype=layer[1]))
+
+
+def patch(c, layer, x, y, w, h):
+    x, y = grid(x), grid(y)
+    box(c, layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+
+def via(c, n, x, y):
+    """Via n between metal n and n + 1, with the enclosures of the kit's rules."""
+    size, lo, hi = {1: (0.15, (0.32, 0.32), (0.32, 0.32)), 2: (0.2, (0.37, 0.37), (0.4, 0.5)),
+                    3: (0.2, (0.4, 0.5), (0.5, 0.5)), 4: (0.8, (1.2, 1.2), (1.6, 1.6))}[n]
+    patch(c, VIA[n], x, y, size, size)
+    patch(c, METAL[n], x, y, *lo)
+    patch(c, METAL[n + 1], x, y, *hi)
+
+
+def stack(c, x, y, lo, hi):
+    for n in range(lo, hi):
+        via(c, n, x, y)
+
+
+def via1_on_stripe(c, x, y):
+    patch(c, VIA[1], x, y, 0.15, 0.15)
+    patch(c, M1, x, y, 0.26, 0.34)
+    patch(c, M2, x, y, 0.32, 0.32)
+
+
+# one placed device: its straps on metal 2
+
+class Placed:
+    def __init__(self, top, dev, x, y, stripes, top_g, bot_g, ring):
+        self.dev, self.dx, self.dy = dev, grid(x - dev.x0, 0.01), grid(y - dev.y0, 0.01)
+        self.w, self.h = dev.x1 - dev.x0, dev.y1 - dev.y0
+        top.add(gdstk.Reference(dev.cell, (self.dx, self.dy)))
+        self.straps = []        # (net, y, x0, x1, thickness)
+        self.wire(top, stripes, top_g, bot_g, ring)
+
+    def wire(self, c, stripes, top_g, bot_g, ring):
+        d, ox, oy = self.dev, self.dx, self.dy
+        rx0, ry0, rx1, ry1 = (d.ring[0] + ox, d.ring[1] + oy, d.ring[2] + ox, d.ring[3] + oy)
+        nets = sorted({n for n in stripes if n not in (None, "ring")})
+        span = (d.diff[1] - d.diff[0]) / (len(nets) + 1)
+        t = min(1.0, max(0.32, 0.6 * span))
+        for i, net in enumerate(nets):
+            y = d.diff[0] + oy + (i + 1) * span
+            xs = [(s[0] + s[2]) / 2 + ox for s, n in zip(d.stripes, stripes) if n == net]
+            for x in xs:
+                via1_on_stripe(c, x, y)
+            self.straps.append((net, y, min(xs) - 0.2, max(xs) + 0.2, t))
+        for i, (s, n) in enumerate(zip(d.stripes, stripes)):
+            if n == "ring":     # dummy's outer stripe over its gate pad to the ring
+                p = d.top[0] if i == 0 else d.top[-1]
+                box(c, M1, s[0] + ox, s[3] + oy - 0.1, s[2] + ox, p[3] + oy)
+                box(c, M1, min(s[0], p[0]) + ox, p[1] + oy, max(s[2], p[2]) + ox, ry1 - 0.1)
+        for pads, gnets, up in ((d.top, top_g, True), (d.bot, bot_g, False)):
+            xs = defaultdict(list)
+            for i, (p, n) in enumerate(zip(pads, gnets)):
+                p = (p[0] + ox, p[1] + oy, p[2] + ox, p[3] + oy)
+                if n == "ring":
+                    box(c, M1, p[0], p[3] if up else ry0 + 0.1, p[2], ry1 - 0.1 if up else p[1])
+                elif n:
+                    nxt = gnets[i + 1] if i + 1 < len(gnets) else None
+                    if nxt == n:
+                        box(c, M1, p[0], p[1], pads[i + 1][2] + ox, p[3])
+                    y = p[1] + 0.13 if up else p[3] - 0.13
+                    patch(c, VIA[1], (p[0] + p[2]) / 2, y, 0.15, 0.15)
+                    patch(c, M1, (p[0] + p[2]) / 2, y, 0.32, 0.26)
+                    xs[n].append((p[0] + p[2]) / 2)
+            for n, x in xs.items():
+                self.straps.append((n, y, min(x) - 0.2, max(x) + 0.2, 0.32))
+        if ring:                # guard ring on metal 2 along its top side
+            y = ry1 - 0.085
+            box(c, M1, rx0, y - 0.16, rx1, y + 0.16)
+            xs = [rx0 + 0.5 + i * 3 for i in range(int((rx1 - rx0 - 1) / 3) + 1)]
+            for x in xs:
+                patch(c, VIA[1], x, y, 0.15, 0.15)
+                patch(c, M1, x, y, 0.32, 0.26)
+            self.straps.append((ring, y, rx0 + 0.3, rx1 - 0.3, 0.32))
+
+
+def mos_wiring(d, n_stripes):
+    """Plain device: source on the even stripes, drain on the odd ones."""
+    dn, g, s, b = d["nets"]
+    return [s if i % 2 == 0 else dn for i in range(n_stripes)], [g] * (n_stripes - 1), [], b
+
+
+def array_wiring(n_stripes, src, drains, gate, bot_gate=None):
+    """Dummy, then units of two fingers round a drain, then dummy. drains[u] is the
+    drain net of unit u; with bot_gate, gate and bot_gate map a drain to its gate net."""
+    stripes = ["ring", src] + sum(([dn, src] for dn in drains), []) + ["ring"]
+    if len(stripes) != n_stripes:
+        fail("array does not match its cell")
+    fingers = sum(([dn, dn] for dn in drains), [])
+    top = ["ring"] + [gate.get(dn) if bot_gate else gate for dn in fingers] + ["ring"]
+    bot = [None] + [bot_gate.get(dn) for dn in fingers] + [None] if bot_gate else []
+    return stripes, top, bot, src
+
+
+# rows, channels and trunks
+
+class Layout:
+    """Rows upward from y = 0, each with its channel of metal-4 tracks above it."""
+
+    def __init__(self, top):
+        self.top = top
+        self.risers = []        # (row, net, x, y of its strap)
+        self.tracks = {}        # (row, net) -> y
+        self.y, self.row_no = 0.0, 0
+
+    def item(self, x, cells, riser_x=None):
+        """Cells stacked upward from (x, self.y), each (Device, wiring); one riser a net."""
+        placed, y = [], self.y
+        width = max(d.x1 - d.x0 for d, _ in cells)
+        for dev, wiring in cells:
+            placed.append(Placed(self.top, dev, x + (width - (dev.x1 - dev.x0)) / 2, y, *wiring))
+            y += dev.y1 - dev.y0 + 0.3
+        if len(placed) > 1 and all("pfet" in p.dev.cell.name for p in placed):
+            box(self.top, NWELL, placed[0].dx + placed[0].dev.x0, self.y,
+                placed[0].dx + placed[0].dev.x1, y - 0.3)
+        straps = [s for p in placed for s in p.straps]
+        riser_x = dict(riser_x or {})
+        free = sorted({s[0] for s in straps} - set(riser_x))
+        if free and width / len(free) < 0.75:
+            fail(f"no room for {len(free)} risers over {width:.2f} um")
+        for i, n in enumerate(free):
+            riser_x[n] = grid(x + (i + 0.5) * width / len(free), 0.01)
+        for net, ys, x0, x1, t in straps:
+            rx = riser_x[net]
+            box(self.top, M2, min(x0, rx - 0.3), ys - t / 2, max(x1, rx + 0.3), ys + t / 2)
+            via(self.top, 2, rx, ys)
+            self.risers.append((self.row_no, net, rx, ys))
+        self.height = max(self.height, y - 0.3 - self.y)
+        return placed
+
+    def row(self, build):
+        self.height = 0.0
+        build()
+        nets = sorted({n for r, n, _, _ in self.risers if r == self.row_no})
+        for i, n in enumerate(nets):
+            self.tracks[(self.row_no, n)] = self.y + self.height + 1.5 + i * PITCH
+        self.y += self.height + 1.5 + len(nets) * PITCH + 1.0
+        self.row_no += 1
+
+    def channels(self):
+        """Metal-3 risers to the tracks, the tracks, and metal-5 trunks between channels."""
+        span = defaultdict(list)
+        for r, net, x, ys in self.risers:
+            ty = self.tracks[(r, net)]
+            box(self.top, M3, x - 0.2, ys - 0.2, x + 0.2, ty + 0.2)
+            via(self.top, 3, x, ty)
+            span[(r, net)].append(x)
+        rows_of = defaultdict(list)
+        for (r, n), xs in span.items():
+            rows_of[n] += xs
+        multi = [n for n in rows_of if sum(1 for k in span if k[1] == n) > 1]
+        trunk, last = {}, -1e9
+        for n in sorted(multi, key=lambda n: sum(rows_of[n]) / len(rows_of[n])):
+            trunk[n] = last = max(sum(rows_of[n]) / len(rows_of[n]), last + TRUNK)
+        for (r, n), xs in span.items():
+            xs = xs + ([trunk[n]] if n in trunk else [])
+            ty = self.tracks[(r, n)]
+            box(self.top, M4, min(xs) - 0.6, ty - 0.25, max(xs) + 0.6, ty + 0.25)
+            if n in trunk:
+                via(self.top, 4, trunk[n], ty)
+        for n, x in trunk.items():
+            ys = [ty for (r, nn), ty in self.tracks.items() if nn == n]
+            box(self.top, M5, x - 0.8, min(ys) - 0.8, x + 0.8, max(ys) + 0.8)
+
+
+def main():
+    dev = read_cells()
+    keys, cellkey = gen_list(dev)
+    _, gcells = generate(keys)
+    D = {k: Device(gcells[k]) for k in keys}
+    cell = {n: D[k] for n, k in cellkey.items()}
+
+    lib = gdstk.Library("almond_drive", unit=1e-6, precision=5e-9)
+    top = lib.new_cell("almond_drive")
+    for k in keys:
+        lib.add(gcells[k])
+    L = Layout(top)
+
+    def plain(*names, x=0.0):
+        for n in names:
+            d = cell[n]
+            L.item(x, [(d, mos_wiring(dev[n], len(d.stripes)))])
+            x += d.x1 - d.x0 + GAP
+        return x
+
+    def width(*names):
+        return sum(cell[n].x1 - cell[n].x0 + GAP for n in names)
+
+    # row 0, Miller network: nulling resistors (dummy, XRP, XRN, dummy), then the two
+    # capacitor arrays side by side
+    res, mim = cell["res"], cell["mim"]
+
+    def miller():
+        x = L.right - width("res") - 2 * (mim.x1 - mim.x0 + GAP)
+        pads = [((p[0] + p[2]) / 2, p) for p in res.top]
+        rx = {"gp": x - res.x0 + pads[1][0], "gn": x - res.x0 + pads[2][0], "vss": x + 1.0}
+        r = L.item(x, [(res, ([], [None, "gp", "gn", None], [], "vss"))], rx)[0]
+        for i in (0, 3):        # dummies: both ends to the ring
+            t, b = res.top[i], res.bot[i]
+            cx = (t[0] + t[2]) / 2 + r.dx
+            box(top, M1, t[0] + r.dx, t[3] + r.dy - 0.1, t[2] + r.dx, res.ring[3] + r.dy - 0.1)
+            via(top, 1, cx, (t[1] + t[3]) / 2 + r.dy)
+            via(top, 1, cx, (b[1] + b[3]) / 2 + r.dy)
+            box(top, M2, cx - 0.3, (b[1] + b[3]) / 2 + r.dy, cx + 0.3, (t[1] + t[3]) / 2 + r.dy)
+        # cp and cn below the row, from each resistor's lower pad to its array's top plate
+        L.res_pads = [(x - res.x0 + (p[0] + p[2]) / 2, L.y - res.y0 + (p[1] + p[3]) / 2) for p in res.bot[1:3]]
+        x += width("res")
+        plates = []
+        for net in ("cp", "cn"):
+            m = L.item(x, [(mim, ([], [], [], None))], {})[0]
+            m4 = rects(mim.cell, M4)
+            for s in m4:        # bottom plates: full-height strips, up to the channel
+                if s[1] <= mim.y0 + 0.01 and s[3] >= mim.y1 - 0.01:
+                    sx = (s[0] + s[2]) / 2 + m.dx
+                    box(top, M4, s[0] + m.dx, mim.y1 + m.dy - 0.1, s[2] + m.dx, mim.y1 + m.dy + 1.6)
+                    via(top, 3, sx, mim.y1 + m.dy + 1.2)
+                    L.risers.append((L.row_no, "out", sx, mim.y1 + m.dy + 1.2))
+            # top plates: the column taps on the lower edge
+            plates.append([((s[0] + s[2]) / 2 + m.dx, s[1] + m.dy) for s in m4
+                           if s[1] <= mim.y0 + 0.01 and s[3] < 0])
+            x += mim.x1 - mim.x0 + GAP
+        L.height += 2.0         # room for the plate taps above the arrays
+        for (px, py), taps, level in zip(L.res_pads, plates, (2.0, 4.0)):
+            yb = L.y - level
+            for cx, cy in taps:
+                box(top, M4, cx - 0.26, cy + 0.1, cx + 0.26, yb - 0.25)
+            box(top, M4, px - 0.25, yb - 0.25, max(cx for cx, _ in taps) + 0.26, yb + 0.25)
+            stack(top, px, py, 1, 3)
+            box(top, M3, px - 0.2, yb - 0.25, px + 0.2, py + 0.25)
+        via(top, 3, L.res_pads[0][0], L.y - 2.0)     # XRP to its capacitor array
+        via(top, 3, L.res_pads[1][0], L.y - 4.0)     # XRN to its capacitor array
+
+    # the widest row sets the right edge, where the output and Miller devices sit
+    pair, topc, mirror = cell["pair"], cell["top"], cell["mirror"]
+    L.right = max(width("XMCO") + width("XMPD1", "XMPD2", "XMRP", "XMFP", "XMPO"),
+                  width("XMTAIL") + pair.x1 - pair.x0,
+                  topc.x1 - topc.x0,
+                  width("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMPS", "XMND1", "XMND2",
+                        "XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO") + mirror.x1 - mirror.x0)
+    L.row(miller)
+
+    def nmos():
+        x = plain("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMPS", "XMND1", "XMND2")
+        n = int(dev["XMBO"]["nf"]) // 2
+        drains = ["fo" if u % 2 == 0 else "fm" for u in range(2 * n)]
+        L.item(x, [(mirror, array_wiring(len(mirror.stripes), "vss", drains, "ml"))])
+        x += mirror.x1 - mirror.x0 + GAP
+        plain("XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO", x=x)
+    L.row(nmos)
+
+    def cascodes():
+        x = plain("XMPD1", "XMPD2", "XMRP")
+        L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in ("XMCM", "XMCO")])
+        plain("XMFP", "XMPO", x=x + width("XMCO"))
+    L.row(cascodes)
+
+    def sources():
+        n = int(dev["XMTO"]["nf"]) // 2
+        rows = []
+        for r in range(2):
+            drains = ["to" if (u + r) % 2 == 0 else "tm" for u in range(n)]
+            rows.append((topc, array_wiring(len(topc.stripes), "vdd", drains, "pbias")))
+        L.item(0.0, rows)
+    L.row(sources)
+
+    def input_pair():
+        x = plain("XMTAIL")
+        n = int(dev["XM1"]["nf"]) // 2        # units of two fingers a row
+        rows = []
+        for r in range(4):
+            first = "fo" if r in (0, 3) else "fm"
+            drains = [first if u % 2 == 0 else ({"fo": "fm", "fm": "fo"}[first]) for u in range(n)]
+            rows.append((pair, array_wiring(len(pair.stripes), "tail", drains,
+                                            {"fo": "inp"}, {"fm": "inn"})))
+        L.item(x, rows)
+    L.row(input_pair)
+
+    L.row(lambda: plain("XMP1", "XMP1C", "XMPA", "XMPB", "XMP4", "XMP4C", "XMP5", "XMP5C", "XMNS"))
+
+    L.channels()
+    tracks = L.tracks
+    for net in PORTS:
+        r = min(rr for rr, n in tracks if n == net)
+        top.add(gdstk.Label(net, (min(x for rr, n, x, _ in L.risers if rr == r and n == net),
+                                  tracks[(r, net)]), layer=71, texttype=5))
+    lib.write_gds(os.path.join(OUT, "almond_drive.gds"))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"almond_drive.gds: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(keys)} generated devices")
+
+
+if __name__ == "__main__":
+    main()

@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := openloop follower step thd offset power noise oppoint tail
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test check thd-floor $(BENCHES)
+.PHONY: typ test check thd-floor layout layout-png pex $(BENCHES)
 
 typ: $(BENCHES)
 
@@ -30,6 +30,21 @@ thd-floor: $(VENV)/ready
 	cd build/thd_floor && ngspice -D num_threads=1 -b ../../benches/thd_floor.spice > thd_floor.log 2>&1
 	python -m almond.measure thd build/thd_floor/thd.data --freq 10e3 | tee build/thd_floor/floor.txt
 	awk '$$1 == "thd_dbc" && $$3 < -95 { ok = 1 } END { exit !ok }' build/thd_floor/floor.txt
+
+# The drawn core. The Tcl file draws each distinct device with the kit's generators,
+# at the sizes in cells/, and the script places and wires them.
+layout: $(VENV)/ready
+	python layout/almond_drive.py
+
+layout-png: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render.py
+
+# Extraction and the core's whole check, then its figures. The figures print
+# even when the check fails, and the target then fails with it.
+pex: layout
+	signoff extract signoff/almond_core.toml
+	@status=0; signoff run signoff/almond_core.toml || status=$$?; \
+	python layout/pex_report.py && exit $$status
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -2,9 +2,16 @@
 
 .subckt almond_miller gp gn out vss
 
-* 1.8 pF each, bottom plate on out
-XCP cp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCN cn out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 1.8 pF each, bottom plate on out. Each is four 15 x 15 um units, the matched
+* arrays of the layout, since LVS compares MIM units by w and l.
+XCP1 cp out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCP2 cp out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCP3 cp out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCP4 cp out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCN1 cn out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCN2 cn out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCN3 cn out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCN4 cn out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * 1 kOhm, twice 1/gm of each output device, so the zero adds phase near the GBW.
 * At 1.41 um the head is still 220 Ohm of it.

@@ -19,7 +19,7 @@ test: $(VENV)/ready
 
 # Each configuration runs whole. A pending item leaves the verdict OPEN, which
 # exits 0, so only a real failure stops the job.
-check: test thd-floor
+check: test thd-floor layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending

@@ -105,3 +105,35 @@ the supply current peaks at 0.96 mA and the output dips close to 0 V for
 about 160 ns (1.49 us to 1.65 us at tt), while ncasc is still coming up; it
 reaches 0.5 V at 1.55 us. No row is
 missed, but a pin that must stay quiet at power-up would see the dip.
+
+Layout
+------
+
+Each failure below was met while closing the drawn core with
+``signoff extract signoff/almond_core.toml`` (LVS) and
+``signoff run signoff/almond_core.toml --only drc``.
+
+- The kit's MIM generator draws a 2 x 2 array as two columns that are not
+  joined inside the cell. Each column has its own top-plate strip and its own
+  bottom-plate strip on metal 4. We tapped one strip of each kind, and LVS found
+  two capacitors and three stray nets. Every strip is now tapped.
+- The lower ends of XRP and XRN sit at the same height. Wired as straps to the
+  channel like every other terminal, the two straps overlapped and shorted cp to
+  cn. They now run on their own metal-4 wires under the row, one level each.
+- Metal 1 on all four sides of each guard ring gave 284 contact spacing errors at
+  the ring corners. Only the top side carries metal 1 now.
+- Via centres off the 5 nm grid rounded to 0.205 um vias (via2.1a). Every shape
+  and every placement is now snapped to the grid.
+- Stacked PMOS rows with their own n-wells left 0.3 um notches (nwell.2a). One
+  n-well now covers the whole stack.
+- A via patch on the ring sat 0.06 um from a dummy's tie to the ring (m1.2), and
+  0.5 um metal-3 via patches on risers 0.78 um apart broke m3.2. The ring's top
+  side is now one metal-1 bar, and the via patches on metal 3 are as wide as the
+  riser.
+
+On the extracted core the follower keeps 60.9 degrees of phase margin at
+ff_hot, against 60.2 degrees on the schematic with estimated wire loads. The
+extracted capacitance on gp, out and the bias nets is far above the estimates,
+because Magic counts the coupling between each device's drain stripes and its
+own gate fingers as wiring. Most of it sits between a net and a quiet bias or
+supply net.

@@ -39,7 +39,7 @@ input common mode is always 0.6 V.
 | almond_classab | floating class-AB pair, its replica and both translinear loops | vdd vss gp gn tl ml pbias nbias |
 | almond_output | common-source output pair | vdd vss gp gn out |
 | almond_miller | two 1.8 pF MIM capacitors with 1 kOhm nulling resistors | gp gn out vss |
-| almond_drive | top cell with estimated wire loads | vdd vss ibias inp inn out |
+| almond_drive | top cell, the one the layout is compared with; almond_drive_wires.spice adds estimated wire loads for schematic runs | vdd vss ibias inp inn out |
 
 Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 size beside the device.
@@ -66,12 +66,44 @@ worst of the five corners of the same run.
 | THD at typical (stretch) | at most -80 dBc | -101.3 dBc | | tt only |
 | model against transistors, settling | at most 15% | not built | | |
 
-The behavioural model, the layout and the extracted figures are not built yet.
-signoff/pending lists them with every other open item.
+The behavioural model is not built yet. The layout is drawn and its core is
+checked on its own (below), but the rows above are still judged on the
+schematic until signoff/almond.toml takes the layout. signoff/pending lists
+these with every other open item.
+
+## Layout
+
+layout/almond_drive.py draws the whole core, bias generator included, into
+build/gds/almond_drive.gds. It reads each device's size from cells/, has the
+kit's Magic generators draw each distinct device once (layout/devices.tcl), and
+places and wires them by coordinate. Each row of devices has a channel of
+metal-4 tracks above it, one a net, that the terminals reach on metal 3, and
+nets that span rows join on metal-5 trunks.
+
+| Group | Drawing |
+|---|---|
+| input pair | four rows of 5 um fingers in a common-centroid pattern, a dummy at each row end, one n-well on the tail |
+| top sources, mirror | interdigitated two-finger units in shared diffusion, a dummy at each end |
+| Miller capacitors | two arrays of four 15 x 15 um units side by side |
+| nulling resistors | XRP and XRN side by side between two dummies |
+| class-AB PMOS | each in its own n-well on its source |
+| every device | its own guard ring, n-tap on the well's net or p-tap on vss |
+
+![layout](doc/plots/layout.png)
+
+Figures from `signoff run signoff/almond_core.toml` on the extracted layout.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic decks | no errors |
+| LVS | matched |
+| core area | 56,422 um2 (239.6 um x 235.5 um) |
+| phase margin, follower | 66.0 deg at tt, 60.9 deg at ff_hot (worst), at least 55 |
+| planted missing via on XRP | caught by LVS |
 
 ## Setting up and running
 
-The project needs ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` and
+The project needs ngspice, OpenVAF, Magic, the SKY130 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command installed on the design machines. signoff judges
 every row of the specification at every corner. Only a last line of
 `SIGNOFF PASS` is signed off. While items stay in signoff/pending, the last line
@@ -91,7 +123,10 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make typ | every bench at the typical corner, one at a time |
 | make test | the measurement tests (pytest) |
 | make thd-floor | the THD bench on an ideal linear amplifier, which must read below -95 dBc |
-| make check | make test, make thd-floor, then signoff run, then prints signoff/pending |
+| make check | make test, make thd-floor, make layout, then signoff run, then prints signoff/pending |
+| make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice |
+| make layout-png | doc/plots/layout.png from that GDS, with KLayout |
+| make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |
 
 ## Benches
 

@@ -1,0 +1,44 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+import almond_drive  # noqa: E402
+import pex_report  # noqa: E402
+
+
+def generator(line):
+    tok = line.split()
+    return {k: float(v) for k, v in zip(tok[1::2], tok[2::2]) if k in ("w", "l", "nf")}
+
+
+def test_drawn_widths_follow_cells():
+    dev = almond_drive.read_cells()
+    keys, cells = almond_drive.gen_list(dev)
+    for name, key in cells.items():
+        if name in dev and "fet" in dev[name]["model"]:
+            g = generator(keys[key])
+            assert g["w"] * g["nf"] == pytest.approx(dev[name]["w"], rel=0.01), name
+            assert g["l"] == dev[name]["l"], name
+
+
+def test_pair_rows_hold_both_devices():
+    dev = almond_drive.read_cells()
+    keys, cells = almond_drive.gen_list(dev)
+    g = generator(keys[cells["pair"]])
+    active = g["nf"] - 2                    # less the two dummies
+    assert 4 * active * g["w"] == pytest.approx(dev["XM1"]["w"] + dev["XM2"]["w"])
+
+
+def test_wiring_capacitance_sums_both_ends():
+    cap = pex_report.capacitance(os.path.join(ROOT, "tests/cases/extracted_small.spice"))
+    assert cap["a"] == pytest.approx(4e-15)
+    assert cap["b"] == pytest.approx(2.5e-15)
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(SystemExit, match="missing"):
+        pex_report.capacitance(os.path.join(ROOT, "tests/cases/no_such.spice"))

@@ -207,6 +207,7 @@ class Placed:
         self.w, self.h = dev.x1 - dev.x0, dev.y1 - dev.y0
         top.add(gdstk.Reference(dev.cell, (self.dx, self.dy)))
         self.straps = []        # (net, y, x0, x1, thickness)
+        self.hint = {}          # riser x of a net that must rise where it is
         self.wire(top, stripes, top_g, bot_g, ring)
 
     def wire(self, c, stripes, top_g, bot_g, ring):
@@ -215,9 +216,14 @@ class Placed:
         nets = sorted({n for n in stripes if n not in (None, "ring")})
         span = (d.diff[1] - d.diff[0]) / (len(nets) + 1)
         t = min(1.0, max(0.32, 0.6 * span))
+        narrow = nets and span < 0.6    # no room for two straps: each stripe rises in place
+        if narrow and len(stripes) != 2:
+            fail(f"{d.cell.name} is too narrow for straps across its fingers")
         for i, net in enumerate(nets):
-            y = d.diff[0] + oy + (i + 1) * span
+            y = d.diff[0] + oy + (0.5 * len(nets) + 0.5 if narrow else i + 1) * span
             xs = [(s[0] + s[2]) / 2 + ox for s, n in zip(d.stripes, stripes) if n == net]
+            if narrow:
+                self.hint[net] = xs[0]
             for x in xs:
                 via1_on_stripe(c, x, y)
             self.straps.append((net, y, min(xs) - 0.2, max(xs) + 0.2, t))
@@ -292,12 +298,15 @@ class Layout:
             box(self.top, NWELL, placed[0].dx + placed[0].dev.x0, self.y,
                 placed[0].dx + placed[0].dev.x1, y - 0.3)
         straps = [s for p in placed for s in p.straps]
-        riser_x = dict(riser_x or {})
+        hint = {n: v for p in placed for n, v in p.hint.items()}
+        riser_x = dict(riser_x or hint)
         free = sorted({s[0] for s in straps} - set(riser_x))
         if free and width / len(free) < 0.75:
             fail(f"no room for {len(free)} risers over {width:.2f} um")
         for i, n in enumerate(free):
             riser_x[n] = grid(x + (i + 0.5) * width / len(free), 0.01)
+            if hint:            # beside a narrow device's stripes, clear of them
+                riser_x[n] = grid(max(hint.values()) + 0.8 * (i + 1), 0.01)
         for net, ys, x0, x1, t in straps:
             rx = riser_x[net]
             box(self.top, M2, min(x0, rx - 0.3), ys - t / 2, max(x1, rx + 0.3), ys + t / 2)

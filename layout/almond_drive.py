@@ -10,7 +10,6 @@ more than one channel join on a metal-5 trunk.
 """
 import math
 import os
-import re
 import subprocess
 import sys
 from collections import defaultdict
@@ -204,7 +203,6 @@ def via1_on_stripe(c, x, y):
 class Placed:
     def __init__(self, top, dev, x, y, stripes, top_g, bot_g, ring):
         self.dev, self.dx, self.dy = dev, grid(x - dev.x0, 0.01), grid(y - dev.y0, 0.01)
-        self.w, self.h = dev.x1 - dev.x0, dev.y1 - dev.y0
         top.add(gdstk.Reference(dev.cell, (self.dx, self.dy)))
         self.straps = []        # (net, y, x0, x1, thickness)
         self.hint = {}          # riser x of a net that must rise where it is
@@ -379,8 +377,8 @@ def main():
 
     def miller():
         x = L.right - width("res") - 2 * (mim.x1 - mim.x0 + GAP)
-        pads = [((p[0] + p[2]) / 2, p) for p in res.top]
-        rx = {"gp": x - res.x0 + pads[1][0], "gn": x - res.x0 + pads[2][0], "vss": x + 1.0}
+        mid = [(p[0] + p[2]) / 2 for p in res.top]
+        rx = {"gp": x - res.x0 + mid[1], "gn": x - res.x0 + mid[2], "vss": x + 1.0}
         r = L.item(x, [(res, ([], [None, "gp", "gn", None], [], "vss"))], rx)[0]
         for i in (0, 3):        # dummies: both ends to the ring
             t, b = res.top[i], res.bot[i]
@@ -390,10 +388,10 @@ def main():
             via(top, 1, cx, (b[1] + b[3]) / 2 + r.dy)
             box(top, M2, cx - 0.3, (b[1] + b[3]) / 2 + r.dy, cx + 0.3, (t[1] + t[3]) / 2 + r.dy)
         # cp and cn below the row, from each resistor's lower pad to its array's top plate
-        L.res_pads = [(x - res.x0 + (p[0] + p[2]) / 2, L.y - res.y0 + (p[1] + p[3]) / 2) for p in res.bot[1:3]]
+        ends = [((p[0] + p[2]) / 2 + r.dx, (p[1] + p[3]) / 2 + r.dy) for p in res.bot[1:3]]
         x += width("res")
         plates = []
-        for net in ("cp", "cn"):
+        for _ in ("cp", "cn"):
             m = L.item(x, [(mim, ([], [], [], None))], {})[0]
             m4 = rects(mim.cell, M4)
             for s in m4:        # bottom plates: full-height strips, up to the channel
@@ -407,15 +405,15 @@ def main():
                            if s[1] <= mim.y0 + 0.01 and s[3] < 0])
             x += mim.x1 - mim.x0 + GAP
         L.height += 2.0         # room for the plate taps above the arrays
-        for (px, py), taps, level in zip(L.res_pads, plates, (2.0, 4.0)):
+        for (px, py), taps, level in zip(ends, plates, (2.0, 4.0)):
             yb = L.y - level
             for cx, cy in taps:
                 box(top, M4, cx - 0.26, cy + 0.1, cx + 0.26, yb - 0.25)
             box(top, M4, px - 0.25, yb - 0.25, max(cx for cx, _ in taps) + 0.26, yb + 0.25)
             stack(top, px, py, 1, 3)
             box(top, M3, px - 0.2, yb - 0.25, px + 0.2, py + 0.25)
-        via(top, 3, L.res_pads[0][0], L.y - 2.0)     # XRP to its capacitor array
-        via(top, 3, L.res_pads[1][0], L.y - 4.0)     # XRN to its capacitor array
+        via(top, 3, ends[0][0], L.y - 2.0)     # XRP to its capacitor array
+        via(top, 3, ends[1][0], L.y - 4.0)     # XRN to its capacitor array
 
     # the widest row sets the right edge, where the output and Miller devices sit
     pair, topc, mirror = cell["pair"], cell["top"], cell["mirror"]

@@ -131,9 +131,13 @@ Each failure below was met while closing the drawn core with
   side is now one metal-1 bar, and the via patches on metal 3 are as wide as the
   riser.
 
-On the extracted core the follower keeps 60.9 degrees of phase margin at
-ff_hot, against 60.2 degrees on the schematic with estimated wire loads. The
-extracted capacitance on gp, out and the bias nets is far above the estimates,
-because Magic counts the coupling between each device's drain stripes and its
-own gate fingers as wiring. Most of it sits between a net and a quiet bias or
-supply net.
+On the extracted core (``signoff run signoff/almond_core.toml``) the follower
+keeps 60.9 degrees of phase margin at ff_hot. The schematic with estimated wire
+loads and the Miller capacitors as units gives 60.3 degrees there
+(``signoff sim signoff/almond.toml follower --corner ff_hot``). The extracted
+capacitance on gp, out and the bias nets is far above the estimates, because
+Magic counts as wiring the coupling inside each multi-finger device as well,
+between its drain stripes and its own gate fingers. On gp, 114 fF of the 199 fF
+couples to pcasc (56 fF, inside the cascode XMCO), vdd and vss. On out, 170 fF of
+the 276 fF is the fringe between the plates of the Miller arrays, which adds to
+Cc.

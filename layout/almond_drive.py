@@ -297,7 +297,7 @@ class Layout:
                 placed[0].dx + placed[0].dev.x1, y - 0.3)
         straps = [s for p in placed for s in p.straps]
         hint = {n: v for p in placed for n, v in p.hint.items()}
-        riser_x = dict(riser_x or hint)
+        riser_x = {**hint, **(riser_x or {})}
         free = sorted({s[0] for s in straps} - set(riser_x))
         if free and width / len(free) < 0.75:
             fail(f"no room for {len(free)} risers over {width:.2f} um")
@@ -305,6 +305,9 @@ class Layout:
             riser_x[n] = grid(x + (i + 0.5) * width / len(free), 0.01)
             if hint:            # beside a narrow device's stripes, clear of them
                 riser_x[n] = grid(max(hint.values()) + 0.8 * (i + 1), 0.01)
+        xs = sorted(riser_x.values())
+        if any(b - a < 0.75 for a, b in zip(xs, xs[1:])):
+            fail(f"risers closer than 0.75 um over {placed[0].dev.cell.name}")
         for net, ys, x0, x1, t in straps:
             rx = riser_x[net]
             box(self.top, M2, min(x0, rx - 0.3), ys - t / 2, max(x1, rx + 0.3), ys + t / 2)
@@ -434,9 +437,11 @@ def main():
     L.row(nmos)
 
     def cascodes():
-        x = plain("XMPD1", "XMPD2", "XMRP")
-        L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in ("XMCM", "XMCO")])
-        plain("XMFP", "XMPO", x=x + width("XMCO"))
+        x = plain("XMPD1", "XMPD2")
+        end = x + cell["XMCO"].x1 - cell["XMCO"].x0        # gp and tl rise at the right end
+        L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in ("XMCM", "XMCO")],
+               {"gp": end - 1.0, "tl": end - 2.0})
+        plain("XMRP", "XMFP", "XMPO", x=x + width("XMCO"))
     L.row(cascodes)
 
     def sources():

@@ -24,7 +24,7 @@ PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out"]
 NWELL, M1, M2, M3, M4, M5 = (64, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)
 VIA = {1: (68, 44), 2: (69, 44), 3: (70, 44), 4: (71, 44)}
 METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
-GAP, PITCH, TRUNK = 2.5, 1.5, 3.4     # between items, between tracks, between trunks
+GAP, PITCH, TRUNK = 2.0, 1.3, 3.4     # between items, between tracks, between trunks
 
 
 def fail(msg):
@@ -293,8 +293,8 @@ class Layout:
             placed.append(Placed(self.top, dev, x + (width - (dev.x1 - dev.x0)) / 2, y, *wiring))
             y += dev.y1 - dev.y0 + 0.3
         if len(placed) > 1 and all("pfet" in p.dev.cell.name for p in placed):
-            box(self.top, NWELL, placed[0].dx + placed[0].dev.x0, self.y,
-                placed[0].dx + placed[0].dev.x1, y - 0.3)
+            box(self.top, NWELL, min(p.dx + p.dev.x0 for p in placed), self.y,
+                max(p.dx + p.dev.x1 for p in placed), y - 0.3)
         straps = [s for p in placed for s in p.straps]
         hint = {n: v for p in placed for n, v in p.hint.items()}
         riser_x = {**hint, **(riser_x or {})}
@@ -374,11 +374,15 @@ def main():
     def width(*names):
         return sum(cell[n].x1 - cell[n].x0 + GAP for n in names)
 
-    # row 0, Miller network: nulling resistors (dummy, XRP, XRN, dummy), then the two
-    # capacitor arrays side by side
+    # row 0: the bias generator's NMOS and the class-AB sinks on the left; on the right the
+    # Miller network, nulling resistors (dummy, XRP, XRN, dummy) and the two capacitor
+    # arrays side by side
     res, mim = cell["res"], cell["mim"]
+    small_n = ("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMPS", "XMND1", "XMND2")
+    right_n, right_p = ("XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO"), ("XMRP", "XMFP", "XMPO")
 
     def miller():
+        plain(*small_n)
         x = L.right - width("res") - 2 * (mim.x1 - mim.x0 + GAP)
         mid = [(p[0] + p[2]) / 2 for p in res.top]
         rx = {"gp": x - res.x0 + mid[1], "gn": x - res.x0 + mid[2], "vss": x + 1.0}
@@ -418,30 +422,31 @@ def main():
         via(top, 3, ends[0][0], L.y - 2.0)     # XRP to its capacitor array
         via(top, 3, ends[1][0], L.y - 4.0)     # XRN to its capacitor array
 
-    # the widest row sets the right edge, where the output and Miller devices sit
+    # the widest of the lower three rows sets the right edge, where the class-AB pair, the
+    # output devices and the Miller network line up
     pair, topc, mirror = cell["pair"], cell["top"], cell["mirror"]
-    L.right = max(width("XMCO") + width("XMPD1", "XMPD2", "XMRP", "XMFP", "XMPO"),
+    L.right = max(width("XMCO", "XMPD1", "XMPD2", *right_p),
                   width("XMTAIL") + pair.x1 - pair.x0,
                   topc.x1 - topc.x0,
-                  width("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMPS", "XMND1", "XMND2",
-                        "XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO") + mirror.x1 - mirror.x0)
+                  width(*right_n) + mirror.x1 - mirror.x0,
+                  width(*small_n, "res") + 2 * (mim.x1 - mim.x0 + GAP))
     L.row(miller)
 
     def nmos():
-        x = plain("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMPS", "XMND1", "XMND2")
-        n = int(dev["XMBO"]["nf"]) // 2
+        x, n = 0.0, int(dev["XMBO"]["nf"]) // 2
         drains = ["fo" if u % 2 == 0 else "fm" for u in range(2 * n)]
         L.item(x, [(mirror, array_wiring(len(mirror.stripes), "vss", drains, "ml"))])
-        x += mirror.x1 - mirror.x0 + GAP
-        plain("XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO", x=x)
+        plain(*right_n, x=L.right - width(*right_n))
     L.row(nmos)
 
     def cascodes():
-        x = plain("XMPD1", "XMPD2")
+        plain("XMPD1", "XMPD2")
+        x = L.right - width(*right_p)
+        plain(*right_p, x=x)
+        x -= width("XMCO")
         end = x + cell["XMCO"].x1 - cell["XMCO"].x0        # gp and tl rise at the right end
         L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in ("XMCM", "XMCO")],
                {"gp": end - 1.0, "tl": end - 2.0})
-        plain("XMRP", "XMFP", "XMPO", x=x + width("XMCO"))
     L.row(cascodes)
 
     def sources():
@@ -465,7 +470,12 @@ def main():
         L.item(x, rows)
     L.row(input_pair)
 
-    L.row(lambda: plain("XMP1", "XMP1C", "XMPA", "XMPB", "XMP4", "XMP4C", "XMP5", "XMP5C", "XMNS"))
+    def bias_pmos():    # each source under its cascode
+        x = 0.0
+        for names in (("XMP1", "XMP1C"), ("XMPA", "XMPB"), ("XMP4", "XMP4C"), ("XMP5", "XMP5C"), ("XMNS",)):
+            L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in names])
+            x += max(cell[n].x1 - cell[n].x0 for n in names) + GAP
+    L.row(bias_pmos)
 
     L.channels()
     tracks = L.tracks

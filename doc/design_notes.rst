@@ -132,12 +132,19 @@ Each failure below was met while closing the drawn core with
   riser.
 
 On the extracted core (``signoff run signoff/almond_core.toml``) the follower
-keeps 60.9 degrees of phase margin at ff_hot. The schematic with estimated wire
+keeps 60.8 degrees of phase margin at ff_hot. The schematic with estimated wire
 loads and the Miller capacitors as units gives 60.3 degrees there
 (``signoff sim signoff/almond.toml follower --corner ff_hot``). The extracted
 capacitance on gp, out and the bias nets is far above the estimates, because
 Magic counts as wiring the coupling inside each multi-finger device as well,
-between its drain stripes and its own gate fingers. On gp, 114 fF of the 199 fF
-couples to pcasc (56 fF, inside the cascode XMCO), vdd and vss. On out, 170 fF of
-the 276 fF is the fringe between the plates of the Miller arrays, which adds to
+between its drain stripes and its own gate fingers. On gp, 104 fF of the 185 fF
+couples to pcasc (53 fF, inside the cascode XMCO), vdd and vss. On out, 170 fF of
+the 277 fF is the fringe between the plates of the Miller arrays, which adds to
 Cc.
+
+The first cut that met DRC and LVS took 56,400 um2, with gp rising from the
+left end of the cascode stack. Rising gp and tl at the stack's right end, lining
+up the class-AB pair, the output devices and the Miller network at one right
+edge, moving the small NMOS beside the Miller network and stacking each bias
+PMOS source under its cascode brought the core to 48,500 um2 and gp from 199 fF
+to 185 fF, with the margin at ff_hot unchanged.

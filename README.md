@@ -97,8 +97,8 @@ Figures from `signoff run signoff/almond_core.toml` on the extracted layout.
 |---|---|
 | DRC, KLayout and Magic decks | no errors |
 | LVS | matched |
-| core area | 56,422 um2 (239.6 um x 235.5 um) |
-| phase margin, follower | 66.0 deg at tt, 60.9 deg at ff_hot (worst), at least 55 |
+| core area | 48,493 um2 (202.6 um x 239.4 um) |
+| phase margin, follower | 65.9 deg at tt, 60.8 deg at ff_hot (worst), at least 55 |
 | planted missing via on XRP | caught by LVS |
 
 ## Setting up and running

@@ -371,6 +371,10 @@ def main():
             x += d.x1 - d.x0 + GAP
         return x
 
+    def column(x, names, riser_x=None):
+        L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in names], riser_x)
+        return x + max(cell[n].x1 - cell[n].x0 for n in names) + GAP
+
     def width(*names):
         return sum(cell[n].x1 - cell[n].x0 + GAP for n in names)
 
@@ -422,7 +426,7 @@ def main():
         via(top, 3, ends[0][0], L.y - 2.0)     # XRP to its capacitor array
         via(top, 3, ends[1][0], L.y - 4.0)     # XRN to its capacitor array
 
-    # the widest of the lower three rows sets the right edge, where the class-AB pair, the
+    # the widest row under the bias PMOS sets the right edge, where the class-AB pair, the
     # output devices and the Miller network line up
     pair, topc, mirror = cell["pair"], cell["top"], cell["mirror"]
     L.right = max(width("XMCO", "XMPD1", "XMPD2", *right_p),
@@ -445,8 +449,7 @@ def main():
         plain(*right_p, x=x)
         x -= width("XMCO")
         end = x + cell["XMCO"].x1 - cell["XMCO"].x0        # gp and tl rise at the right end
-        L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in ("XMCM", "XMCO")],
-               {"gp": end - 1.0, "tl": end - 2.0})
+        column(x, ("XMCM", "XMCO"), {"gp": end - 1.0, "tl": end - 2.0})
     L.row(cascodes)
 
     def sources():
@@ -463,8 +466,8 @@ def main():
         n = int(dev["XM1"]["nf"]) // 2        # units of two fingers a row
         rows = []
         for r in range(4):
-            first = "fo" if r in (0, 3) else "fm"
-            drains = [first if u % 2 == 0 else ({"fo": "fm", "fm": "fo"}[first]) for u in range(n)]
+            a, b = ("fo", "fm") if r in (0, 3) else ("fm", "fo")
+            drains = [a if u % 2 == 0 else b for u in range(n)]
             rows.append((pair, array_wiring(len(pair.stripes), "tail", drains,
                                             {"fo": "inp"}, {"fm": "inn"})))
         L.item(x, rows)
@@ -473,8 +476,7 @@ def main():
     def bias_pmos():    # each source under its cascode
         x = 0.0
         for names in (("XMP1", "XMP1C"), ("XMPA", "XMPB"), ("XMP4", "XMP4C"), ("XMP5", "XMP5C"), ("XMNS",)):
-            L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in names])
-            x += max(cell[n].x1 - cell[n].x0 for n in names) + GAP
+            x = column(x, names)
     L.row(bias_pmos)
 
     L.channels()

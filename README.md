@@ -66,6 +66,10 @@ worst of the five corners of the same run.
 | THD at typical (stretch) | at most -80 dBc | -101.3 dBc | | tt only |
 | model against transistors, settling | at most 15% | not built | | |
 
+These figures predate the Miller capacitors' split into 15 x 15 um units for the
+layout. With the units, `signoff sim signoff/almond.toml follower` reads
+66.0 deg at tt and 60.3 deg at ff_hot on the schematic.
+
 The behavioural model is not built yet. The layout is drawn and its core is
 checked on its own (below), but the rows above are still judged on the
 schematic until signoff/almond.toml takes the layout. signoff/pending lists

@@ -12,7 +12,7 @@ SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: typ test check thd-floor gmid size corners mc $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: typ test check thd-floor gmid size corners mc layout layout-png pex $(BENCHES) $(SCHEMATIC_BENCHES)
 
 typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
@@ -27,7 +27,7 @@ test: $(VENV)/ready
 
 # Each configuration runs whole. A pending item leaves the verdict OPEN, which
 # exits 0, so only a real failure stops the job.
-check: test thd-floor
+check: test thd-floor layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
@@ -83,6 +83,21 @@ mc: $(VENV)/ready
 		--run build/mc/oppoint oppoint ss_cold $(MC_CORNER_SAMPLES) \
 		--run build/mc/oppoint oppoint ff_hot $(MC_CORNER_SAMPLES) || exit 1; \
 	echo "wrote doc/mc.rst and doc/plots/offset_hist.png"; exit $$status
+
+# The drawn core. The Tcl file draws each distinct device with the kit's generators,
+# at the sizes in cells/, and the script places and wires them.
+layout: $(VENV)/ready
+	python layout/almond_drive.py
+
+layout-png: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render.py
+
+# Extraction and the core's whole check, then its figures. The figures print
+# even when the check fails, and the target then fails with it.
+pex: layout
+	signoff extract signoff/almond_core.toml
+	@status=0; signoff run signoff/almond_core.toml || status=$$?; \
+	python layout/pex_report.py && exit $$status
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)

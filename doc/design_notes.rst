@@ -261,3 +261,46 @@ voltage came out about 20 to 26 mV low. The gmid tables now hold a second set
 of rows with the drain on the gate, and make size reads the diodes there. It
 now gives 117 uA and 177 uA at tt, within 7% of the bench, and the currents at
 the swing ends come from the same solve.
+
+Layout
+------
+
+Each failure below was met while closing the drawn core with
+``signoff extract signoff/almond_core.toml`` (LVS) and
+``signoff run signoff/almond_core.toml --only drc``.
+
+- The kit's MIM generator draws a 2 x 2 array as two columns that are not
+  joined inside the cell. Each column has its own top-plate strip and its own
+  bottom-plate strip on metal 4. We tapped one strip of each kind, and LVS found
+  two capacitors and three stray nets. Every strip is now tapped.
+- The lower ends of XRP and XRN sit at the same height. Wired as straps to the
+  channel like every other terminal, the two straps overlapped and shorted cp to
+  cn. They now run on their own metal-4 wires under the row, one level each.
+- Metal 1 on all four sides of each guard ring gave 284 contact spacing errors at
+  the ring corners. Only the top side carries metal 1 now.
+- Via centres off the 5 nm grid rounded to 0.205 um vias (via2.1a). Every shape
+  and every placement is now snapped to the grid.
+- Stacked PMOS rows with their own n-wells left 0.3 um notches (nwell.2a). One
+  n-well now covers the whole stack.
+- A via patch on the ring sat 0.06 um from a dummy's tie to the ring (m1.2), and
+  0.5 um metal-3 via patches on risers 0.78 um apart broke m3.2. The ring's top
+  side is now one metal-1 bar, and the via patches on metal 3 are as wide as the
+  riser.
+
+On the extracted core (``signoff run signoff/almond_core.toml``) the follower
+keeps 60.8 degrees of phase margin at ff_hot. The schematic with estimated wire
+loads and the Miller capacitors as units gives 60.3 degrees there
+(``signoff sim signoff/almond.toml follower --corner ff_hot``). The extracted
+capacitance on gp, out and the bias nets is far above the estimates, because
+Magic counts as wiring the coupling inside each multi-finger device as well,
+between its drain stripes and its own gate fingers. On gp, 104 fF of the 185 fF
+couples to pcasc (53 fF, inside the cascode XMCO), vdd and vss. On out, 170 fF of
+the 277 fF is the fringe between the plates of the Miller arrays, which adds to
+Cc.
+
+The first cut that met DRC and LVS took 56,400 um2, with gp rising from the
+left end of the cascode stack. Rising gp and tl at the stack's right end, lining
+up the class-AB pair, the output devices and the Miller network at one right
+edge, moving the small NMOS beside the Miller network and stacking each bias
+PMOS source under its cascode brought the core to 48,500 um2 and gp from 199 fF
+to 185 fF, with the margin at ff_hot unchanged.

@@ -39,7 +39,7 @@ input common mode is always 0.6 V.
 | almond_classab | floating class-AB pair, its replica and both translinear loops | vdd vss gp gn tl ml pbias nbias |
 | almond_output | common-source output pair | vdd vss gp gn out |
 | almond_miller | two 1.8 pF MIM capacitors with 1.6 kOhm nulling resistors | gp gn out vss |
-| almond_drive | top cell with estimated wire loads | vdd vss ibias inp inn out |
+| almond_drive | top cell, the one the layout is compared with; almond_drive_wires.spice adds estimated wire loads for schematic runs | vdd vss ibias inp inn out |
 
 Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 size beside the device.
@@ -72,12 +72,39 @@ At the crossings outside CI every row holds except the loaded gain with out
 0.2 V from the rail at fs, 1.62 V, 85 C (78.5 dB), which signoff/pending lists.
 doc/corners.rst and doc/mc.rst hold every figure of those runs.
 
-The behavioural model, the layout and the extracted figures are not built yet.
-signoff/pending lists them with every other open item.
+## Layout
+
+layout/almond_drive.py draws the whole core, bias generator included, into
+build/gds/almond_drive.gds. It reads each device's size from cells/, has the
+kit's Magic generators draw each distinct device once (layout/devices.tcl), and
+places and wires them by coordinate. Each row of devices has a channel of
+metal-4 tracks above it, one a net, that the terminals reach on metal 3, and
+nets that span rows join on metal-5 trunks.
+
+| Group | Drawing |
+|---|---|
+| input pair | four rows of 5 um fingers in a common-centroid pattern, a dummy at each row end, one n-well on the tail |
+| top sources, mirror | interdigitated two-finger units in shared diffusion, a dummy at each end |
+| Miller capacitors | two arrays of four 15 x 15 um units side by side |
+| nulling resistors | XRP and XRN side by side between two dummies |
+| class-AB PMOS | each in its own n-well on its source |
+| every device | its own guard ring, n-tap on the well's net or p-tap on vss |
+
+![layout](doc/plots/layout.png)
+
+Figures from `signoff run signoff/almond_core.toml` on the extracted layout.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic decks | no errors |
+| LVS | matched |
+| core area | 48,493 um2 (202.6 um x 239.4 um) |
+| phase margin, follower | 65.9 deg at tt, 60.8 deg at ff_hot (worst), at least 55 |
+| planted missing via on XRP | caught by LVS |
 
 ## Setting up and running
 
-The project needs ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT` and
+The project needs ngspice, OpenVAF, Magic, the SKY130 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command installed on the design machines. signoff judges
 every row of the specification at every corner. Only a last line of
 `SIGNOFF PASS` is signed off. While items stay in signoff/pending, the last line
@@ -97,11 +124,14 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make typ | every bench at the typical corner, one at a time |
 | make test | the measurement and sizing tests (pytest) |
 | make thd-floor | the THD bench on an ideal linear amplifier, which must read below -95 dBc |
-| make check | make test, make thd-floor, then signoff run, then prints signoff/pending |
+| make check | make test, make thd-floor, make layout, then signoff run, then prints signoff/pending |
 | make gmid | gm/ID, gm/gds and fT tables of the four MOS types at every corner, in build/gmid |
 | make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6) |
 | make corners | signoff run of every bench at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
 | make mc | 200 mismatch samples of the offset bench at tt and 30 of follower and oppoint at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
+| make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice |
+| make layout-png | doc/plots/layout.png from that GDS, with KLayout |
+| make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |
 
 ## Benches
 

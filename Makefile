@@ -16,7 +16,7 @@ JOBS ?= 4
 
 typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
-$(BENCHES): $(VENV)/ready
+$(BENCHES): $(VENV)/ready layout
 	signoff sim signoff/almond.toml $@ --corner tt
 
 $(SCHEMATIC_BENCHES): $(VENV)/ready
@@ -49,13 +49,15 @@ size: $(VENV)/ready
 
 # The report is written whatever the verdicts, so that misses are recorded too;
 # the target then fails if either run failed.
-corners: $(VENV)/ready
+corners: $(VENV)/ready layout
 	@status=0; \
 	signoff run -j $(JOBS) --out build/corners/almond signoff/almond.toml || status=1; \
+	signoff run -j $(JOBS) --out build/corners/rows_schematic sweeps/schematic.toml || status=1; \
 	signoff run -j $(JOBS) --out build/corners/schematic signoff/almond_schematic.toml || status=1; \
 	signoff run -j $(JOBS) --out build/corners/crossings sweeps/crossings.toml || status=1; \
 	python -m almond.corners_report --out doc/corners.rst \
 		--run signoff/almond.toml build/corners/almond \
+		--run sweeps/schematic.toml build/corners/rows_schematic \
 		--run signoff/almond_schematic.toml build/corners/schematic \
 		--run sweeps/crossings.toml build/corners/crossings || exit 1; \
 	echo "wrote doc/corners.rst"; exit $$status
@@ -65,7 +67,7 @@ MC_CORNER_SAMPLES := 30
 
 # make size exits 1 on any missed budget line, so its status is not taken here; the
 # report fails if the offset prediction is not in its output.
-mc: $(VENV)/ready
+mc: $(VENV)/ready layout
 	@test -d build/gmid || $(MAKE) gmid
 	@mkdir -p build/mc; python -m almond.size --corners tt > build/mc/size_tt.txt 2>&1 || true
 	@status=0; \

@@ -192,11 +192,11 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff", "sweeps"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff", "sweeps", "layout"],
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes to the circuit or benches" if dirty else "")
+    return f"commit {head}" + (" with uncommitted changes to the circuit, layout or benches" if dirty else "")
 
 
 def write(runs, out):
@@ -209,7 +209,8 @@ def write(runs, out):
     ]
     lines += paragraph(
         "make corners runs every bench of the sign-off configurations at their five "
-        "corners, then the shortest bench of each block at the crossings outside CI. "
+        "corners, the CI rows once more on the schematic with its estimated wire loads, "
+        "then the shortest bench of each block at the crossings outside CI. "
         f"The figures below come from those {len(runs)} runs at {commit()}. A crossing that "
         "misses a row stays here as missed until the circuit is fixed, and is "
         "listed in signoff/pending.")

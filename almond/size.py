@@ -64,9 +64,9 @@ DEVICES = {
     "nsrc": ("almond_classab", "XMNS", "pfet_01v8"),
     "po": ("almond_output", "XMPO", "pfet_01v8_lvt"),
     "no": ("almond_output", "XMNO", "nfet_01v8_lvt"),
-    "cp": ("almond_miller", "XCP", "cap_mim_m3_1"),
-    "cn": ("almond_miller", "XCN", "cap_mim_m3_1"),
 }
+# each Miller capacitor is drawn as an array of MIM units XCP1, XCP2 and so on
+CAPS = {"cp": ("almond_miller", "XCP"), "cn": ("almond_miller", "XCN")}
 # drain on gate, looked up in the diode rows of the tables
 DIODES = ("pd1", "pd2", "nd1", "nd2")
 PAIRS = (("pair", "pair_b"), ("top", "top_b"), ("mirror", "mirror_b"))
@@ -234,6 +234,15 @@ class Report:
             self.misses.append(f"{corner}: {label}: {value} {against}")
 
 
+def cap_units(cells, role):
+    cell, prefix = CAPS[role]
+    units = [d for (c, name), d in sorted(cells.items())
+             if c == cell and re.fullmatch(rf"{prefix}\d*", name)]
+    if not units:
+        raise SizeError(f"{cell} has no device {prefix} or {prefix}1, {prefix}2 and on in the cells")
+    return units
+
+
 def check_models(cells):
     bad = []
     for role, (cell, name, model) in DEVICES.items():
@@ -242,6 +251,10 @@ def check_models(cells):
             raise SizeError(f"{cell} has no device {name} in the cells")
         if d.model != model:
             bad.append(f"{name} in {cell} is {d.model}, the architecture has {model}")
+    for role in CAPS:
+        for d in cap_units(cells, role):
+            if d.model != "cap_mim_m3_1":
+                bad.append(f"{d.name} in {d.cell} is {d.model}, the architecture has cap_mim_m3_1")
     for a, b in PAIRS:
         da, db = (cells[DEVICES[r][:2]] for r in (a, b))
         if (da.model, da.w, da.l, da.nf) != (db.model, db.w, db.l, db.nf):
@@ -265,7 +278,7 @@ def corner_report(rep, k, cells, cc, gbw, cl):
 
     gm1 = k.gm("pair", i["pair"])
     rep.info("gm1", f"{u * gm1:.0f} uS at gm/ID {gm1 / i['pair']:.1f} /V")
-    rep.info("Cc, two cap_mim_m3_1", f"{cc * 1e12:.3f} pF")
+    rep.info("Cc, both Miller capacitors", f"{cc * 1e12:.3f} pF")
     g = gm1 / (2 * np.pi * cc)
     rep.budget(c.name, "GBW = gm1/(2 pi Cc)", f"{g / 1e6:.1f} MHz", f"at least {gbw / 1e6:g} MHz", g >= gbw)
     sr = i["tail"] / cc / 1e6
@@ -354,7 +367,7 @@ def main(argv=None):
         rep = Report()
         for c in corners:
             ca, dw = mim(os.environ["PDK_ROOT"], {"high": "high", "low": "low"}.get(c.cap, "nom"))
-            cc = sum(ca * (cells[r].w + dw) * (cells[r].l + dw) for r in ("cp", "cn"))
+            cc = sum(ca * (d.w + dw) * (d.l + dw) for r in CAPS for d in cap_units(found, r))
             rep.head("")
             corner_report(rep, Lookup(c, cells, args.gmid), cells, cc, gbw, cl)
             rep.info("MIM, from the kit's parameter files", f"{ca * 1e15:.3f} fF/um2, edges grow {dw:.3f} um")

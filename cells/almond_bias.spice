@@ -7,23 +7,23 @@ XMN1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=
 XMN2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMN3 pcasc ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* pbias, at the current density of the top sources and their cascodes
-XMP1 p1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=97.2 l=2.5 nf=10 ad=14.09 as=16.91 pd=100.1 ps=120.1
-XMP1C pbias pcasc p1 vdd sky130_fd_pr__pfet_01v8 w=83.3 l=2 nf=9 ad=13.42 as=13.42 pd=95.46 ps=95.46
+* pbias, at the current density and L of the top sources and their cascodes
+XMP1 p1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=3.5 nf=10 ad=19.72 as=23.66 pd=138.9 ps=166.7
+XMP1C pbias pcasc p1 vdd sky130_fd_pr__pfet_01v8 w=146 l=3.5 nf=10 ad=21.17 as=25.4 pd=148.9 ps=178.7
 
-* pcasc. PA in triode leaves the top sources 0.16 V, 0.14 to 0.18 V over the corners.
-XMPA pa pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPB pcasc pcasc pa vdd sky130_fd_pr__pfet_01v8 w=83.3 l=2 nf=9 ad=13.42 as=13.42 pd=95.46 ps=95.46
+* pcasc. PA in triode leaves the top sources 0.18 V at tt, 0.15 to 0.20 V over the corners.
+XMPA pa pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB pcasc pcasc pa vdd sky130_fd_pr__pfet_01v8 w=146 l=3.5 nf=10 ad=21.17 as=25.4 pd=148.9 ps=178.7
 
 * ncasc. NA in triode sets the mirror's drain voltage.
-XMP4 p4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=97.2 l=2.5 nf=10 ad=14.09 as=16.91 pd=100.1 ps=120.1
-XMP4C ncasc pcasc p4 vdd sky130_fd_pr__pfet_01v8 w=83.3 l=2 nf=9 ad=13.42 as=13.42 pd=95.46 ps=95.46
+XMP4 p4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=3.5 nf=10 ad=19.72 as=23.66 pd=138.9 ps=166.7
+XMP4C ncasc pcasc p4 vdd sky130_fd_pr__pfet_01v8 w=146 l=3.5 nf=10 ad=21.17 as=25.4 pd=148.9 ps=178.7
 XMNB ncasc ncasc na vss sky130_fd_pr__nfet_01v8 w=13.9 l=2 nf=2 ad=2.015 as=4.031 pd=14.48 ps=28.96
 XMNA na ncasc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nbias for the class-AB sink, same size as that sink
-XMP5 p5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=97.2 l=2.5 nf=10 ad=14.09 as=16.91 pd=100.1 ps=120.1
-XMP5C nbias pcasc p5 vdd sky130_fd_pr__pfet_01v8 w=83.3 l=2 nf=9 ad=13.42 as=13.42 pd=95.46 ps=95.46
+XMP5 p5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=3.5 nf=10 ad=19.72 as=23.66 pd=138.9 ps=166.7
+XMP5C nbias pcasc p5 vdd sky130_fd_pr__pfet_01v8 w=146 l=3.5 nf=10 ad=21.17 as=25.4 pd=148.9 ps=178.7
 XMN5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 .ends almond_bias

@@ -23,6 +23,6 @@ XMPS vbpab nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=
 * NMOS loop, 10 uA. ND1 is the output NMOS over 11, for about 130 uA there.
 XMND1 nd1 nd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XMND2 vbnab vbnab nd1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNS vbnab pbias vdd vdd sky130_fd_pr__pfet_01v8 w=97.2 l=2.5 nf=10 ad=14.09 as=16.91 pd=100.1 ps=120.1
+XMNS vbnab pbias vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=3.5 nf=10 ad=19.72 as=23.66 pd=138.9 ps=166.7
 
 .ends almond_classab

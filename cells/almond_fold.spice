@@ -3,21 +3,25 @@
 .subckt almond_fold vdd vss inp inn pbias pcasc ncasc gp gn tl ml
 
 * tail, 60 uA at the density of the top sources. No cascode, so 0.2 V is enough at ss_cold.
-XMTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=583 l=2.5 nf=58 ad=84.53 as=87.45 pd=599.8 ps=620.5
+* W is 5.82 times the pbias diode, not 6, since the diode sits at the top sources'
+* 0.18 V while the tail's larger Vds adds 3% through channel-length modulation.
+XMTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=792 l=3.5 nf=80 ad=114.8 as=117.7 pd=815.2 ps=835.6
 
 * input pair, 200 um2 each for offset, gm/ID near 13 at 30 uA.
 * The n-well sits on the common source, so the pair has no body effect.
 XM1 fo inp tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
 XM2 fm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
 
-* top sources, 72 uA, 1750 um2 for offset. Wide for a low saturation voltage,
-* since only 0.14 V to 0.18 V is left across them over the corners.
-XMTO to pbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=2.5 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.9
-XMTM tm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=2.5 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.9
+* top sources, 72 uA, 3430 um2 for offset. Wide for a low saturation voltage,
+* since only 0.15 V to 0.20 V is left across them over the corners. L = 3.5 um
+* holds the output resistance at gp, which sets the gain with out near vdd.
+XMTO to pbias vdd vdd sky130_fd_pr__pfet_01v8 w=980 l=3.5 nf=70 ad=142.1 as=146.2 pd=1000 ps=1029
+XMTM tm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=980 l=3.5 nf=70 ad=142.1 as=146.2 pd=1000 ps=1029
 
-* PMOS cascodes, wide, since they share 0.40 V under gp with the top sources when fast and hot
-XMCO gp pcasc to vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
-XMCM tl pcasc tm vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+* PMOS cascodes, wide, since they share 0.40 V under gp with the top sources when fast and hot.
+* Same L as the top sources, for the same reason.
+XMCO gp pcasc to vdd sky130_fd_pr__pfet_01v8 w=1050 l=3.5 nf=70 ad=152.2 as=156.6 pd=1070 ps=1101
+XMCM tl pcasc tm vdd sky130_fd_pr__pfet_01v8 w=1050 l=3.5 nf=70 ad=152.2 as=156.6 pd=1070 ps=1101
 
 * NMOS cascodes, L = 2 um for gain. Wider would pull the folding pole toward the GBW.
 XMNCO gn ncasc fo vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5

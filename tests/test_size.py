@@ -48,16 +48,23 @@ def test_present_sizes_pass():
     r = run("--cl", "5p", "--gbw", "12e6")
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"^size: all \d+ budget lines met$", r.stdout, re.M)
-    gm1 = math.log(10) / 0.2 * 30e-6
-    cc = 2 * 2.0e-15 * 30.15 ** 2
+    found = read_cells(ROOT / "cells")
+    dev = {name: d for (_, name), d in found.items()}
+    # 2.0 fF/um2 at tt, and each MIM edge grows 0.15 um
+    cc = sum(2.0e-15 * (d.w + 0.15) * (d.l + 0.15) for d in dev.values() if d.model == "cap_mim_m3_1")
+    assert cc == pytest.approx(3.6e-12, rel=0.03)
+    # uA, from W ratios to the 10 uA pbias diode
+    tail = 10 * dev["XMTAIL"].w / dev["XMP1"].w
+    top = 10 * dev["XMTO"].w / dev["XMP1"].w
+    gm1 = math.log(10) / 0.2 * tail / 2 * 1e-6
     assert figure(r.stdout, "gm1") == pytest.approx(1e6 * gm1, abs=0.5)
     assert figure(r.stdout, "GBW = gm1/(2 pi Cc)") == pytest.approx(gm1 / (2 * math.pi * cc) / 1e6, abs=0.05)
-    assert figure(r.stdout, "internal slew I_tail/Cc") == pytest.approx(10e-6 * 583 / 97.2 / cc / 1e6, abs=0.05)
-    pair = math.sqrt(2) * 10.9 / math.sqrt(140 * 1.4)
-    top = math.sqrt(2) * 5.9 / math.sqrt(700 * 2.5) * (9.21 * 72) / (11.51 * 30)
-    mirror = math.sqrt(2) * 3.4 / math.sqrt(200 * 2) * 102 / 30
+    assert figure(r.stdout, "internal slew I_tail/Cc") == pytest.approx(tail * 1e-6 / cc / 1e6, abs=0.05)
+    pair = math.sqrt(2) * 10.9 / math.sqrt(dev["XM1"].area)
+    top_share = math.sqrt(2) * 5.9 / math.sqrt(dev["XMTO"].area) * (9.21 * top) / (11.51 * tail / 2)
+    mirror = math.sqrt(2) * 3.4 / math.sqrt(dev["XMBO"].area) * (top + tail / 2) / (tail / 2)
     assert figure(r.stdout, "offset sigma, root sum of squares") == pytest.approx(
-        math.hypot(pair, top, mirror), abs=0.01)
+        math.hypot(pair, top_share, mirror), abs=0.01)
 
 
 def test_output_stage_solves_the_translinear_loops():
@@ -66,7 +73,7 @@ def test_output_stage_solves_the_translinear_loops():
     corner = next(c for c in size.read_corners(ROOT / "signoff" / "almond.limits.toml") if c.name == "tt")
     k = size.Lookup(corner, cells, TABLES)
     i = size.mirror_currents(cells)
-    assert 1e6 * i["tail"] == pytest.approx(10 * 583 / 97.2, rel=1e-6)
+    assert 1e6 * i["tail"] == pytest.approx(10 * cells["tail"].w / found["almond_bias", "XMP1"].w, rel=1e-6)
     r = size.output_stage(k, i, 0.9)
     # exponential devices: ID(PO) ID(FP) = W(PO) W(FP) ID(PD1) ID(PD2) / (W(PD1) W(PD2)), in uA and um
     assert 1e12 * r["po"] * r["fp"] == pytest.approx(210 * 36 * 10 * 10 / (17.5 * 10), rel=1e-3)
@@ -116,10 +123,10 @@ def test_malformed_table_fails(tmp_path):
 def test_table_without_the_cells_length_fails(tmp_path):
     shutil.copytree(TABLES, tmp_path / "gmid")
     path = tmp_path / "gmid" / "pfet_01v8_tt.csv"
-    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("2.5,")))
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("3.5,")))
     r = run(tables=tmp_path / "gmid")
     assert r.returncode == 1
-    assert "no rows for L = 2.5 um" in r.stderr
+    assert "no rows for L = 3.5 um" in r.stderr
 
 
 def test_missing_cell_fails(tmp_path):
@@ -134,7 +141,7 @@ def test_missing_cell_fails(tmp_path):
 def test_malformed_cell_fails(tmp_path):
     r = run(cells=cells_with(tmp_path, "cells_bad_number"))
     assert r.returncode == 1
-    assert re.search(r"almond_output\.spice:8: XMPO: w: not a SPICE number: '2l0'", r.stderr)
+    assert re.search(r"almond_output\.spice:9: XMPO: w: not a SPICE number: '3l0'", r.stderr)
 
 
 def test_bad_arguments_fail():

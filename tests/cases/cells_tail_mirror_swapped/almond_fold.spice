@@ -12,19 +12,19 @@ XM2 fm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4 nf=14 ad=20.3 as=23
 
 * top sources, 72 uA, 1750 um2 for offset. Wide for a low saturation voltage,
 * since only 0.14 V to 0.18 V is left across them over the corners.
-XMTO to pbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=2.5 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.9
-XMTM tm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=2.5 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.9
+XMTO to pbias vdd vdd sky130_fd_pr__pfet_01v8 w=980 l=3.5 nf=70 ad=142.1 as=146.2 pd=1000 ps=1029
+XMTM tm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=980 l=3.5 nf=70 ad=142.1 as=146.2 pd=1000 ps=1029
 
 * PMOS cascodes, wide, since they share 0.40 V under gp with the top sources when fast and hot
-XMCO gp pcasc to vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
-XMCM tl pcasc tm vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+XMCO gp pcasc to vdd sky130_fd_pr__pfet_01v8 w=1050 l=3.5 nf=70 ad=152.2 as=156.6 pd=1070 ps=1101
+XMCM tl pcasc tm vdd sky130_fd_pr__pfet_01v8 w=1050 l=3.5 nf=70 ad=152.2 as=156.6 pd=1070 ps=1101
 
 * NMOS cascodes, L = 2 um for gain. Wider would pull the folding pole toward the GBW.
 XMNCO gn ncasc fo vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 XMNCM ml ncasc fm vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * mirror, 102 uA, 400 um2, moderate inversion to stay saturated at 0.2 V
-XMBO fo ml vss vss sky130_fd_pr__pfet_01v8 w=583 l=2.5 nf=58 ad=84.53 as=87.45 pd=599.8 ps=620.5
+XMBO fo ml vss vss sky130_fd_pr__pfet_01v8 w=816 l=3.5 nf=80 ad=118.3 as=121.3 pd=839.2 ps=860.2
 XMBM fm ml vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 .ends almond_fold

@@ -41,7 +41,8 @@ def load_config(path):
     rows += config.get("spec", [])
     if not corners:
         raise ReportError(f"{path}: no [[corner]]")
-    return {"corners": corners, "rows": rows}
+    drawn = any("layout" in c for c in config.get("cell", []))
+    return {"corners": corners, "rows": rows, "drawn": drawn}
 
 
 def load_run(folder):
@@ -136,7 +137,9 @@ def section(config_path, folder, config, report, values):
     rows = {r["name"]: r for r in config["rows"]}
     title = f"``signoff run {config_path}``"
     lines = [title, "-" * len(title), ""]
-    netlists = sorted({v["netlist"] for v in values})
+    # signoff calls the netlist of a cell with a layout key the configured one
+    netlists = sorted({"extracted" if v["netlist"] == "configured" and config.get("drawn") else v["netlist"]
+                       for v in values})
     lines += paragraph(
         f"signoff {report['version']}, configuration {report['name']}, verdict "
         f"{report['verdict']}, run folder {folder}. Every figure is from the "

@@ -4,7 +4,8 @@ Design notes
 almond-drive was brought up block by block on the schematic at typical, then
 checked at the corners of the sign-off configuration. Each failure we met on the
 way is kept here with its cause and its fix. Figures are from the schematic, in
-plain ngspice decks or in the benches named, at the corner given.
+plain ngspice decks or in the benches named, at the corner given, unless a
+section names the extracted core.
 
 First quiescent point of the output stage
 -----------------------------------------
@@ -156,8 +157,8 @@ largest cost is gain_swing at ff_hot, which fell from 80.7 to 80.1 dB, so that
 row now holds by only 0.1 dB. The follower margin at ff_hot rose from 62.4 to
 63.1 degrees.
 
-Gain at the top of the swing when the PMOS is fast and hot (open)
------------------------------------------------------------------
+Gain at the top of the swing when the PMOS is fast and hot
+----------------------------------------------------------
 
 The kit's skewed corner fs speeds the pfet_01v8_lvt by 0.155 V of threshold,
 more than ff does (0.09 V). At fs, 1.62 V, 85 C the swing bench reads 78.5 dB
@@ -195,9 +196,81 @@ More quiescent current helps, but the best case still misses by 0.2 dB, raises
 the typical output current toward the top of the iq_out row and the power, and
 moves the diode that the planted fault narrows. A wider output PMOS lifts gp
 toward vdd and costs the bottom of the swing instead (the R4 case). So this is
-not an output sizing fix. The crossing stays listed as missed in
-signoff/pending (crossing_fs_hot) until the output stage or its class-AB
-control is reworked.
+not an output sizing fix. The crossing stayed listed as missed in
+signoff/pending until the first stage was reworked, in the section on the
+extracted core below, which raised it to 80.1 dB.
+
+Gain at the top of the swing on the extracted core
+--------------------------------------------------
+
+Once the cell had its layout key, ``signoff run signoff/almond.toml`` read
+gain_swing at 79.76 dB at ff_hot on the extracted netlist, with out at 1.42 V,
+against 80 dB and 80.11 dB on the schematic. Printing the operating point at
+that end of the swing bench showed where the first stage loses its output
+resistance. The NMOS side gives about 2.7 MOhm, the cascode's gm/gds of 91 over
+the mirror and the input device in parallel. The PMOS side gives about 12 MOhm,
+the cascode's gm/gds of 222 over a top source with only 0.18 V across it and a
+saturation voltage of 0.10 V, whose output conductance is 18 uS. We tried the
+following on the schematic with wire loads, each as ``signoff sim`` of the
+swing and follower benches at ff_hot, and the swing bench at fs, 1.62 V, 85 C
+of sweeps/crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Top, ff_hot
+     - Top, fs_hot
+     - Follower margin, ff_hot
+   * - as built
+     - 80.1 dB
+     - 78.5 dB
+     - 63.3 deg
+   * - NMOS cascodes 150/3
+     - 81.5 dB
+     -
+     - 56.0 deg
+   * - NMOS mirror 300/3
+     - 80.9 dB
+     -
+     - 53.2 deg
+   * - PMOS cascodes 900/3 or 1200/4
+     - 80.6 and 80.9 dB
+     -
+     - 63.1 and 63.0 deg
+   * - PMOS cascodes and top sources both at L = 3.5 um, bias generator unchanged
+     - 82.2 dB
+     - 81.1 dB
+     - 63.5 deg
+   * - the same with the bias replicas also at L = 3.5 um
+     - 81.0 dB
+     - 79.6 dB
+     - 62.6 deg
+   * - and PA at 8 um instead of 10 um
+     - 81.7 dB
+     - 80.3 dB
+     - 62.6 deg
+
+The longer NMOS devices cost the margin through the folding and mirror poles,
+so they were not kept. The PMOS side carries no signal, so its length costs no
+margin. With the bias replicas at the new length the top sources had 0.175 V
+across them and their output conductance rose, so PA was narrowed to give them
+0.15 V to 0.20 V over the corners (0.18 V at tt). At 7 um the bottom of the
+swing at fs_hot fell to 80.5 dB, and at 9 um the top there read 80.0 dB. We kept
+the last row. The tail row then read 6.6% at ff_cold, with 63.8 uA in the tail.
+The pbias diode sits at the top sources' 0.18 V while the tail has several
+times that across it, and the longer devices show it more. The tail went from
+6 to 5.82 times the diode (792 um), and the row reads 3.8% there.
+
+After the change ``make corners`` reads gain_swing at 81.2 dB at ff_hot on the
+extracted core and 81.6 dB on the schematic, and 80.1 dB at fs_hot on the
+schematic. Every other row holds at every corner and crossing. Three costs came
+with it. The core grew from 52,900 um2 to 92,900 um2. make size's offset
+prediction at tt is 1.61 mV, since the tail now carries 58 uA by its W ratio.
+The start-up time at ss_cold rose from 1.13 us to 2.70 us on the schematic
+(2.86 us extracted), still far inside the 10 us row. pbias now carries twice
+the gate area it had (11,500 um2 against 5,900 um2) for the 10 uA reference to
+charge. We have not traced the start-up further.
 
 Nulling resistor body
 ---------------------
@@ -246,6 +319,10 @@ the supply current peaks at 0.96 mA and the output dips close to 0 V for
 about 160 ns (1.49 us to 1.65 us at tt), while ncasc is still coming up; it
 reaches 0.5 V at 1.55 us. No row is
 missed, but a pin that must stay quiet at power-up would see the dip.
+
+Those figures predate the longer top sources of the section on the extracted
+core. Since then the startup row reads 2.16 us at tt and 2.70 us at ss_cold on
+the schematic (``make corners``). We have not looked at the dip again.
 
 Output current in make size
 ---------------------------

@@ -4,8 +4,12 @@ Design review
 The plan of almond-drive was reviewed before any circuit was drawn. The
 reviewers worked concrete cases through it by hand and reported the faults they
 could show. The plan was fixed, and each case below is covered by a bench of
-signoff/almond.toml or by a part of the work that is still to come. Figures are
-from ``signoff run signoff/almond.toml`` on the schematic, at the corner named.
+signoff/almond.toml or signoff/almond_schematic.toml, or by a part of the work
+that is still to come. Unless a case says otherwise, figures are from ``make
+corners`` at the commit that doc/corners.rst names, at the corner named. Rows of
+signoff/almond.toml are on the extracted core, with the schematic figure of
+sweeps/schematic.toml beside it where the two differ, and the device-level rows
+of signoff/almond_schematic.toml are on the schematic with estimated wire loads.
 
 Plan review
 -----------
@@ -24,13 +28,18 @@ Plan review
        sigma came to 1.9 to 2.1 mV and one seed in three of 30 samples would
        read over 2 mV.
      - blocks offset
-     - Pair at 140/1.4, top sources grown (now 1750 um2), mirror at 400 um2,
+     - Pair at 140/1.4, top sources grown (now 3430 um2), mirror at 400 um2,
        Cc of 3.6 pF. Design target 1.6 mV.
-     - offset row, 30 samples at tt: 1.39 mV. make mc, 200 samples at tt:
-       1.52 mV. make size, a first-order model on the schematic sizes and the
-       kit's gm/ID tables, gives gm ratios of 2.77 (top sources) and 4.51
-       (mirror) at tt and predicts 1.64 mV, 8% above the 200-sample run. It
-       misses the plan's 1.6 mV design target by 0.04 mV; the limit is 2 mV.
+     - offset row, 30 samples at tt: 1.55 mV extracted (1.29 mV schematic).
+       make mc, 200 samples at tt on the extracted core: 1.35 mV. The same 200
+       seeds on the schematic (``signoff sim signoff/almond.toml offset
+       --corner tt --samples 200 --schematic``) read 1.46 mV. make size, a
+       first-order model on the cells' sizes and the kit's gm/ID tables, gives
+       gm ratios of 2.77 (top sources) and 4.51 (mirror) at tt and predicts
+       1.61 mV. That is 10% above the schematic run and 20% above the extracted
+       one, outside the 15% asked for. It also misses the plan's 1.6 mV design
+       target by 0.01 mV, while the limit is 2 mV. Both stand in
+       signoff/pending (size_offset).
    * - R2
      - At ss_cold, with n-wells on vdd, the PMOS class-AB loop needed 1.75 V of
        1.62 V, the sink fell into triode and the output current fell
@@ -39,20 +48,20 @@ Plan review
      - Each PMOS of the loop in its own n-well on its source, in weak
        inversion, with one weak-inversion sink.
      - oppoint bench at every corner. Rows sat_margin (at least 50 mV) and
-       iq_out (within 40% of 126 uA). ss_cold: 60.9 mV and 85 uA. The sink
-       keeps 0.23 V there. pm at ss_cold: 70.7 deg. make corners runs the
-       crossings outside CI. At sf, 1.62 V, -40 C the loop first missed
-       (-8.1 mV), and a wider floating PMOS now gives 56.5 mV and 78.8 uA
-       there (design notes).
+       iq_out (76 to 176 uA). ss_cold: 75.3 mV and 84.1 uA. make size gives
+       the sink 216 mV of room there. pm at ss_cold: 70.0 deg extracted. make
+       corners runs the crossings outside CI. At sf, 1.62 V, -40 C the loop
+       first missed (-8.1 mV), and a wider floating PMOS now gives 56.6 mV and
+       77.9 uA there (design notes).
    * - R3
      - At ss_cold a cascoded tail was crushed, so the tail lost 15% on the
        falling edge and the slews differed.
      - costs slew_fall and ugb margin
      - One pfet_01v8 tail with no cascode, the pair's n-well on its common
        source.
-     - step at ss_cold: 17.0 and 13.7 V/us. tail bench, inn from 0.35 V to
-       0.85 V, row tail (at most 5% from 60 uA): 2.0% at ss_cold, 4.5% at
-       ff_cold.
+     - step at ss_cold, extracted: 17.5 and 12.6 V/us. tail bench, inn from
+       0.35 V to 0.85 V, row tail (at most 5% from 60 uA): 2.5% at ss_cold,
+       3.8% at ff_cold (worst).
    * - R4
      - At ff, 85 C, 1.62 V gp sits 0.33 V below vdd, the PMOS cascode falls
        into triode and the gain falls to 60 to 65 dB.
@@ -60,21 +69,23 @@ Plan review
      - 0.15 V each for the top source and its cascode, and ff_hot as a fifth
        CI corner.
      - Every row runs at ff_hot in CI. The first cut still read 63 dB there;
-       see the design notes. Now gain 88.2 dB at ff_hot, and 80.1 dB with out
-       0.2 V from the rail (row gain_swing). make size, from the schematic sizes and the kit's tables, gives the top source and its
-       cascode 102 + 101 mV of saturation voltage in the 391 mV under gp at
-       ff_hot, and 79 + 77 mV in 758 mV at ss_cold. The mirror and its cascode
-       take 110 + 125 mV of 517 mV under gn at ff_hot. At ss_cold the tail
-       takes 79 mV of 272 mV, and the PMOS loop sink has 149 mV, 1 mV short
-       of the 0.15 V the plan leaves it.
+       see the design notes. Now gain 88.8 dB at ff_hot extracted (89.1 dB
+       schematic), and 81.2 dB with out 0.2 V from the rail (row gain_swing,
+       81.6 dB schematic). make size, from the cells' sizes and the kit's
+       tables, gives the top source and its cascode 102 + 99 mV of saturation
+       voltage in the 420 mV under gp at ff_hot, and 78 + 76 mV in 775 mV at
+       ss_cold. The mirror and its cascode take 110 + 125 mV of 518 mV under
+       gn at ff_hot. At ss_cold the tail takes 78 mV of 274 mV, and the PMOS
+       loop sink has 216 mV against the 0.15 V the plan leaves it.
    * - R5
      - The lvt output PMOS at short L has a low Early voltage and 1 um NMOS
        cascodes give too little Rout1, which puts the worst corner on 80 dB.
      - blocks gain margin
      - Output PMOS at L of 0.5 um or more (now 1 um), NMOS cascodes and
        mirror at 2 um.
-     - gain at every corner: 88.2 dB or more. pm at every corner: 63.1 deg or
-       more (ff_hot), 65.2 deg at ff_cold. make gmid prints gm/gds at
+     - gain at every corner: 88.8 dB or more, extracted. pm at every corner:
+       63.4 deg or more (ff_hot), 65.3 deg at ff_cold, extracted. make gmid
+       prints gm/gds at
        gm/ID = 10 /V and half the supply across the device. Over the five
        corners pfet_01v8_lvt reads 13 to 15 at 0.35 um, 23 to 25 at 0.5 um, 70
        to 75 at 1 um and 154 to 163 at 2 um, and nfet_01v8 164 to 180 at
@@ -87,10 +98,13 @@ Plan review
        second-stage gain above 5, C1 under 1.5 pF. The gate capacitances at
        rest are 0.52 pF (PMOS) and 0.14 pF (NMOS), so C1 is near 0.9 pF with
        the junctions and wires, an estimate from the tt operating point.
-     - thd bench prints both output devices' margins and the second-stage gain
-       at both peaks. ss_hot top peak: PMOS 24.8 mV inside saturation, gain
-       9.1, THD -97.0 dBc. ss_cold: 81.8 mV, 15.4, -106.0 dBc. ff_hot:
-       11.2 mV, 8.5, -95.6 dBc.
+     - The thd_peaks bench of signoff/almond_schematic.toml prints the output
+       device's margin near its rail and the second-stage gain at both peaks,
+       rows peak_sat (at least 0 mV) and peak_a2 (at least 5), at 1.62 V. ss_hot:
+       25.2 mV inside saturation and a gain of 9.1, ss_cold 82.1 mV and 15.3,
+       ff_hot (worst) 11.6 mV and 8.5. The thd row on the extracted core reads
+       -95.6 dBc at ss_hot, -105.0 dBc at ss_cold and -93.8 dBc at ff_hot
+       (worst), against -96.5, -105.7 and -94.9 dBc on the schematic.
    * - R7
      - A model without input capacitance settles 30 to 36% away from the
        transistors in the step bench.
@@ -104,14 +118,16 @@ Plan review
        inside 1 us.
      - blocks the planted-fault part
      - Diode ten times too narrow, both Miller capacitors ten times too large.
-     - tests/faults/narrow_bias_diode.patch fails the power row: 2.46 mW at tt.
-       The Miller fault comes with the model and is not built yet.
+     - tests/faults/narrow_bias_diode.patch narrows the diode in cells/, so
+       the layout, which takes its sizes from there, is rebuilt with it. It
+       fails the power row on the extracted core, 2.43 mW at tt. The Miller
+       fault comes with the model and is not built yet.
    * - R9
      - The replica's NMOS is off, so both branches do not see the same
        voltages, and a 500 Ohm res_high_po at minimum width is mostly head.
      - cosmetic
      - Sentence corrected in the plan, nulling resistors 1.41 um wide.
-     - oppoint bench, row tl_gp (within 50 mV): 8.9 mV at tt, 34.3 mV at
+     - oppoint bench, row tl_gp (within 50 mV): 8.6 mV at tt, 34.1 mV at
        ss_cold. The nulling resistors are 1.41 um wide and 1.6 kOhm.
 
 Second review
@@ -137,4 +153,4 @@ Second review
        transistors' THD at 10 kHz, 1.2 Vpp before a sweep is recorded.
      - Not built yet. The rule stands in the model_settle row of
        signoff/pending. On the transistors the thd bench already prints the
-       second-stage gain at both peaks, 8.5 to 22.0 over the five corners.
+       second-stage gain at both peaks, 8.5 to 15.3 over the five corners (thd_peaks bench).

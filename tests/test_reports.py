@@ -35,6 +35,19 @@ def test_corners_status_is_signoffs(tmp_path):
     assert tl_gp.split("\n")[4].strip() == "- missed"
 
 
+def test_corners_names_a_drawn_cells_netlist_extracted(tmp_path):
+    config = tmp_path / "drawn.toml"
+    config.write_text(Path(CONFIG).read_text() + '\n[[cell]]\nname = "x"\nlayout = "x.gds"\n')
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "corners_run", folder)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",schematic", ",configured"))
+    out = tmp_path / "corners.rst"
+    corners_report.main(["--run", str(config), str(folder), "--out", str(out)])
+    text = " ".join(out.read_text().split())
+    assert "Every figure is from the extracted netlist" in text
+
+
 def test_corners_fails_when_signoff_and_limits_disagree(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "corners_run", folder)
@@ -78,8 +91,9 @@ def test_mc_counts_a_failed_sample(tmp_path):
 
 def test_mc_statistics_of_known_samples(tmp_path):
     text, _, _ = mc(tmp_path, 4)
-    row = text[text.index("   * - offset"):].split("\n")[4:9]
-    assert [cell.removeprefix("     - ") for cell in row] == ["1", "3", "4", "-2", "4"]
+    row = text[text.index("   * - offset"):].split("\n")[1:10]
+    assert [cell.removeprefix("     - ") for cell in row] == ["schematic", "tt", "offset_mv", "3 of 4",
+                                                              "1", "3", "4", "-2", "4"]
 
 
 def test_mc_missing_sample_folder_is_a_failure(tmp_path):

@@ -44,32 +44,38 @@ input common mode is always 0.6 V.
 Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 size beside the device.
 
-## Results at typical
+## Results
 
-Figures from `signoff run signoff/almond.toml` on the schematic, as `make
-corners` runs it (no layout is drawn yet), at tt, 1.8 V, 27 C, except THD at
-1.62 V. The worst corner is the worst of the five corners of the same run.
+Figures from `make corners` at the commit that doc/corners.rst names. The
+extracted column is `signoff run signoff/almond.toml`, which simulates the
+netlist that Magic extracts from the drawn core. The schematic column is the
+same rows run by sweeps/schematic.toml on the schematic with estimated wire
+loads. Typical is tt, 1.8 V, 27 C, and THD is at 1.62 V. The worst corner is
+the worst of the five corners, the same corner on both netlists.
 
-| Row | Limit | Typical | Worst | Worst at |
-|---|---|---|---|---|
-| loaded open-loop gain | at least 80 dB | 95.0 dB | 88.2 dB | ff_hot |
-| loaded gain, out 0.2 V from either rail | at least 80 dB | 89.2 dB | 80.1 dB | ff_hot |
-| unity-gain bandwidth | at least 8 MHz | 16.5 MHz | 13.6 MHz | ss_hot |
-| phase margin, follower | at least 55 deg | 69.4 deg | 63.1 deg | ff_hot |
-| THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -100.7 dBc | -95.6 dBc | ff_hot |
-| slew rate, rising | at least 10 V/us | 16.9 V/us | 14.8 V/us | ss_hot |
-| slew rate, falling | at least 10 V/us | 15.2 V/us | 13.1 V/us | ss_hot |
-| offset sigma, 30 samples | at most 2 mV | 1.39 mV | | tt only |
-| quiescent power | at most 1.1 mW | 0.83 mW | | tt only |
-| 0.1% settling, 0.5 V step | at most 1000 ns | 101 ns | 124 ns | ss_hot |
-| start-up | at most 10 us | 0.86 us | 1.13 us | ss_cold |
-| input noise at 100 kHz (stretch) | at most 25 nV/rtHz | 49.1 nV/rtHz | 54.0 nV/rtHz | ff_hot, missed |
-| THD at typical (stretch) | at most -80 dBc | -100.7 dBc | | tt only |
-| model against transistors, settling | at most 15% | not built | | |
+| Row | Limit | Typical, schematic | Typical, extracted | Worst, schematic | Worst, extracted | Worst at |
+|---|---|---|---|---|---|---|
+| loaded open-loop gain | at least 80 dB | 95.9 dB | 95.6 dB | 89.1 dB | 88.8 dB | ff_hot |
+| loaded gain, out 0.2 V from either rail | at least 80 dB | 90.6 dB | 90.3 dB | 81.6 dB | 81.2 dB | ff_hot |
+| unity-gain bandwidth | at least 8 MHz | 16.1 MHz | 14.7 MHz | 13.2 MHz | 12.1 MHz | ss_hot |
+| phase margin, follower | at least 55 deg | 69.6 deg | 69.3 deg | 63.1 deg | 63.4 deg | ff_hot |
+| THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -100.2 dBc | -99.3 dBc | -94.9 dBc | -93.8 dBc | ff_hot |
+| slew rate, rising | at least 10 V/us | 16.9 V/us | 16.7 V/us | 14.6 V/us | 14.3 V/us | ss_hot |
+| slew rate, falling | at least 10 V/us | 14.9 V/us | 13.9 V/us | 12.7 V/us | 11.9 V/us | ss_hot |
+| offset sigma, 30 samples | at most 2 mV | 1.29 mV | 1.55 mV | | | tt only |
+| quiescent power | at most 1.1 mW | 0.83 mW | 0.83 mW | | | tt only |
+| 0.1% settling, 0.5 V step | at most 1000 ns | 104 ns | 107 ns | 129 ns | 135 ns | ss_hot |
+| start-up | at most 10 us | 2.16 us | 2.29 us | 2.70 us | 2.86 us | ss_cold |
+| input noise at 100 kHz (stretch) | at most 25 nV/rtHz | 49.4 nV/rtHz | 51.3 nV/rtHz | 54.4 nV/rtHz | 56.7 nV/rtHz | ff_hot, missed |
+| THD at typical (stretch) | at most -80 dBc | -100.2 dBc | -99.3 dBc | | | tt only |
+| model against transistors, settling | at most 15% | not built | | | | |
 
-The 200-sample mismatch run of make mc gives an offset sigma of 1.52 mV at tt.
-At the crossings outside CI every row holds except the loaded gain with out
-0.2 V from the rail at fs, 1.62 V, 85 C (78.5 dB), which signoff/pending lists.
+The 200-sample mismatch run of make mc gives an offset sigma of 1.35 mV at tt
+on the extracted core. The device-level rows of signoff/almond_schematic.toml
+(saturation margins, output quiescent current, replica drain, tail current and
+the output devices at the THD peaks) hold at every corner on the schematic. At
+the eight crossings outside CI every row holds. The closest is the loaded gain
+with out 0.2 V from the rail at fs, 1.62 V, 85 C, 80.1 dB on the schematic.
 doc/corners.rst and doc/mc.rst hold every figure of those runs.
 
 ## Layout
@@ -92,19 +98,26 @@ nets that span rows join on metal-5 trunks.
 
 ![layout](doc/plots/layout.png)
 
-Figures from `signoff run signoff/almond_core.toml` on the extracted layout.
+Figures from `make pex`, which runs `signoff run signoff/almond_core.toml` on the
+extracted layout.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic decks | no errors |
 | LVS | matched |
-| core area | 48,493 um2 (202.6 um x 239.4 um) |
-| phase margin, follower | 65.9 deg at tt, 60.8 deg at ff_hot (worst), at least 55 |
+| core area | 92,866 um2 (348.7 um x 266.3 um) |
+| phase margin, follower | 69.3 deg at tt, 63.4 deg at ff_hot (worst), at least 55 |
 | planted missing via on XRP | caught by LVS |
+
+The extracted wiring capacitance is far above the estimates in
+cells/almond_drive_wires.spice, 310 fF against 15 fF on gp and 1.5 pF against
+30 fF on pbias, because Magic also counts the coupling inside each
+multi-finger device. make pex prints the whole table. The schematic
+configurations keep the estimates.
 
 ## Setting up and running
 
-The project needs ngspice, OpenVAF, Magic, the SKY130 kit under `$PDK_ROOT` and
+The project needs ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command installed on the design machines. signoff judges
 every row of the specification at every corner. Only a last line of
 `SIGNOFF PASS` is signed off. While items stay in signoff/pending, the last line
@@ -124,14 +137,26 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make typ | every bench at the typical corner, one at a time |
 | make test | the measurement and sizing tests (pytest) |
 | make thd-floor | the THD bench on an ideal linear amplifier, which must read below -95 dBc |
-| make check | make test, make thd-floor, make layout, then signoff run, then prints signoff/pending |
+| make check | make test, make thd-floor, make layout, then signoff run on every configuration in signoff/, then prints signoff/pending |
 | make gmid | gm/ID, gm/gds and fT tables of the four MOS types at every corner, in build/gmid |
 | make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6) |
-| make corners | signoff run of every bench at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
-| make mc | 200 mismatch samples of the offset bench at tt and 30 of follower and oppoint at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
+| make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
+| make mc | make layout, then 200 mismatch samples of the offset bench at tt and 30 of follower (both extracted) and oppoint (schematic) at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
 | make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice |
 | make layout-png | doc/plots/layout.png from that GDS, with KLayout |
 | make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |
+
+## Configurations
+
+| File | Netlist | What it judges |
+|---|---|---|
+| signoff/almond.toml | extracted core | every row of the specification at its corners, gain_swing, and the narrow bias diode fault |
+| signoff/almond_schematic.toml | schematic with wire loads | rows of our own that read devices by name, which the extracted netlist renumbers |
+| signoff/almond_core.toml | extracted core | DRC in both decks, LVS, the follower's phase margin, and the missing via fault |
+| sweeps/schematic.toml | schematic with wire loads | the rows of signoff/almond.toml, for the schematic column of make corners |
+| sweeps/crossings.toml | schematic with wire loads | the shortest bench of each block at eight crossings outside CI |
+
+CI runs the three files in signoff/. make corners runs the two in sweeps/.
 
 ## Benches
 
@@ -145,7 +170,8 @@ measured by almond/measure.py from wrdata files, as the benches' post scripts.
 | openloop | gain_db, ugb_mhz |
 | follower | pm_deg by Tian's two-injection method |
 | step | slew_rise_v_us, slew_fall_v_us, settle_ns |
-| thd | thd_dbc, and the output devices' saturation margins and second-stage gain at both peaks |
+| thd | thd_dbc |
+| thd_peaks | the output device's saturation margin near its rail and the second-stage gain at both peaks of the thd sine |
 | offset | offset_mv, one mismatch sample a run |
 | power | power_mw, startup_us |
 | noise | noise_nv |

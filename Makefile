@@ -12,7 +12,7 @@ SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: typ test check thd-floor gmid size corners mc layout layout-png pex $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: typ test check thd-floor gmid size corners mc layout layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
 
 typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
@@ -27,7 +27,7 @@ test: $(VENV)/ready
 
 # Each configuration runs whole. A pending item leaves the verdict OPEN, which
 # exits 0, so only a real failure stops the job.
-check: test thd-floor layout
+check: test thd-floor layout build/model/almond_drive.osdi
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
@@ -100,6 +100,14 @@ pex: layout
 	signoff extract signoff/almond_core.toml
 	@status=0; signoff run signoff/almond_core.toml || status=$$?; \
 	python layout/pex_report.py && exit $$status
+
+# The behavioural model, compiled, then fitted and compared at tt by the model bench
+model: $(VENV)/ready layout build/model/almond_drive.osdi
+	signoff sim signoff/almond.toml model --corner tt
+
+build/model/almond_drive.osdi: model/almond_drive.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)

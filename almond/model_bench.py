@@ -1,0 +1,468 @@
+"""The model bench: fit the behavioural model to the transistors at one corner, then compare.
+
+    python3 -m almond.model_bench
+
+signoff runs it as a command bench at each corner, from the project's root,
+with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CAP
+set. It simulates the cell through those files in the standard network of
+benches/standard.spice:
+
+- an operating point and the loaded open-loop response, for the gain, the poles
+  and the phase at unity gain;
+- the input admittance at 1 MHz with the loop opened by an inductor, for the
+  input capacitances;
+- a DC sweep of the closed loop over the whole output range, for the output
+  stage's static transfer and the output limits;
+- a 0.5 V step up and down, for the slew limits and the settling time;
+- the thd bench.
+
+It fits the parameters of model/almond_drive.va (compiled into
+build/model/almond_drive.osdi by make model), runs the model in the same step,
+openloop and thd decks, and prints the figures as "name = number". The fitted
+parameters also go to fit.json in SIGNOFF_DIR. Any failure exits with status 1
+and a message.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from almond import measure
+from almond.model_fit import FitError, fit_miller, fit_small_signal, fit_stage, load, unity
+from almond.size import SizeError, mim
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build" / "model" / "almond_drive.osdi"
+STANDARD = ROOT / "benches" / "standard.spice"
+THD = ROOT / "benches" / "thd.spice"
+RL, CL, RSRC = 20e3, 5e-12, 1e3
+# The step is the step bench's, with each level held 4 us, so that an amplifier
+# ten times slower than this one still settles inside its half of the record.
+STEP = """
+.param vstep = {0.5*21/20}
+vdd vdd 0 {vdd}
+vsrc src 0 pulse({vin_dc + vstep/2} {vin_dc - vstep/2} 0.2u 5n 5n 3.995u 8u)
+.control
+save src out
+tran 1n 8.2u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata step.data v(src) v(out)
+.endc
+.end
+"""
+OPENLOOP = """
+vdd vdd 0 {vdd}
+vsrc src 0 dc {vin_dc} ac 1
+.control
+save out inp inn a src xdut.gp xdut.gn vdd#branch
+op
+let vg = (v(xdut.gp) + v(xdut.gn))/2
+let isup = -i(vdd)
+let vinn = v(inn)
+let vout = v(out)
+let ifb = (v(a) - v(src))/1e3
+print vg isup vinn vout ifb
+ac dec 40 1 1e9
+let h = v(out)/(v(inp) - v(inn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.data h
+.endc
+.end
+"""
+OPENLOOP_MODEL = OPENLOOP.replace(" xdut.gp xdut.gn", "").replace(
+    "let vg = (v(xdut.gp) + v(xdut.gn))/2\n", "").replace("print vg isup", "print isup")
+# The sweep takes out past both rails, as a ramp of 200 us that is slow enough
+# to be static (DC sweeps of the extracted netlist fall back on gmin stepping at
+# every point). The current into the network is out/20k plus the current
+# through the 1 kOhm, which the feedback resistor carries.
+SWEEP = """
+vdd vdd 0 {vdd}
+vsrc src 0 pwl(0 %(lo).6g 10u %(lo).6g 210u %(hi).6g)
+.control
+save out xdut.gp xdut.gn a src
+tran 0.2u 210u 0 0.2u
+let vg = (v(xdut.gp) + v(xdut.gn))/2
+let iout = v(out)/%(rl)g + (v(a) - v(src))/%(rsrc)g
+set wr_singlescale
+set wr_vecnames
+wrdata dc.data v(out) vg iout
+.endc
+.end
+"""
+# The output stage with out held at its quiescent level vq. The current-controlled
+# source closes a slow loop from the held output's current to inn, so that the
+# ramp of vset sweeps that current from 1 mA out to 1 mA in, smoothly, where a
+# sweep of inn alone would cross the whole gate range in a few microvolts.
+STAGE = """
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+vinp inp 0 0.6
+vset set 0 pwl(0 0.5 10u 0.5 210u 0.7)
+hloop inn set vhold 100
+vhold out 0 %(vq).6g
+xdut vdd 0 ibias inp inn out almond_drive
+.control
+save xdut.gp xdut.gn vhold#branch
+tran 0.2u 210u 0 0.2u
+let vg = (v(xdut.gp) + v(xdut.gn))/2
+let iout = i(vhold)
+set wr_singlescale
+set wr_vecnames
+wrdata stage.data vg iout
+.endc
+.end
+"""
+# The open-loop gain at 100 kHz with out at 25 levels from rail to rail, for the
+# Miller capacitance's rise near the rails.
+MILLER = """
+vdd vdd 0 {vdd}
+vsrc src 0 dc {vin_dc} ac 1
+.control
+save out inp inn
+foreach level %(levels)s
+alter vsrc dc = $level
+op
+let vo = v(out)
+print vo
+ac lin 1 1e5 1e5
+let gain = abs(v(out)/(v(inp) - v(inn)))
+print gain
+end
+.endc
+.end
+"""
+# The inductor holds the DC point of the closed loop and opens the loop above a
+# few hertz; the 1 uF capacitor then drives inn from vdrv. A larger one leaves
+# too small a voltage across it for the solver to resolve the current.
+ADMITTANCE = """
+vdd vdd 0 {vdd}
+vsrc src 0 dc {vin_dc}
+lbreak inn inn_dut 1e3
+cdrive inn_dut drv 1u
+vdrv drv 0 dc 0 ac 1
+.control
+save inn_dut inp vdrv#branch vinp#branch
+ac lin 1 1e6 1e6
+let yn = -i(vdrv)/v(inn_dut)
+let ypn = -i(vinp)/v(inn_dut)
+print real(yn) imag(yn) real(ypn) imag(ypn)
+alter vdrv acmag = 0
+alter vinp acmag = 1
+ac lin 1 1e6 1e6
+let yp = -i(vinp)/v(inp)
+print real(yp) imag(yp)
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; signoff runs this bench")
+    return value
+
+
+def spiceinit(folder):
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+
+def run(folder, name, text):
+    """One ngspice run in its own folder; its printed 'name = value' lines as floats."""
+    d = folder / name
+    d.mkdir(parents=True, exist_ok=True)
+    spiceinit(d)
+    (d / "run.sp").write_text(text)
+    try:
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past 30 minutes") from None
+    (d / "run.log").write_text(p.stdout + p.stderr)
+    bad = [line for line in (p.stdout + p.stderr).splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation(s) aborted" in line
+           or "could not find a valid modelname" in line]
+    if p.returncode or bad:
+        raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'status {p.returncode}'}); "
+                         f"see {d / 'run.log'}")
+    values = {}
+    for line in p.stdout.splitlines():
+        m = re.match(r"^\s*([\w()]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            values[m.group(1)] = float(m.group(2))
+    return d, values
+
+
+def wrdata(path, ncols):
+    try:
+        return measure.read_wrdata(path, ncols)
+    except measure.MeasureError as e:
+        raise BenchError(str(e)) from None
+    except OSError as e:
+        raise BenchError(f"cannot read {path}: {e.strerror}") from None
+
+
+def complex_wrdata(path):
+    """freq and one complex vector from wrdata with wr_singlescale."""
+    with open(path) as f:
+        lines = [line.split() for line in f.read().splitlines()[1:] if line.strip()]
+    try:
+        data = np.array(lines, dtype=float)
+    except ValueError:
+        raise BenchError(f"{path}: unreadable rows") from None
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10:
+        raise BenchError(f"{path}: expected frequency, real and imaginary columns")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def need(values, names, what):
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError(f"{what}: ngspice printed no {', '.join(missing)}")
+    return [values[n] for n in names]
+
+
+DUT = "xdut vdd 0 ibias inp inn out almond_drive"
+
+
+def network(inn="inn"):
+    """The standard network, with the cell's inverting input on the node given."""
+    text = STANDARD.read_text()
+    if text.count(DUT) != 1:
+        raise BenchError(f"{STANDARD}: no line '{DUT}'")
+    return text.replace(DUT, DUT.replace(" inn ", f" {inn} "))
+
+
+def transistor_deck(header, netlist, body, inn="inn"):
+    return (f"* almond-drive model bench, transistors\n.include {header}\n.include {netlist}\n"
+            f"{network(inn)}\n{body}")
+
+
+def model_card(p):
+    words = " ".join(f"{k}={v:.10g}" for k, v in p.items())
+    return (".subckt almond_drive vdd vss ibias inp inn out\n"
+            "nmodel vdd vss ibias inp inn out almond_fit\n.ends\n"
+            f".model almond_fit almond_drive {words}\n")
+
+
+def model_deck(header, params, body):
+    control = f".control\npre_osdi {OSDI}\n.endc\n"
+    return (f"* almond-drive model bench, model\n{control}.include {header}\n{model_card(params)}"
+            f"{network()}\n{body}")
+
+
+def stage_deck(header, netlist, vq):
+    return f"* almond-drive model bench, output stage\n.include {header}\n.include {netlist}\n{STAGE % {'vq': vq}}"
+
+
+def thd_body():
+    return THD.read_text().replace(".include standard.spice\n", "")
+
+
+def mim_cc(netlist, cap):
+    """Miller capacitance: every MIM unit with a plate on out, from the kit's area capacitance."""
+    try:
+        ca, dw = mim(os.environ.get("PDK_ROOT", "/opt/pdk"), {"high": "high", "low": "low"}.get(cap, "nom"))
+    except SizeError as e:
+        raise BenchError(str(e)) from None
+    total = 0.0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0][0] in "xX" and "sky130_fd_pr__cap_mim_m3_1" in words and "out" in words[1:3]:
+            par = dict(w.split("=", 1) for w in words if "=" in w)
+            try:
+                total += ca * (float(par["w"]) + dw) * (float(par["l"]) + dw) * float(par.get("m", 1))
+            except (KeyError, ValueError):
+                raise BenchError(f"{netlist}: MIM line without w and l: {line.strip()}") from None
+    if total <= 0:
+        raise BenchError(f"{netlist}: no MIM capacitor has a plate on out")
+    return total
+
+
+def step_figures(folder):
+    t, src, out = wrdata(folder / "step.data", 3).T
+    try:
+        return measure.step(t, src, out)
+    except measure.MeasureError as e:
+        raise BenchError(f"{folder.name}: {e}") from None
+
+
+def thd_figure(folder):
+    t, out = wrdata(folder / "thd.data", 2).T
+    try:
+        return measure.thd(t, out, 10e3)["thd_dbc"]
+    except measure.MeasureError as e:
+        raise BenchError(f"{folder.name}: {e}") from None
+
+
+def fit(folder, header, netlist, vdd, cap):
+    """Parameters of the model from the transistors, and the transistors' own figures."""
+    tr = {}
+    d, op = run(folder, "tr_openloop", transistor_deck(header, netlist, OPENLOOP))
+    vg0, isup, vinn, vout0, ifb = need(op, ["vg", "isup", "vinn", "vout", "ifb"], "operating point")
+    f, h = complex_wrdata(d / "ac.data")
+    tr["gain_db"] = 20 * np.log10(abs(h[0]))
+    tr["ugb_mhz"] = unity(f, h)[0] / 1e6
+
+    vin_dc = 0.6 - (vdd / 2 - 0.6) * 21 / 20
+    span = (vdd / 2 + 0.1) * 21 / 20
+    d, _ = run(folder, "tr_sweep", transistor_deck(header, netlist, SWEEP % {
+        "lo": vin_dc - span, "hi": vin_dc + span, "rl": RL, "rsrc": RSRC}))
+    t, out, vg, iout = wrdata(d / "dc.data", 4).T
+    ramp = t >= 10e-6
+    out, vg, iout = out[ramp], vg[ramp], iout[ramp]
+    vout_lo, vout_hi = float(out.min()), float(out.max())
+    if vout_hi - vout_lo < 0.5 * vdd:
+        raise BenchError(f"static transfer: out spans only {vout_lo:.3f} V to {vout_hi:.3f} V")
+    d, _ = run(folder, "tr_stage", stage_deck(header, netlist, vout0))
+    t, svg, si = wrdata(d / "stage.data", 3).T
+    ramp = t >= 10e-6
+    try:
+        vscale, coef, qscale, qcoef, fitted = fit_stage((out, vg, iout), (svg[ramp], si[ramp]), vg0, vout0)
+    except FitError as e:
+        raise BenchError(str(e)) from None
+    slope = np.polynomial.polynomial.polyder
+    g2 = np.polynomial.polynomial.polyval(0.0, slope(coef)) / vscale
+    gq = np.polynomial.polynomial.polyval(0.0, slope(qcoef)) / qscale
+    rf = (vout0 - vinn) / ifb
+    if not 5e3 < rf < 80e3:
+        raise BenchError(f"feedback resistor reads {rf:.4g} Ohm from the sweep, not near 20 kOhm")
+
+    cc = mim_cc(netlist, cap)
+    try:
+        ss = fit_small_signal(f, h, cc, g2, load(RL, CL, rf), gq)
+    except FitError as e:
+        raise BenchError(str(e)) from None
+
+    targets = np.linspace(vout_lo + 0.08, vout_hi - 0.08, 25)
+    levels = " ".join(f"{vin_dc - (v - vdd / 2) * 21 / 20:.6g}" for v in targets)
+    d, got = run(folder, "tr_miller", transistor_deck(header, netlist, MILLER % {"levels": levels}))
+    text = (d / "run.log").read_text()
+    vo = [float(x) for x in re.findall(r"^vo\s*=\s*(\S+)", text, re.M)]
+    gain = [float(x) for x in re.findall(r"^gain\s*=\s*(\S+)", text, re.M)]
+    if len(vo) != len(targets) or len(gain) != len(targets):
+        raise BenchError(f"tr_miller: {len(vo)} levels and {len(gain)} gains for {len(targets)} points")
+    try:
+        mh, ml, yrange = fit_miller(vo, gain, vout0)
+    except FitError as e:
+        raise BenchError(str(e)) from None
+
+    _, y = run(folder, "tr_admittance", transistor_deck(header, netlist, ADMITTANCE, inn="inn_dut"))
+    w = 2 * np.pi * 1e6
+    ryn, iyn, rypn, iypn, ryp, iyp = need(
+        y, ["real(yn)", "imag(yn)", "real(ypn)", "imag(ypn)", "real(yp)", "imag(yp)"], "input admittance")
+    cin_d = max(-iypn / w, 0.0)
+    cin_n = max(iyn / w - cin_d, 0.0)
+    cin_p = max(iyp / w - cin_d, 0.0)
+
+    d, _ = run(folder, "tr_step", transistor_deck(header, netlist, STEP))
+    tr.update(step_figures(d))
+    d, _ = run(folder, "tr_thd", transistor_deck(header, netlist, thd_body()))
+    tr["thd_dbc"] = thd_figure(d)
+
+    params = {
+        "cin_p": cin_p, "cin_n": cin_n, "cin_d": cin_d,
+        "gm1": ss.gm1, "i_rise": tr["slew_rise_v_us"] * 1e6 * cc, "i_fall": tr["slew_fall_v_us"] * 1e6 * cc,
+        "fp2": ss.fp2, "r1": ss.r1, "c1": ss.c1, "vg0": vg0, "cc": cc, "vscale": vscale,
+        **{f"p{k}": float(c) for k, c in enumerate(coef)},
+        "vq": vout0, "qscale": qscale, **{f"q{k}": float(c) for k, c in enumerate(qcoef)},
+        **{f"mh{k}": c for k, c in enumerate(mh)}, **{f"ml{k}": c for k, c in enumerate(ml)},
+        "ymin": yrange[0], "ymax": yrange[1],
+        "vout_lo": vout_lo, "vout_hi": vout_hi,
+        "iq": max(isup - 10e-6 - float(coef[0] + qcoef[0]), 0.0),
+    }
+    return params, tr, {"feedback_ohm": rf, "polynomial_from_v": fitted[0], "polynomial_to_v": fitted[1]}
+
+
+def tune_slew(folder, header, params, tr, rounds=8):
+    """Set each side's current limit so that the model's step slews as the transistors' does.
+
+    The slew does not scale in proportion to the limit, since the step is only
+    partly slewed, so each side takes secant steps on log slew against log
+    current, from the first guess of slew times cc.
+    """
+    tried = {"rise": [], "fall": []}
+    for k in range(rounds):
+        d, _ = run(folder, f"model_step_{k}", model_deck(header, params, STEP))
+        got = step_figures(d)
+        done = True
+        for side in ("rise", "fall"):
+            key, want = f"i_{side}", tr[f"slew_{side}_v_us"]
+            tried[side].append((np.log(params[key]), np.log(got[f"slew_{side}_v_us"])))
+            miss = np.log(want) - tried[side][-1][1]
+            if abs(miss) > 0.005:
+                done = False
+                slope = 1.0
+                if len(tried[side]) > 1:
+                    (x0, y0), (x1, y1) = tried[side][-2:]
+                    if x1 != x0:
+                        slope = float(np.clip((y1 - y0) / (x1 - x0), 0.1, 2.0))
+                params[key] = float(np.exp(tried[side][-1][0] + miss / slope))
+        if done:
+            return got
+    raise BenchError(f"the model's slews did not reach the transistors' {tr['slew_rise_v_us']:.4g} and "
+                     f"{tr['slew_fall_v_us']:.4g} V/us in {rounds} steps; see {folder}")
+
+
+def main():
+    try:
+        folder = Path(env("SIGNOFF_DIR"))
+        header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        vdd = float(env("SIGNOFF_VDD"))
+        cap = os.environ.get("SIGNOFF_CAP", "typ")
+        if not OSDI.exists():
+            raise BenchError(f"{OSDI} is missing: run make model")
+        params, tr, info = fit(folder, header, netlist, vdd, cap)
+        model = tune_slew(folder, header, params, tr)
+        d, _ = run(folder, "model_openloop", model_deck(header, params, OPENLOOP_MODEL))
+        f, h = complex_wrdata(d / "ac.data")
+        ugb, phase = unity(f, h)
+        d, _ = run(folder, "model_thd", model_deck(header, params, thd_body()))
+        thd_model = thd_figure(d)
+    except (BenchError, FitError) as e:
+        sys.exit(f"model_bench: {e}")
+
+    figures = {
+        "settle_error_pct": 100 * abs(model["settle_ns"] - tr["settle_ns"]) / tr["settle_ns"],
+        "settle_model_ns": model["settle_ns"],
+        "settle_tr_ns": tr["settle_ns"],
+        "ugb_mhz": ugb / 1e6,
+        "gain_db": 20 * np.log10(abs(h[0])),
+        "slew_rise_v_us": model["slew_rise_v_us"],
+        "slew_fall_v_us": model["slew_fall_v_us"],
+        "thd_model_dbc": thd_model,
+        "thd_tr_dbc": tr["thd_dbc"],
+        "thd_error_db": abs(thd_model - tr["thd_dbc"]),
+        "ugb_tr_mhz": tr["ugb_mhz"],
+        "gain_tr_db": tr["gain_db"],
+        "gm1_ma_v": params["gm1"] * 1e3,
+        "r1_mohm": params["r1"] / 1e6,
+        "c1_pf": params["c1"] * 1e12,
+        "cc_pf": params["cc"] * 1e12,
+        "fp2_mhz": params["fp2"] / 1e6,
+        "cin_p_ff": params["cin_p"] * 1e15,
+        "cin_n_ff": params["cin_n"] * 1e15,
+        "cin_d_ff": params["cin_d"] * 1e15,
+        "i_rise_ua": params["i_rise"] * 1e6,
+        "i_fall_ua": params["i_fall"] * 1e6,
+    }
+    (folder / "fit.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "params": params,
+         "figures": figures, **info}, indent=1) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:#.6g}")
+
+
+if __name__ == "__main__":
+    main()

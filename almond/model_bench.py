@@ -19,12 +19,15 @@ benches/standard.spice:
 It fits the parameters of model/almond_drive.va (compiled into
 build/model/almond_drive.osdi by make model), runs the model in the same step,
 openloop and thd decks, and prints the figures as "name = number". The fitted
-parameters also go to fit.json in SIGNOFF_DIR. Any failure exits with status 1
-and a message.
+parameters also go to fit.json in SIGNOFF_DIR. The records that the datasheet
+plots stay beside it: tr_openloop/ac.data (the transistors' open-loop
+response), tr_step/step.data and model_step/step.data. Any failure exits with
+status 1 and a message.
 """
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -410,6 +413,10 @@ def tune_slew(folder, header, params, tr, rounds=8):
                         slope = float(np.clip((y1 - y0) / (x1 - x0), 0.1, 2.0))
                 params[key] = float(np.exp(tried[side][-1][0] + miss / slope))
         if done:
+            final = folder / "model_step"
+            if final.exists():
+                shutil.rmtree(final)
+            d.rename(final)
             return got
     raise BenchError(f"the model's slews did not reach the transistors' {tr['slew_rise_v_us']:.4g} and "
                      f"{tr['slew_fall_v_us']:.4g} V/us in {rounds} steps; see {folder}")

@@ -72,9 +72,11 @@ let ifb = (v(a) - v(src))/1e3
 print vg isup vinn vout ifb
 ac dec 40 1 1e9
 let h = v(out)/(v(inp) - v(inn))
+let hcl = v(out)/v(src)
 set wr_singlescale
 set wr_vecnames
 wrdata ac.data h
+wrdata cl.data hcl
 .endc
 .end
 """
@@ -177,7 +179,7 @@ def env(name):
 
 
 def spiceinit(folder):
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n")
 
 
 def run(folder, name, text):
@@ -377,7 +379,7 @@ def fit(folder, header, netlist, vdd, cap):
     params = {
         "cin_p": cin_p, "cin_n": cin_n, "cin_d": cin_d,
         "gm1": ss.gm1, "i_rise": tr["slew_rise_v_us"] * 1e6 * cc, "i_fall": tr["slew_fall_v_us"] * 1e6 * cc,
-        "fp2": ss.fp2, "r1": ss.r1, "c1": ss.c1, "vg0": vg0, "cc": cc, "vscale": vscale,
+        "fp2": ss.fp2, "fd": ss.fd, "fz": ss.fz, "r1": ss.r1, "c1": ss.c1, "vg0": vg0, "cc": cc, "vscale": vscale,
         **{f"p{k}": float(c) for k, c in enumerate(coef)},
         "vq": vout0, "qscale": qscale, **{f"q{k}": float(c) for k, c in enumerate(qcoef)},
         **{f"mh{k}": c for k, c in enumerate(mh)}, **{f"ml{k}": c for k, c in enumerate(ml)},
@@ -388,38 +390,102 @@ def fit(folder, header, netlist, vdd, cap):
     return params, tr, {"feedback_ohm": rf, "polynomial_from_v": fitted[0], "polynomial_to_v": fitted[1]}
 
 
-def tune_slew(folder, header, params, tr, rounds=8):
-    """Set each side's current limit so that the model's step slews as the transistors' does.
+def closed_loop_phase(folder, f3=None):
+    """Frequency where the closed loop's gain is 3 dB down, and its phase there in degrees."""
+    f, hcl = complex_wrdata(folder / "cl.data")
+    mag = np.abs(hcl) / abs(hcl[0])
+    if f3 is None:
+        below = np.flatnonzero(mag < 10 ** (-3 / 20))
+        if not below.size:
+            raise BenchError(f"{folder.name}: the closed loop does not fall 3 dB inside the sweep")
+        f3 = float(np.exp(np.interp(-3, 20 * np.log10(mag[below[0]:below[0] - 2:-1]),
+                                    np.log(f[below[0]:below[0] - 2:-1]))))
+    phase = np.degrees(np.unwrap(np.angle(hcl)))
+    return f3, float(np.interp(np.log(f3), np.log(f), phase))
 
-    The slew does not scale in proportion to the limit, since the step is only
-    partly slewed, so each side takes secant steps on log slew against log
-    current, from the first guess of slew times cc.
+
+def tune_input(folder, header, params, rounds=6):
+    """Scale the capacitance at inn until the model's closed loop has the transistors' phase at its -3 dB point.
+
+    The admittance deck opens the loop, so any capacitance from inn to out is
+    multiplied by the open-loop gain there. The closed loop of the standard
+    network sees it as it is, so the capacitance at inn is set from there.
     """
+    f3, want = closed_loop_phase(folder / "tr_openloop")
+    tried = []
+    for k in range(rounds):
+        d, _ = run(folder, f"model_loop_{k}", model_deck(header, params, OPENLOOP_MODEL))
+        got = closed_loop_phase(d, f3)[1]
+        tried.append((params["cin_n"], got))
+        if abs(got - want) < 0.2:
+            return
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            (c0, p0), (c1, p1) = tried[-2:]
+            step = (want - p1) * (c1 - c0) / (p1 - p0)
+        else:
+            step = 0.2 * (params["cin_n"] + params["cin_d"]) * np.sign(got - want)
+        params["cin_n"] = float(max(params["cin_n"] + step, 0.0))
+    raise BenchError(f"the model's closed-loop phase at {f3 / 1e6:.3g} MHz did not reach the transistors' "
+                     f"{want:.2f} deg in {rounds} steps; see {folder}")
+
+
+def transitions(folder):
+    """10 % to 90 % time in ns of the output's rising and falling edges in step.data."""
+    t, src, out = wrdata(folder / "step.data", 3).T
+    mid = (src.min() + src.max()) / 2
+    above = src > mid
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    if edges.size < 2:
+        raise BenchError(f"{folder.name}: the step has {edges.size} input edges, not two")
+    found = {}
+    bounds = list(edges) + [len(t) - 1]
+    for k, end in zip(edges, bounds[1:]):
+        a, b = k, end
+        start, final = out[a], out[b]
+        y = (out[a:b + 1] - start) / (final - start)
+        reach = np.maximum.accumulate(y)
+        t10, t90 = (np.interp(level, reach, t[a:b + 1]) for level in (0.1, 0.9))
+        found["rise" if final > start else "fall"] = 1e9 * (t90 - t10)
+    if set(found) != {"rise", "fall"}:
+        raise BenchError(f"{folder.name}: the output does not both rise and fall")
+    return found
+
+
+def tune_slew(folder, header, params, tr, rounds=8):
+    """Set each side's current limit so that the model's step edges take as long as the transistors'.
+
+    Each edge's 10 % to 90 % time carries the slewing of the whole edge, where
+    the fastest slope of the step bench sees only part of it. The time does not
+    scale in proportion to the limit, since the step is only partly slewed, so
+    each side takes secant steps on log time against log current, from the
+    first guess of slew times cc.
+    """
+    want = transitions(folder / "tr_step")
     tried = {"rise": [], "fall": []}
     for k in range(rounds):
         d, _ = run(folder, f"model_step_{k}", model_deck(header, params, STEP))
-        got = step_figures(d)
+        got = transitions(d)
         done = True
         for side in ("rise", "fall"):
-            key, want = f"i_{side}", tr[f"slew_{side}_v_us"]
-            tried[side].append((np.log(params[key]), np.log(got[f"slew_{side}_v_us"])))
-            miss = np.log(want) - tried[side][-1][1]
+            key = f"i_{side}"
+            tried[side].append((np.log(params[key]), np.log(got[side])))
+            miss = np.log(want[side]) - tried[side][-1][1]
             if abs(miss) > 0.005:
                 done = False
-                slope = 1.0
+                slope = -1.0
                 if len(tried[side]) > 1:
                     (x0, y0), (x1, y1) = tried[side][-2:]
                     if x1 != x0:
-                        slope = float(np.clip((y1 - y0) / (x1 - x0), 0.1, 2.0))
+                        slope = float(np.clip((y1 - y0) / (x1 - x0), -2.0, -0.1))
                 params[key] = float(np.exp(tried[side][-1][0] + miss / slope))
         if done:
             final = folder / "model_step"
             if final.exists():
                 shutil.rmtree(final)
             d.rename(final)
-            return got
-    raise BenchError(f"the model's slews did not reach the transistors' {tr['slew_rise_v_us']:.4g} and "
-                     f"{tr['slew_fall_v_us']:.4g} V/us in {rounds} steps; see {folder}")
+            return step_figures(final)
+    raise BenchError(f"the model's step edges did not reach the transistors' 10 % to 90 % times of "
+                     f"{want['rise']:.4g} and {want['fall']:.4g} ns in {rounds} steps; see {folder}")
 
 
 def main():
@@ -431,6 +497,7 @@ def main():
         if not OSDI.exists():
             raise BenchError(f"{OSDI} is missing: run make model")
         params, tr, info = fit(folder, header, netlist, vdd, cap)
+        tune_input(folder, header, params)
         model = tune_slew(folder, header, params, tr)
         d, _ = run(folder, "model_openloop", model_deck(header, params, OPENLOOP_MODEL))
         f, h = complex_wrdata(d / "ac.data")
@@ -458,6 +525,8 @@ def main():
         "c1_pf": params["c1"] * 1e12,
         "cc_pf": params["cc"] * 1e12,
         "fp2_mhz": params["fp2"] / 1e6,
+        "fd_mhz": params["fd"] / 1e6,
+        "fz_mhz": params["fz"] / 1e6,
         "cin_p_ff": params["cin_p"] * 1e15,
         "cin_n_ff": params["cin_n"] * 1e15,
         "cin_d_ff": params["cin_d"] * 1e15,

@@ -20,7 +20,7 @@ the simulations.
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, lsq_linear
 
 DEGREE = 7
 
@@ -38,6 +38,8 @@ class SmallSignal:
     cc: float
     g2: float
     gq: float = 0.0
+    fd: float = 1e12
+    fz: float = 1e12
 
 
 def response(f, p, yl):
@@ -47,7 +49,8 @@ def response(f, p, yl):
     # vg from the output node, then the gate node's equation
     vg_per_vout = (y + s * p.cc) / (p.g2 + s * p.cc)
     gate = vg_per_vout * (1 / p.r1 + s * (p.c1 + p.cc)) - s * p.cc
-    return -p.gm1 / (1 + s / (2 * np.pi * p.fp2)) / gate
+    doublet = (1 + s / (2 * np.pi * p.fz)) / (1 + s / (2 * np.pi * p.fd))
+    return -p.gm1 * doublet / (1 + s / (2 * np.pi * p.fp2)) / gate
 
 
 def load(rl, cl, rf):
@@ -70,11 +73,12 @@ def unity(f, h):
 
 
 def fit_small_signal(f, h, cc, g2, yl, gq=0.0):
-    """gm1, r1, c1 and fp2 from the transistors' open-loop response h at f.
+    """gm1, r1, c1, fp2 and the doublet from the transistors' open-loop response h at f.
 
     The fit takes the log magnitude and the phase from 1 Hz to twice the
-    unity-gain frequency, so the second pole stands for every pole near the
-    unity-gain frequency.
+    unity-gain frequency. The second pole and the doublet stand for every pole
+    and zero near the unity-gain frequency; the doublet's slow part sets the
+    tail of the step's settling.
     """
     f = np.asarray(f, dtype=float)
     h = np.asarray(h, dtype=complex)
@@ -90,24 +94,24 @@ def fit_small_signal(f, h, cc, g2, yl, gq=0.0):
     a0 = abs(h[0])
     gm1 = 2 * np.pi * fu * cc
     r1 = a0 * abs(yl(0j) - gq) / (gm1 * -g2)
-    start = np.log([gm1, r1, 1e-12, 3 * fu])
+    start = np.log([gm1, r1, 1e-12, 3 * fu, 1.5 * fu, 1.4 * fu])
     ph_t = np.unwrap(np.angle(hk))
 
     def residual(x):
-        gm1, r1, c1, fp2 = np.exp(x)
-        hm = response(fk, SmallSignal(gm1, r1, c1, fp2, cc, g2, gq), yl)
+        gm1, r1, c1, fp2, fd, fz = np.exp(x)
+        hm = response(fk, SmallSignal(gm1, r1, c1, fp2, cc, g2, gq, fd, fz), yl)
         return np.concatenate([np.log(np.abs(hm) / np.abs(hk)), np.unwrap(np.angle(hm)) - ph_t])
 
     # c1 is held between 0.1 pF and 10 pF, since only its product with the
     # load is seen near the unity-gain frequency.
-    lower = np.log([gm1 / 10, r1 / 100, 0.1e-12, fu / 2])
-    upper = np.log([gm1 * 10, r1 * 100, 10e-12, 100 * fu])
+    lower = np.log([gm1 / 10, r1 / 100, 0.1e-12, fu / 2, fu / 10, fu / 10])
+    upper = np.log([gm1 * 10, r1 * 100, 10e-12, 100 * fu, 10 * fu, 10 * fu])
     sol = least_squares(residual, np.clip(start, lower + 1e-9, upper - 1e-9), bounds=(lower, upper),
                         max_nfev=2000)
     if not sol.success:
         raise FitError(f"open-loop fit did not converge: {sol.message}")
-    gm1, r1, c1, fp2 = np.exp(sol.x)
-    return SmallSignal(gm1, r1, c1, fp2, cc, g2, gq)
+    gm1, r1, c1, fp2, fd, fz = np.exp(sol.x)
+    return SmallSignal(gm1, r1, c1, fp2, cc, g2, gq, fd, fz)
 
 
 def fit_polynomial(vg, iout, vg0, degree=DEGREE):
@@ -189,7 +193,8 @@ def fit_miller(vout, gain, vq, floor=1e-3, ceiling=3.0):
     Well below the unity-gain frequency the gain is gm1/(w C), so C at each
     output level, over C at vq, is the gain at vq over the gain there. On each
     side of vq the log of that rise, where it lies between floor and ceiling,
-    is fitted by a quadratic in y = out - vq. Returns the coefficients
+    is fitted by a quadratic in y = out - vq that grows away from vq, so c2 is
+    not negative and c1 has the sign of the side. Returns the coefficients
     (c0, c1, c2) for the side above vq and the side below, and the range of y
     fitted. A side with fewer than three such levels gets exp(-50), nothing.
     """
@@ -203,13 +208,15 @@ def fit_miller(vout, gain, vq, floor=1e-3, ceiling=3.0):
     rise = float(np.interp(vq, vout, gain)) / gain - 1
     y = vout - vq
     sides = []
-    for side in (y > 0, y < 0):
+    for side, sign in ((y > 0, 1), (y < 0, -1)):
         use = side & (rise > floor) & (rise < ceiling)
         if use.sum() < 3:
             sides.append((-50.0, 0.0, 0.0))
             continue
-        c2, c1, c0 = np.polyfit(y[use], np.log(rise[use]), 2)
-        sides.append((float(c0), float(c1), float(c2)))
+        a = np.vstack([np.ones(use.sum()), y[use], y[use] ** 2]).T
+        c1_bounds = (0, np.inf) if sign > 0 else (-np.inf, 0)
+        sol = lsq_linear(a, np.log(rise[use]), bounds=([-np.inf, c1_bounds[0], 0], [np.inf, c1_bounds[1], np.inf]))
+        sides.append(tuple(float(c) for c in sol.x))
     return sides[0], sides[1], (float(y[0]), float(y[-1]))
 
 

@@ -8,7 +8,7 @@
 module almond_drive(vdd, vss, ibias, inp, inn, out);
     inout vdd, vss, ibias, inp, inn, out;
     electrical vdd, vss, ibias, inp, inn, out;
-    electrical x, g;
+    electrical x, y2, g;
 
     // input capacitances
     parameter real cin_p = 0.2e-12 from [0:inf);
@@ -20,8 +20,11 @@ module almond_drive(vdd, vss, ibias, inp, inn, out);
     parameter real i_rise = 30e-6 from (0:inf);
     parameter real i_fall = 30e-6 from (0:inf);
 
-    // second pole, in the first stage's current
+    // second pole, and a pole-zero doublet near the unity-gain frequency that
+    // stands for the mirror and folding nodes, in the first stage's current
     parameter real fp2 = 50e6 from (0:inf);
+    parameter real fd = 20e6 from (0:inf);
+    parameter real fz = 20e6 from (0:inf);
 
     // gate node, its quiescent level and the Miller capacitance from out
     parameter real r1 = 10e6 from (0:inf);
@@ -122,9 +125,13 @@ module almond_drive(vdd, vss, ibias, inp, inn, out);
         I(x, vss) <+ V(x, vss)/r_x - i1;
         I(x, vss) <+ ddt(V(x, vss)/(`M_TWO_PI*fp2*r_x));
 
+        // V(y2) is the same after the doublet's pole; its zero is the ddt term below
+        I(y2, vss) <+ V(y2, vss)/r_x - V(x, vss)/r_x;
+        I(y2, vss) <+ ddt(V(y2, vss)/(`M_TWO_PI*fd*r_x));
+
         // The stage pulls its current out of the gate node, which the inverting
         // output stage turns into a rising output.
-        I(g, vss) <+ V(x, vss)/r_x;
+        I(g, vss) <+ V(y2, vss)/r_x + ddt(V(y2, vss)/(`M_TWO_PI*fz*r_x));
         I(g, vss) <+ (V(g, vss) - vg0)/r1 + ddt(c1*V(g, vss));
         y = min(max(V(out, vss) - vq, ymin), ymax);
         rise = exp(mh0 + max(y, 0)*(mh1 + max(y, 0)*mh2)) + exp(ml0 + min(y, 0)*(ml1 + min(y, 0)*ml2))

@@ -1,0 +1,3 @@
+* ff_hot vdd=1.62
+.temp 85
+.param vdd=1.62

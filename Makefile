@@ -12,7 +12,7 @@ SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: typ test check thd-floor gmid size corners mc layout layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: typ test check thd-floor gmid size corners mc thd-sweep layout layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
 
 typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
@@ -85,6 +85,19 @@ mc: $(VENV)/ready layout
 		--run build/mc/oppoint oppoint ss_cold $(MC_CORNER_SAMPLES) \
 		--run build/mc/oppoint oppoint ff_hot $(MC_CORNER_SAMPLES) || exit 1; \
 	echo "wrote doc/mc.rst and doc/plots/offset_hist.png"; exit $$status
+
+# THD of the behavioural model over amplitude and frequency at 1.62 V, at tt and the
+# worst corner of the thd row. signoff sim exits 1 on any missed row, so its status is
+# not taken. The record is written whatever fails, and the target then fails if a run
+# or a point gave no figure.
+thd-sweep: $(VENV)/ready layout build/model/almond_drive.osdi
+	@rm -rf build/thd_sweep
+	@signoff sim -j 2 --out build/thd_sweep/thd signoff/almond.toml thd || true; \
+	corners=$$(python -m almond.thd_sweep corners build/thd_sweep/thd/spec/values.csv) || corners=tt; \
+	signoff sim -j 2 --out build/thd_sweep/model signoff/almond.toml model \
+		--corner $$corners --at vdd=1.62 || true; \
+	python -m almond.thd_sweep run --thd build/thd_sweep/thd --model build/thd_sweep/model \
+		--csv doc/thd_sweep.csv --png doc/plots/thd_sweep.png
 
 # The drawn core. The Tcl file draws each distinct device with the kit's generators,
 # at the sizes in cells/, and the script places and wires them.

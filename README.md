@@ -142,6 +142,7 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6) |
 | make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
 | make mc | make layout, then 200 mismatch samples of the offset bench at tt and 30 of follower (both extracted) and oppoint (schematic) at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
+| make thd-sweep | make layout, then the thd row at the five corners and the model bench at tt and the thd row's worst corner at 1.62 V, then the fitted model's THD from 0.1 to 1.4 Vpp and 1 kHz to 1 MHz, written to doc/thd_sweep.csv and doc/plots/thd_sweep.png. It fails while a run or a point fails, after writing the record |
 | make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice |
 | make layout-png | doc/plots/layout.png from that GDS, with KLayout |
 | make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |

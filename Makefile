@@ -12,7 +12,7 @@ SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: typ test check thd-floor gmid size corners mc layout layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: typ test check thd-floor gmid size corners mc datasheet layout layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
 
 typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
@@ -85,6 +85,12 @@ mc: $(VENV)/ready layout
 		--run build/mc/oppoint oppoint ss_cold $(MC_CORNER_SAMPLES) \
 		--run build/mc/oppoint oppoint ff_hot $(MC_CORNER_SAMPLES) || exit 1; \
 	echo "wrote doc/mc.rst and doc/plots/offset_hist.png"; exit $$status
+
+# doc/datasheet.md and its plots from the last signoff runs of the three configurations
+# in signoff/, the model bench's records and the THD map of make thd-sweep. While the
+# map is missing, the datasheet says so and the target fails.
+datasheet: $(VENV)/ready
+	python -m almond.datasheet
 
 # The drawn core. The Tcl file draws each distinct device with the kit's generators,
 # at the sizes in cells/, and the script places and wires them.

@@ -1,0 +1,706 @@
+"""Write doc/datasheet.md and its plots from the last sign-off runs.
+
+    python3 -m almond.datasheet [--out doc/datasheet.md] [--plots doc/plots] ...
+
+It reads the report.json and spec/values.csv of signoff run on signoff/almond.toml
+(every row on the extracted core) and signoff/almond_schematic.toml (device-level
+rows on the schematic), the core's area from signoff run on signoff/almond_core.toml,
+the model bench's run folders of the almond run, the THD sweep of make thd-sweep,
+the offset histogram of make mc, the layout picture and signoff/pending. A missing
+or garbled input exits with status 1 and names the command that makes it. A missing
+THD sweep is the exception: the datasheet is written, says so, and the exit is 1.
+"""
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from almond import measure
+from almond.corners_report import VALUE_FIELDS
+
+PNG = b"\x89PNG\r\n\x1a\n"
+AREA = "almond_drive.area_um2"
+PLOT_SIZE = (5, 3.5)
+PLOT_DPI = 100
+STEP_BEFORE, STEP_AFTER = 20e-9, 300e-9
+THD_FIELDS = ["corner", "vpp", "freq_hz", "thd_dbc", "status"]
+
+PINS = [
+    ("vdd", "supply", "positive supply"),
+    ("vss", "supply", "ground"),
+    ("ibias", "input", "10 uA reference current, into the pin"),
+    ("inp", "input", "non-inverting input"),
+    ("inn", "input", "inverting input"),
+    ("out", "output", "class-AB output"),
+]
+
+MODEL_COLUMNS = [
+    ("UGB, model (MHz)", "ugb_mhz", ".3g"),
+    ("UGB, transistors (MHz)", "ugb_tr_mhz", ".3g"),
+    ("Gain, model (dB)", "gain_db", ".3g"),
+    ("Gain, transistors (dB)", "gain_tr_db", ".3g"),
+    ("Slew rise (V/us)", "slew_rise_v_us", ".3g"),
+    ("Slew fall (V/us)", "slew_fall_v_us", ".3g"),
+    ("Settling error (%)", "settle_error_pct", ".3g"),
+    ("THD, model (dBc)", "thd_model_dbc", ".4g"),
+    ("THD, transistors (dBc)", "thd_tr_dbc", ".4g"),
+    ("THD error (dB)", "thd_error_db", ".3g"),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_json(path, maker):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing: run {maker}") from None
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{path}: {e}; run {maker} again") from None
+
+
+def read_config(path):
+    """Corners, rows and whether the cell is drawn, with the included files."""
+    try:
+        with open(path, "rb") as f:
+            config = tomllib.load(f)
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    except tomllib.TOMLDecodeError as e:
+        raise DatasheetError(f"{path}: {e}") from None
+    corners, rows = [], []
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more = read_config(name)
+        corners += more["corners"]
+        rows += more["rows"]
+    corners += config.get("corner", [])
+    rows += config.get("spec", [])
+    drawn = any(c.get("layout") for c in config.get("cell", []))
+    return {"path": str(path), "corners": corners, "rows": rows, "drawn": drawn}
+
+
+def netlist_kind(config, netlist, path, n):
+    """signoff marks a drawn cell's extracted netlist 'configured' under kind models."""
+    if netlist == "schematic":
+        return "schematic"
+    if netlist == "layout" or (netlist == "configured" and config["drawn"]):
+        return "extracted"
+    raise DatasheetError(f"{path}:{n}: netlist {netlist!r} is neither the schematic nor an extraction")
+
+
+def read_run(config_path, folder):
+    """report.json and the values of one signoff run, each value with its netlist."""
+    config = read_config(config_path)
+    maker = f"signoff run {config_path}"
+    folder = Path(folder)
+    report = read_json(folder / "report.json", maker)
+    for key in ("verdict", "name", "version", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{folder / 'report.json'}: no {key!r}")
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or "items" not in spec:
+        raise DatasheetError(f"{folder / 'report.json'}: no spec check")
+    path = folder / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as f:
+            lines = list(csv.reader(f))
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing: run {maker}") from None
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    if not lines or lines[0] != VALUE_FIELDS:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUE_FIELDS)}")
+    names = {c["name"] for c in config["corners"]}
+    rows = {r["name"] for r in config["rows"]}
+    values = []
+    for n, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(VALUE_FIELDS):
+            raise DatasheetError(f"{path}:{n}: {len(fields)} fields, expected {len(VALUE_FIELDS)}")
+        entry = dict(zip(VALUE_FIELDS, fields))
+        try:
+            entry["value"] = float(entry["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}:{n}: value {entry['value']!r} is not a number") from None
+        if not math.isfinite(entry["value"]):
+            raise DatasheetError(f"{path}:{n}: value is not finite")
+        corner, _, condition = entry["where"].partition(" ")
+        entry["corner"] = corner.rstrip(",")
+        entry["condition"] = condition.strip(", ")
+        if entry["corner"] not in names:
+            raise DatasheetError(f"{path}:{n}: corner {entry['corner']!r} is not in {config_path}")
+        if entry["row"] not in rows:
+            raise DatasheetError(f"{path}:{n}: row {entry['row']!r} is not in {config_path}")
+        entry["kind"] = netlist_kind(config, entry["netlist"], path, n)
+        values.append(entry)
+    if not values:
+        raise DatasheetError(f"{path}: no values; run {maker} again")
+    return {"config": config, "folder": folder, "report": report, "values": values}
+
+
+def row_status(report, name):
+    """signoff's word on a row: its item, its stretch note, and whether it is pending."""
+    spec = report["checks"]["spec"]
+    for item in spec["items"]:
+        if item["name"] == name:
+            word = {"pass": "met", "fail": "missed", "error": "no value"}.get(item["status"], item["status"])
+            return word + (", pending" if item.get("pending") else "")
+    for note in spec.get("notes", []):
+        if note.startswith(f"stretch row {name},"):
+            return "stretch, " + note.split(",")[1].split(":")[0].strip()
+    raise DatasheetError(f"report.json of {report['name']} has no item for row {name}")
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is None and high is None:
+        return "none"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def worst(row, entries):
+    """The entry farthest on the failing side of the row's limit."""
+    if row.get("min") is not None and row.get("max") is None:
+        return min(entries, key=lambda e: e["value"])
+    if row.get("max") is not None and row.get("min") is None:
+        return max(entries, key=lambda e: e["value"])
+    mid = (row["min"] + row["max"]) / 2 if row.get("min") is not None else 0.0
+    return max(entries, key=lambda e: abs(e["value"] - mid))
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def spec_rows(run):
+    """One line of the table for every row of the run, in the configuration's order."""
+    config, values = run["config"], run["values"]
+    lines = []
+    for row in config["rows"]:
+        entries = [v for v in values if v["row"] == row["name"]]
+        status = row_status(run["report"], row["name"])
+        if not entries:
+            kind = "extracted" if config["drawn"] else "schematic"
+            lines.append({"row": row, "name": row["name"], "tt": "", "min": "", "max": "",
+                          "status": status, "source": source_text(row, {kind}, config)})
+            continue
+        conditions = sorted({v["condition"] for v in entries if v["condition"]})
+        name = row["name"] + (f" ({', '.join(conditions)})" if conditions else "")
+        at_tt = [v["value"] for v in entries if v["corner"] == "tt"]
+        tt = (number(at_tt[0]) if len(at_tt) == 1 else
+              f"{number(min(at_tt))} to {number(max(at_tt))}" if at_tt else "")
+        if len(entries) > 1:
+            low = min(entries, key=lambda e: e["value"])
+            high = max(entries, key=lambda e: e["value"])
+            lo_text = f"{number(low['value'])} ({low['corner']})"
+            hi_text = f"{number(high['value'])} ({high['corner']})"
+        else:
+            lo_text = hi_text = f"{entries[0]['corner']} only"
+        lines.append({"row": row, "name": name, "tt": tt, "min": lo_text, "max": hi_text,
+                      "status": status, "source": source_text(row, {v["kind"] for v in entries}, config)})
+    return lines
+
+
+def source_text(row, kinds, config):
+    if len(kinds) != 1:
+        raise DatasheetError(f"row {row['name']} of {config['path']} mixes the "
+                             f"{' and '.join(sorted(kinds))} netlists")
+    kind = kinds.pop()
+    if row["figure"].split(".")[0] == "model":
+        kind = f"model against {kind}"
+    return f"{kind}, {config['path']}"
+
+
+def core_area(run):
+    """signoff's area of the drawn core, from the figures of its report."""
+    report = run["report"]
+    area = report.get("figures", {}).get(AREA)
+    if area is None:
+        lvs = report["checks"].get("lvs", {}).get("figures", {}).get(AREA)
+        area = lvs.get("value") if isinstance(lvs, dict) else lvs
+    if not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise DatasheetError(f"{run['folder'] / 'report.json'} gives no figure {AREA}: "
+                             f"run signoff run {run['config']['path']}")
+    return float(area)
+
+
+def read_columns(path, ncols, maker):
+    try:
+        return measure.read_wrdata(path, ncols)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing: run {maker}") from None
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    except measure.MeasureError as e:
+        raise DatasheetError(f"{path}: {e}") from None
+
+
+def model_runs(run):
+    """fit.json of every model bench folder of the run, or the bench's own failure, by folder name."""
+    base = run["folder"] / "spec" / "model"
+    maker = f"signoff run {run['config']['path']}"
+    corners = [c["name"] for c in run["config"]["corners"]]
+    if not base.is_dir():
+        raise DatasheetError(f"{base} is missing: run {maker}")
+    fits = {}
+    for folder in sorted(base.iterdir()):
+        if not folder.is_dir():
+            continue
+        corner = folder.name.split("_vdd_")[0]
+        if corner not in corners:
+            raise DatasheetError(f"{folder}: {corner!r} is not a corner of {run['config']['path']}")
+        if not (folder / "fit.json").exists():
+            vdd = next(c["vdd"] for c in run["config"]["corners"] if c["name"] == corner)
+            if "_vdd_" in folder.name:
+                try:
+                    vdd = float(folder.name.split("_vdd_")[1])
+                except ValueError:
+                    raise DatasheetError(f"{folder}: no supply in its name") from None
+            fits[folder.name] = {"corner": corner, "vdd": vdd, "folder": folder,
+                                 "failed": bench_failure(folder, maker)}
+            continue
+        fit = read_json(folder / "fit.json", maker)
+        figures = fit.get("figures")
+        if not isinstance(figures, dict) or not isinstance(fit.get("vdd"), (int, float)):
+            raise DatasheetError(f"{folder / 'fit.json'}: no figures or vdd")
+        for _, key, _ in MODEL_COLUMNS:
+            if not isinstance(figures.get(key), (int, float)) or not math.isfinite(figures[key]):
+                raise DatasheetError(f"{folder / 'fit.json'}: figure {key} is missing or not a number")
+        fits[folder.name] = {"corner": corner, "vdd": float(fit["vdd"]), "figures": figures, "folder": folder}
+    missing = [c for c in corners if c not in fits]
+    if missing:
+        raise DatasheetError(f"{base}: no model bench folder for {', '.join(missing)}: run {maker}")
+    order = {c: k for k, c in enumerate(corners)}
+    return dict(sorted(fits.items(), key=lambda kv: (order[kv[1]["corner"]], kv[0])))
+
+
+def bench_failure(folder, maker):
+    """The model bench's own message where it wrote no fit.json."""
+    try:
+        text = (folder / "command.log").read_text(errors="replace")
+    except OSError:
+        raise DatasheetError(f"{folder} holds neither fit.json nor command.log: run {maker}") from None
+    said = [line.split(":", 1)[1].strip() for line in text.splitlines() if line.startswith("model_bench:")]
+    if not said:
+        raise DatasheetError(f"{folder} holds no fit.json and its command.log no failure: run {maker}")
+    return said[-1]
+
+
+def openloop(folder, maker):
+    """Frequency and the complex open-loop gain from the model bench's wrdata record."""
+    path = folder / "tr_openloop" / "ac.data"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing: run {maker}") from None
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    if not lines or lines[0].split()[:1] != ["frequency"]:
+        raise DatasheetError(f"{path}: no frequency header")
+    try:
+        data = np.array([line.split() for line in lines[1:] if line.strip()], dtype=float)
+    except ValueError:
+        raise DatasheetError(f"{path}: unreadable rows") from None
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10 or not np.isfinite(data).all():
+        raise DatasheetError(f"{path}: expected ten or more rows of frequency, real and imaginary parts")
+    f, h = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise DatasheetError(f"{path}: frequencies are not positive and rising")
+    return f, h
+
+
+def style(ax):
+    ax.tick_params(labelsize=7)
+    ax.grid(True, which="both", lw=0.3, color="0.85")
+
+
+def save(fig, path):
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=PLOT_DPI, metadata={"Software": "almond/datasheet.py (make datasheet)",
+                                             "Description": "generated by make datasheet, do not edit"})
+
+
+def plot_openloop(curves, path, config_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (gain, phase) = plt.subplots(2, 1, figsize=PLOT_SIZE, sharex=True)
+    for label, (f, h) in curves.items():
+        gain.semilogx(f, 20 * np.log10(np.abs(h)), lw=1, label=label)
+        phase.semilogx(f, np.degrees(np.unwrap(np.angle(h))), lw=1)
+    gain.axhline(0, color="0.4", lw=0.5)
+    gain.set_ylabel("gain (dB)", fontsize=8)
+    phase.set_ylabel("phase (deg)", fontsize=8)
+    phase.set_xlabel("frequency (Hz)", fontsize=8)
+    gain.set_title(f"open loop, extracted, model bench of {config_path}", fontsize=8)
+    gain.legend(fontsize=7)
+    for ax in (gain, phase):
+        style(ax)
+    save(fig, path)
+    plt.close(fig)
+
+
+def edges(path, data):
+    """Times at which the source crosses its midpoint, one for each edge of the step."""
+    src = data[:, 1]
+    side = src > (src.max() + src.min()) / 2
+    k = np.flatnonzero(side[1:] != side[:-1])
+    if len(k) != 2 or src.max() - src.min() < 0.1:
+        raise DatasheetError(f"{path}: the source is not one step up and one down")
+    return data[k + 1, 0]
+
+
+def plot_step(tr, model, times, path, corner, config_path):
+    """Each edge of the step in its own panel, in ns from the source's edge."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axes = plt.subplots(1, 2, figsize=PLOT_SIZE, sharey=True)
+    for ax, t0, name in zip(axes, times, ("out rising", "out falling")):
+        for data, label, style_args in ((tr, "transistors, extracted", {"color": "black"}),
+                                        (model, "model", {"color": "tab:red", "ls": "--"})):
+            keep = (data[:, 0] >= t0 - STEP_BEFORE) & (data[:, 0] <= t0 + STEP_AFTER)
+            ax.plot((data[keep, 0] - t0) * 1e9, data[keep, 2], lw=1, label=label, **style_args)
+        ax.set_title(name, fontsize=8)
+        ax.set_xlabel("time from the input edge (ns)", fontsize=8)
+        style(ax)
+    axes[0].set_ylabel("out (V)", fontsize=8)
+    axes[0].legend(fontsize=7)
+    fig.suptitle(f"0.5 V step at {corner}, model bench of {config_path}", fontsize=8)
+    save(fig, path)
+    plt.close(fig)
+
+
+def read_png(path, maker):
+    try:
+        with open(path, "rb") as f:
+            head = f.read(len(PNG))
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing: run {maker}") from None
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    if head != PNG:
+        raise DatasheetError(f"{path} is not a PNG: run {maker} again")
+
+
+def read_thd_sweep(csv_path, png_path):
+    """Points of the THD map, or None while make thd-sweep has not written it."""
+    if not Path(csv_path).exists() and not Path(png_path).exists():
+        return None
+    read_png(png_path, "make thd-sweep")
+    try:
+        text = Path(csv_path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{csv_path} is missing: run make thd-sweep") from None
+    except OSError as e:
+        raise DatasheetError(f"cannot read {csv_path}: {e.strerror}") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not lines or any(k not in (rows[0] if rows else {}) for k in THD_FIELDS):
+        raise DatasheetError(f"{csv_path}: no {', '.join(THD_FIELDS)} columns or no points; "
+                             f"run make thd-sweep again")
+    points = []
+    for n, row in enumerate(rows, 1):
+        thd = None
+        if row["status"] == "ok":
+            try:
+                thd = float(row["thd_dbc"])
+            except ValueError:
+                raise DatasheetError(f"{csv_path}: point {n}: thd_dbc {row['thd_dbc']!r} "
+                                     f"is not a number") from None
+        elif row["status"] != "failed":
+            raise DatasheetError(f"{csv_path}: point {n}: status {row['status']!r}")
+        points.append({"corner": row["corner"], "thd": thd})
+    return points
+
+
+def read_pending(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    items = []
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        m = re.match(r"^(\S+)\s+(\S.*)$", line)
+        if not m:
+            raise DatasheetError(f"{path}:{n}: an item without a reason")
+        items.append((m.group(1), m.group(2).strip()))
+    return items
+
+
+def sentence(text):
+    return text if text.endswith(".") else text + "."
+
+
+def about(readme):
+    """The first paragraph under the README's title."""
+    try:
+        text = Path(readme).read_text()
+    except OSError as e:
+        raise DatasheetError(f"cannot read {readme}: {e.strerror}") from None
+    blocks = [b.strip() for b in text.split("\n\n")]
+    if len(blocks) < 2 or not blocks[0].startswith("# ") or blocks[1].startswith(("#", "`", "|")):
+        raise DatasheetError(f"{readme}: no paragraph under its title")
+    return " ".join(blocks[1].split())
+
+
+def operating_conditions(corners):
+    vdd = [c["vdd"] for c in corners]
+    temp = [c["temp"] for c in corners]
+    return [
+        ("supply, vdd to vss", f"{min(vdd):g} to {max(vdd):g} V"),
+        ("temperature", f"{min(temp):g} to {max(temp):g} C"),
+        ("load", "5 pF in parallel with 20 kOhm"),
+        ("input common mode", "0.6 V"),
+        ("reference into ibias", "10 uA"),
+    ]
+
+
+def table(header, body):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(c) for c in cells) + " |" for cells in body]
+    return lines + [""]
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout", "model",
+                                "almond", "signoff"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+def link(out, path):
+    return os.path.relpath(path, Path(out).parent)
+
+
+def plotted_corners(run):
+    """tt and the worst corners of the ugb and pm rows, each with the rows it is worst in."""
+    worst_of = {}
+    for name in ("ugb", "pm"):
+        row = next((r for r in run["config"]["rows"] if r["name"] == name), None)
+        entries = [v for v in run["values"] if v["row"] == name]
+        if row is None or not entries:
+            raise DatasheetError(f"no values of row {name} in {run['folder']}: "
+                                 f"run signoff run {run['config']['path']}")
+        worst_of.setdefault(worst(row, entries)["corner"], []).append(name)
+    return {"tt": []} | {c: names for c, names in worst_of.items() if c != "tt"}
+
+
+def write(args):
+    """The datasheet; True if it is complete, False while the THD map is missing."""
+    main = read_run(*args.run)
+    schematic = read_run(*args.schematic)
+    core = read_run(*args.core)
+    area = core_area(core)
+    fits = model_runs(main)
+    maker = f"signoff run {main['config']['path']}"
+    thd = read_thd_sweep(args.thd_csv, args.thd_png)
+    read_png(args.offset_png, "make mc")
+    read_png(args.layout_png, "make layout-png")
+    pending = read_pending(args.pending)
+    summary = about(args.readme)
+
+    main_rows = spec_rows(main)
+    rows = main_rows + spec_rows(schematic)
+    curves = {}
+    plotted = plotted_corners(main)
+    for corner, names in plotted.items():
+        if corner not in fits:
+            raise DatasheetError(f"no model bench folder for {corner}: run {maker}")
+        label = corner + (f", worst {' and '.join(names)}" if names else "")
+        curves[label] = openloop(fits[corner]["folder"], maker)
+    plots = Path(args.plots)
+    openloop_png = plots / "datasheet_openloop.png"
+    step_png = plots / "datasheet_step.png"
+    tr_path = fits["tt"]["folder"] / "tr_step" / "step.data"
+    tr_step = read_columns(tr_path, 3, maker)
+    model_step = read_columns(fits["tt"]["folder"] / "model_step" / "step.data", 3, maker)
+    times = edges(tr_path, tr_step)
+    plot_openloop(curves, openloop_png, main["config"]["path"])
+    plot_step(tr_step, model_step, times, step_png, "tt", main["config"]["path"])
+
+    out = Path(args.out)
+    lines = [
+        f"<!-- Generated by almond/datasheet.py (make datasheet) at {commit()}. Do not edit. -->",
+        "",
+        "# almond-drive datasheet",
+        "",
+        summary,
+        "",
+        "This datasheet and its plots are generated by make datasheet from the last sign-off runs, "
+        "the model bench's records and the THD sweep. Every figure names its run and says whether it "
+        "comes from the model, the schematic or the extracted layout.",
+        "",
+        "## Pins",
+        "",
+    ]
+    lines += table(["Pin", "Direction", "Function"], PINS)
+    lines += ["## Operating conditions", ""]
+    lines += table(["Condition", "Range"], operating_conditions(main["config"]["corners"]))
+    lines += [
+        "## Specification",
+        "",
+        f"The figures come from `signoff run {main['config']['path']}` (signoff {main['report']['version']}, "
+        f"verdict {main['report']['verdict']}), which judges every row on the extracted core, and from "
+        f"`signoff run {schematic['config']['path']}` (verdict {schematic['report']['verdict']}), which "
+        f"judges the device-level rows on the schematic with estimated wire loads. The tt column is the "
+        f"typical corner. Min and max are over the corners, with the corner in brackets. A row of the "
+        f"model bench compares the model with the extracted transistors at the same corner. The status "
+        f"is signoff's own.",
+        "",
+    ]
+    body = [[r["name"], limit_text(r["row"]), r["tt"], r["min"], r["max"], r["row"].get("unit", ""),
+             r["status"], r["source"]] for r in rows]
+    lines += table(["Row", "Limit", "tt", "Min", "Max", "Unit", "Status", "Figure from"], body)
+    lines += [
+        f"The core is {area:,.0f} um2, signoff's figure {AREA} of the extracted layout in "
+        f"`signoff run {core['config']['path']}` (verdict {core['report']['verdict']}).",
+        "",
+        "## Behavioural model",
+        "",
+        f"The model bench of `signoff run {main['config']['path']}` fits the model to the extracted "
+        f"transistors at each corner, then runs both in the same benches. The slews are the model's, "
+        f"which the bench tunes to the transistors'. The settling error is the model's 0.1% settling "
+        f"time against the transistors'.",
+        "",
+    ]
+    body, failures = [], []
+    for name, fit in fits.items():
+        if "failed" in fit:
+            body.append([name, f"{fit['vdd']:g}", "failed"] + [""] * (len(MODEL_COLUMNS) - 1))
+            failures.append(f"At {name} the model bench failed and wrote no fit ({fit['failed']}).")
+        else:
+            body.append([name, f"{fit['vdd']:g}"] +
+                        [format(fit["figures"][key], spec) for _, key, spec in MODEL_COLUMNS])
+    lines += table(["Run", "vdd (V)"] + [c[0] for c in MODEL_COLUMNS], body)
+    for text in failures:
+        lines += [text, ""]
+
+    worst_note = [f"at {c} (the worst corner of the {' and '.join(names)} row{'s' if len(names) > 1 else ''})"
+                  for c, names in plotted.items() if names]
+    worst_note = " and ".join([", ".join(["at tt"] + worst_note[:-1])] + worst_note[-1:])
+    lines += [
+        "## Curves",
+        "",
+        "### Open-loop response",
+        "",
+        f"The extracted transistors' loaded open-loop gain and phase from the model bench of "
+        f"`signoff run {main['config']['path']}`, {worst_note}.",
+        "",
+        f"![open-loop gain and phase]({link(out, openloop_png)})",
+        "",
+        "### Step response",
+        "",
+        f"The 0.5 V step of the extracted transistors against the model at tt, from the model bench of "
+        f"`signoff run {main['config']['path']}`.",
+        "",
+        f"![0.5 V step]({link(out, step_png)})",
+        "",
+        "### THD map",
+        "",
+    ]
+    if thd is None:
+        lines += [
+            f"The THD map is missing. make thd-sweep has not written {args.thd_csv} and "
+            f"{args.thd_png} yet, so make datasheet fails until it does.",
+            "",
+        ]
+    else:
+        good = [p for p in thd if p["thd"] is not None]
+        corners = list(dict.fromkeys(p["corner"] for p in thd))
+        text = (f"The model's THD in the thd bench over output amplitude and frequency, from make thd-sweep "
+                f"({args.thd_csv}), at {' and '.join(corners)}. It is the model fitted to the extracted "
+                f"transistors, {len(good)} of {len(thd)} points simulated.")
+        if good:
+            top = max(good, key=lambda p: p["thd"])
+            text += f" The highest THD of the map is {top['thd']:.1f} dBc, at {top['corner']}."
+        lines += [text, "", f"![THD map]({link(out, args.thd_png)})", ""]
+    model_thd = next((r for r in main_rows if r["row"]["name"] == "model_thd"), None)
+    if (model_thd and model_thd["status"] != "met") or any("model_thd" in key for key, _ in pending):
+        lines += ["The model's THD misses the transistors' (row model_thd), so the THD map is not yet "
+                  "trusted.", ""]
+    lines += [
+        "### Offset",
+        "",
+        "The offset histogram of make mc, mismatch samples of the offset bench at tt on the extracted core. "
+        "Its title names the run.",
+        "",
+        f"![offset histogram]({link(out, args.offset_png)})",
+        "",
+        "### Layout",
+        "",
+        f"The drawn core, rendered by make layout-png. It is the layout that "
+        f"`signoff run {core['config']['path']}` extracts.",
+        "",
+        f"![layout]({link(out, args.layout_png)})",
+        "",
+        "## Open items",
+        "",
+    ]
+    if pending:
+        lines += [f"Each open item of {args.pending}, with its reason.", ""]
+        for key, reason in pending:
+            lines += [f"### {key}", "", sentence(reason), ""]
+    else:
+        lines += [f"{args.pending} lists no open item.", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines).rstrip("\n") + "\n")
+    return thd is not None
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        sys.exit(f"datasheet: {message}")
+
+
+def main(argv=None):
+    p = _Parser(prog="python3 -m almond.datasheet", description=__doc__.splitlines()[0])
+    p.add_argument("--run", nargs=2, metavar=("CONFIG", "FOLDER"),
+                   default=["signoff/almond.toml", "build/signoff/almond"])
+    p.add_argument("--schematic", nargs=2, metavar=("CONFIG", "FOLDER"),
+                   default=["signoff/almond_schematic.toml", "build/signoff/almond_schematic"])
+    p.add_argument("--core", nargs=2, metavar=("CONFIG", "FOLDER"),
+                   default=["signoff/almond_core.toml", "build/signoff/almond_core"])
+    p.add_argument("--thd-csv", default="doc/thd_sweep.csv")
+    p.add_argument("--thd-png", default="doc/plots/thd_sweep.png")
+    p.add_argument("--offset-png", default="doc/plots/offset_hist.png")
+    p.add_argument("--layout-png", default="doc/plots/layout.png")
+    p.add_argument("--pending", default="signoff/pending")
+    p.add_argument("--readme", default="README.md")
+    p.add_argument("--plots", default="doc/plots")
+    p.add_argument("--out", default="doc/datasheet.md")
+    args = p.parse_args(argv)
+    try:
+        complete = write(args)
+    except DatasheetError as e:
+        sys.exit(f"datasheet: {e}")
+    if not complete:
+        sys.exit(f"datasheet: wrote {args.out}, but the THD map is missing: run make thd-sweep")
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()

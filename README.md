@@ -142,6 +142,7 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6) |
 | make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
 | make mc | make layout, then 200 mismatch samples of the offset bench at tt and 30 of follower (both extracted) and oppoint (schematic) at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
+| make datasheet | doc/datasheet.md and its plots from the last signoff run of each configuration in signoff/, the model bench's records and the THD map of make thd-sweep. It fails while that map is missing |
 | make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice |
 | make layout-png | doc/plots/layout.png from that GDS, with KLayout |
 | make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |

@@ -1,0 +1,6 @@
+# almond-drive
+
+almond-drive is a test amplifier
+of two lines.
+
+## Blocks

@@ -427,7 +427,7 @@ def read_thd_sweep(csv_path, png_path):
                                      f"is not a number") from None
         elif row["status"] != "failed":
             raise DatasheetError(f"{csv_path}: point {n}: status {row['status']!r}")
-        points.append({"corner": row["corner"], "thd": thd})
+        points.append({"corner": row["corner"], "vpp": row["vpp"], "freq": row["freq_hz"], "thd": thd})
     return points
 
 
@@ -636,7 +636,8 @@ def write(args):
                 f"transistors, {len(good)} of {len(thd)} points simulated.")
         if good:
             top = max(good, key=lambda p: p["thd"])
-            text += f" The highest THD of the map is {top['thd']:.1f} dBc, at {top['corner']}."
+            text += (f" The highest THD of the map is {top['thd']:.1f} dBc, at {top['corner']}, "
+                     f"{top['vpp']} Vpp and {top['freq']} Hz.")
         lines += [text, "", f"![THD map]({link(out, args.thd_png)})", ""]
     model_thd = next((r for r in main_rows if r["row"]["name"] == "model_thd"), None)
     if (model_thd and model_thd["status"] != "met") or any("model_thd" in key for key, _ in pending):

@@ -98,7 +98,7 @@ def test_pending_items_printed(project):
 
 def test_thd_map_and_its_trust(project):
     text = make(project)
-    assert "2 of 3 points simulated. The highest THD of the map is -80.3 dBc, at tt." in text
+    assert "2 of 3 points simulated. The highest THD of the map is -80.3 dBc, at tt, 1.4 Vpp and 10000 Hz." in text
     assert "(plots/thd_sweep.png)" in text
     assert "so the THD map is not yet trusted" in text
     report = project / "run" / "report.json"

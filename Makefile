@@ -12,7 +12,7 @@ SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: typ test check thd-floor gmid size corners mc thd-sweep layout layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: typ test check thd-floor gmid size corners mc thd-sweep datasheet layout layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
 
 typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
@@ -98,6 +98,11 @@ thd-sweep: $(VENV)/ready layout build/model/almond_drive.osdi
 		--corner $$corners --at vdd=1.62 || true; \
 	python -m almond.thd_sweep run --thd build/thd_sweep/thd --model build/thd_sweep/model \
 		--csv doc/thd_sweep.csv --png doc/plots/thd_sweep.png
+# doc/datasheet.md and its plots from the last signoff runs of the three configurations
+# in signoff/, the model bench's records and the THD map of make thd-sweep. While the
+# map is missing, the datasheet says so and the target fails.
+datasheet: $(VENV)/ready
+	python -m almond.datasheet
 
 # The drawn core. The Tcl file draws each distinct device with the kit's generators,
 # at the sizes in cells/, and the script places and wires them.

@@ -381,3 +381,55 @@ up the class-AB pair, the output devices and the Miller network at one right
 edge, moving the small NMOS beside the Miller network and stacking each bias
 PMOS source under its cascode brought the core to 48,500 um2 and gp from 199 fF
 to 185 fF, with the margin at ff_hot unchanged.
+
+Behavioural model
+-----------------
+
+model/almond_drive.va is fitted at each corner by the model bench
+(almond/model_bench.py) to the extracted transistors in the standard network.
+Each attempt below was run as ``signoff sim signoff/almond.toml model`` at the
+five corners at 1.62 V, and the last also at each corner's own supply. The
+figures are the model's 0.1% settling time against the transistors' in the
+same 0.5 V step, and the model's THD at 10 kHz, 1.2 Vpp against theirs.
+
+1. One polynomial of the output current against the gate node along the
+   closed loop's static line, and each side's current limit set so that the
+   step's fastest slope matches. A polynomial of degree 7 over the whole line
+   rose again near the rails, where the gate node runs off as an output device
+   enters triode, and the loop latched at a rail. The fitted range now narrows
+   until the polynomial falls everywhere. Settling then lay within 5.4% at tt,
+   3.0% at ss_hot and 0.0% at ss_cold, but 24.6% out at ff_cold, and at ff_hot
+   no current limit gave the transistors' slope. The model's THD read 2 to 7 dB
+   below the transistors'. Its second harmonic was 20 dB too low.
+2. The output stage split into a polynomial of the gate node with out held at
+   rest, from a second sweep, and a polynomial of out for the rest of the
+   static line. A step along the line charges the load from a gate voltage that
+   the line reaches only near a rail, so one polynomial gave the wrong current
+   there. The open-loop gain at 100 kHz with out at 25 levels shows the Miller
+   capacitance rising toward each rail, by 2% at 1.32 V and 40% at 1.49 V at tt
+   and 1.62 V, as an output device nears triode. That rise, fitted as the
+   exponential of a quadratic on each side of rest, gives the second harmonic,
+   and THD then lay within 3.0 to 5.1 dB at every corner. A free quadratic
+   first bent back toward rest and put a kink there, 30 dB of THD too much at
+   tt. The fit now keeps each side rising away from rest. Settling moved to
+   8.5% at tt, 21.3% at ss_hot and 28.5% at ss_cold.
+3. A pole-zero doublet near the unity-gain frequency in the first stage's
+   current, fitted with the rest of the open-loop response up to twice the
+   unity-gain frequency. It cut the fit's residual about 300 times, and a
+   20 mV step then showed the transistors' slow tail in part. Settling read
+   16.1% at tt, 8.1% at ss_hot, 15.4% at ss_cold and 21.3% at ff_hot.
+4. Each side's current limit set from the edge's 10% to 90% time rather than
+   its fastest slope, which sees only part of the slewing. Settling read 8.6%,
+   3.6%, 12.0% at ff_cold, 5.3% and 29.0% at ff_hot.
+5. The capacitance at inn set so that the model's closed loop has the
+   transistors' phase at its 3 dB frequency. The admittance deck opens the
+   loop, so it multiplies any capacitance from inn to out by the open-loop
+   gain. Settling at each corner's own supply then reads 2.8% at tt, 1.1% at
+   ss_hot, 22.6% at ff_cold, 3.1% at ss_cold and 25.3% at ff_hot
+   (``signoff run signoff/almond.toml``), and THD lies within 3.3 to 5.6 dB.
+
+At the fast corners the transistors' falling edge keeps a tail of about 1 mV
+for some 40 ns after the slew, and a 50 mV step at ff_hot settles in 72 ns with
+0.13% of overshoot where the model overshoots by 0.47% and takes 84 ns. Neither
+the doublet nor the input capacitance fitted to the closed loop reproduces
+that damping, so model_settle stays in signoff/pending with these figures.

@@ -111,7 +111,11 @@ Plan review
      - blocks model_settle
      - Input capacitances fitted at each corner, second pole fitted to the
        open-loop phase at unity gain.
-     - Not run yet. The model comes with make model (signoff/pending).
+     - The model bench fits cin at inp and inn and between them at each corner,
+       and sets the capacitance at inn from the transistors' closed-loop phase
+       at the 3 dB frequency (design notes). Row model_settle: 2.8% at tt,
+       1.1% at ss_hot and 3.1% at ss_cold, but 22.6% at ff_cold and 25.3% at
+       ff_hot, so the row stays in signoff/pending after five attempts.
    * - R8
      - A bias diode ten times too wide lowers power, so the power row cannot
        catch it, and one Miller capacitor ten times too large still settles
@@ -120,8 +124,11 @@ Plan review
      - Diode ten times too narrow, both Miller capacitors ten times too large.
      - tests/faults/narrow_bias_diode.patch narrows the diode in cells/, so
        the layout, which takes its sizes from there, is rebuilt with it. It
-       fails the power row on the extracted core, 2.43 mW at tt. The Miller
-       fault comes with the model and is not built yet.
+       fails the power row on the extracted core, 2.43 mW at tt.
+       tests/faults/big_miller_caps.patch draws every Miller unit at ten times
+       its area. It fails ugb on the extracted transistors (3.17 MHz at ss_hot,
+       5.05 MHz at most over the corners) and model_ugb on the refitted model
+       (3.91 MHz at tt).
    * - R9
      - The replica's NMOS is off, so both branches do not see the same
        voltages, and a 500 Ohm res_high_po at minimum width is mostly head.
@@ -151,6 +158,12 @@ Second review
      - The model must hold the gate node, with the polynomial as the output
        stage and Cc fed back from out to that node, and must match the
        transistors' THD at 10 kHz, 1.2 Vpp before a sweep is recorded.
-     - Not built yet. The rule stands in the model_settle row of
-       signoff/pending. On the transistors the thd bench already prints the
-       second-stage gain at both peaks, 8.5 to 15.3 over the five corners (thd_peaks bench).
+     - model/almond_drive.va holds the gate node, with the output stage's
+       polynomials driving out and the Miller capacitance from out to that
+       node, so the loop works on the stage as in the transistors. Row
+       model_thd holds the model's THD in the thd bench within 6 dB of the
+       transistors' at 1.62 V. The model reads -94.5, -90.6, -100.5, -101.2 and
+       -88.3 dBc at tt, ss_hot, ff_cold, ss_cold and ff_hot against -99.3,
+       -95.6, -103.8, -105.0 and -93.8 dBc, 3.3 to 5.6 dB apart. The second
+       harmonic needs the Miller capacitance's rise near the rails (design
+       notes). make thd-sweep records the map on that model.

@@ -1,0 +1,109 @@
+"""Known-answer and bad-input tests of almond.model_fit."""
+import numpy as np
+import pytest
+
+from almond import model_fit as mf
+
+F = np.logspace(0, 8, 321)
+YL = mf.load(20e3, 5e-12, 20e3)
+KNOWN = mf.SmallSignal(gm1=350e-6, r1=6e6, c1=1e-12, fp2=80e6, cc=3.6e-12, g2=-3e-3, gq=-40e-6,
+                       fd=20e6, fz=18e6)
+
+
+def test_first_order_unity_gain():
+    h = 1e4 / (1 + 1j * F / 1e3)
+    fu, phase = mf.unity(F, h)
+    assert fu == pytest.approx(1e7, rel=1e-3)
+    assert phase == pytest.approx(-90, abs=0.1)
+
+
+def test_response_at_dc_is_gm1_r1_over_the_load():
+    h0 = mf.response([1e-3], KNOWN, YL)[0]
+    want = KNOWN.gm1 * KNOWN.r1 * -KNOWN.g2 / (1 / 20e3 + 1 / 20e3 - KNOWN.gq)
+    assert h0.real == pytest.approx(want, rel=1e-6)
+
+
+def test_small_signal_fit_recovers_the_model():
+    h = mf.response(F, KNOWN, YL)
+    got = mf.fit_small_signal(F, h, KNOWN.cc, KNOWN.g2, YL, KNOWN.gq)
+    assert got.gm1 == pytest.approx(KNOWN.gm1, rel=0.01)
+    assert got.r1 == pytest.approx(KNOWN.r1, rel=0.01)
+    back = mf.response(F[F < 3e7], got, YL)
+    assert np.abs(20 * np.log10(np.abs(back / h[F < 3e7]))).max() < 0.05
+
+
+def test_small_signal_fit_sees_a_doubled_gm1():
+    h = mf.response(F, KNOWN, YL)
+    twice = mf.response(F, mf.SmallSignal(**{**KNOWN.__dict__, "gm1": 2 * KNOWN.gm1}), YL)
+    a = mf.fit_small_signal(F, h, KNOWN.cc, KNOWN.g2, YL, KNOWN.gq)
+    b = mf.fit_small_signal(F, twice, KNOWN.cc, KNOWN.g2, YL, KNOWN.gq)
+    assert b.gm1 / a.gm1 == pytest.approx(2, rel=0.02)
+
+
+def test_small_signal_fit_refuses_bad_input():
+    h = mf.response(F, KNOWN, YL)
+    with pytest.raises(mf.FitError, match="not finite"):
+        mf.fit_small_signal(F, np.where(F > 1e6, np.nan, h), KNOWN.cc, KNOWN.g2, YL)
+    with pytest.raises(mf.FitError, match="does not invert"):
+        mf.fit_small_signal(F, h, KNOWN.cc, -KNOWN.g2, YL)
+    with pytest.raises(mf.FitError, match="not near 0"):
+        mf.fit_small_signal(F, -h, KNOWN.cc, KNOWN.g2, YL)
+
+
+def test_polynomial_fit_recovers_a_known_polynomial():
+    vg = np.linspace(0.76, 0.84, 200)
+    x = (vg - 0.8) / 0.04
+    iout = 50e-6 - 120e-6 * x + 8e-6 * x ** 2 - 20e-6 * x ** 3
+    vscale, coef = mf.fit_polynomial(vg, iout, 0.8)
+    assert vscale == pytest.approx(0.04)
+    assert coef[:4] == pytest.approx([50e-6, -120e-6, 8e-6, -20e-6], abs=1e-12)
+    assert coef[4:] == pytest.approx(np.zeros(4), abs=1e-12)
+
+
+def test_polynomial_fit_refuses_a_rising_stage():
+    vg = np.linspace(0.76, 0.84, 200)
+    with pytest.raises(mf.FitError, match="falls"):
+        mf.fit_polynomial(vg, 1e-3 * (vg - 0.8), 0.8)
+    with pytest.raises(mf.FitError, match="points"):
+        mf.fit_polynomial(vg[:10], -vg[:10], 0.8)
+
+
+def test_stage_fit_splits_gate_and_output_parts():
+    out = np.linspace(0.0, 1.62, 400)
+    q = -40e-6 * (out - 0.81) - 15e-6 * (out - 0.81) ** 3
+    iout = out / 13.3e3 - 20e-6
+    p = iout - q
+    # P(vg) = -3 mS (vg - 0.8): the gate voltage that gives p on the line
+    vg = 0.8 - (p - p[200]) / 3e-3
+    svg = np.linspace(vg.min() - 0.02, vg.max() + 0.02, 600)
+    si = p[200] - 3e-3 * (svg - 0.8)
+    vscale, pcoef, qscale, qcoef, span = mf.fit_stage((out, vg, iout), (svg, si), vg[200], out[200])
+    x = (vg - vg[200]) / vscale
+    z = (out - out[200]) / qscale
+    inside = (out > span[0]) & (out < span[1])
+    model = (np.polynomial.polynomial.polyval(x, pcoef) + np.polynomial.polynomial.polyval(z, qcoef))[inside]
+    assert model == pytest.approx(iout[inside], abs=1e-8)
+    assert pcoef[1] / vscale == pytest.approx(-3e-3, rel=1e-3)
+
+
+def test_miller_rise_on_each_side():
+    vout = np.linspace(0.1, 1.5, 29)
+    rise = 0.002 * np.exp(12 * (vout - 1.2)) * (vout > 0.81)
+    gain = 140 / (1 + rise)
+    hi, lo, span = mf.fit_miller(vout, gain, 0.81)
+    fitted = np.exp(hi[0] + hi[1] * (vout - 0.81) + hi[2] * (vout - 0.81) ** 2)
+    use = rise > 1e-3
+    assert fitted[use] == pytest.approx(rise[use], rel=0.05)
+    assert lo[0] == -50
+    assert span == pytest.approx((0.1 - 0.81, 1.5 - 0.81))
+    # the same rise below rest lands on the other side
+    hi2, lo2, _ = mf.fit_miller(1.62 - vout[::-1], gain[::-1], 0.81)
+    assert hi2[0] == -50 and lo2[0] == pytest.approx(hi[0], rel=1e-6)
+
+
+def test_miller_fit_refuses_bad_input():
+    vout = np.linspace(0.1, 1.5, 29)
+    with pytest.raises(mf.FitError, match="not positive"):
+        mf.fit_miller(vout, -np.ones(29), 0.81)
+    with pytest.raises(mf.FitError, match="do not span"):
+        mf.fit_miller(vout, np.ones(29), 1.6)

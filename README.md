@@ -68,7 +68,16 @@ the worst of the five corners, the same corner on both netlists.
 | start-up | at most 10 us | 2.16 us | 2.29 us | 2.70 us | 2.86 us | ss_cold |
 | input noise at 100 kHz (stretch) | at most 25 nV/rtHz | 49.4 nV/rtHz | 51.3 nV/rtHz | 54.4 nV/rtHz | 56.7 nV/rtHz | ff_hot, missed |
 | THD at typical (stretch) | at most -80 dBc | -100.2 dBc | -99.3 dBc | | | tt only |
-| model against transistors, settling | at most 15% | not built | | | | |
+| model against extracted, 0.1% settling time | at most 15% | | 2.8% | | 25.3%, missed | ff_hot |
+| model against extracted, THD at 1.62 V (ours) | at most 6 dB | | 4.8 dB | | 5.6 dB | ff_hot |
+| model's unity-gain bandwidth (ours) | at least 8 MHz | | 14.8 MHz | | | tt only |
+
+The model rows compare model/almond_drive.va, fitted at each corner by the
+model bench, with the extracted transistors in the same decks, and come from
+`signoff run signoff/almond.toml`. model_settle misses at ff_cold (22.6%) and
+ff_hot and stays in signoff/pending; doc/design_notes.rst records the attempts.
+doc/datasheet.md, made by `make datasheet`, collects every figure with its
+netlist and run.
 
 The 200-sample mismatch run of make mc gives an offset sigma of 1.35 mV at tt
 on the extracted core. The device-level rows of signoff/almond_schematic.toml
@@ -137,13 +146,14 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make typ | every bench at the typical corner, one at a time |
 | make test | the measurement and sizing tests (pytest) |
 | make thd-floor | the THD bench on an ideal linear amplifier, which must read below -95 dBc |
-| make check | make test, make thd-floor, make layout, then signoff run on every configuration in signoff/, then prints signoff/pending |
+| make check | make test, make thd-floor, make layout, the model compiled with OpenVAF, then signoff run on every configuration in signoff/, then prints signoff/pending |
 | make gmid | gm/ID, gm/gds and fT tables of the four MOS types at every corner, in build/gmid |
 | make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6) |
 | make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
 | make mc | make layout, then 200 mismatch samples of the offset bench at tt and 30 of follower (both extracted) and oppoint (schematic) at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
 | make thd-sweep | make layout, then the thd row at the five corners and the model bench at tt and the thd row's worst corner at 1.62 V, then the fitted model's THD from 0.1 to 1.4 Vpp and 1 kHz to 1 MHz, written to doc/thd_sweep.csv and doc/plots/thd_sweep.png. It fails while a run or a point fails, after writing the record |
 | make datasheet | doc/datasheet.md and its plots from the last signoff run of each configuration in signoff/, the model bench's records and the THD map of make thd-sweep. It fails while that map is missing |
+| make model | build/model/almond_drive.osdi from model/almond_drive.va with OpenVAF, then the model bench at tt |
 | make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice |
 | make layout-png | doc/plots/layout.png from that GDS, with KLayout |
 | make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |
@@ -152,7 +162,7 @@ Both commands create a Python venv in .venv from requirements.txt first.
 
 | File | Netlist | What it judges |
 |---|---|---|
-| signoff/almond.toml | extracted core | every row of the specification at its corners, gain_swing, and the narrow bias diode fault |
+| signoff/almond.toml | extracted core, and the model fitted to it | every row of the specification at its corners, gain_swing, model_ugb and model_thd, the narrow bias diode fault and the Miller fault on the transistors and on the model |
 | signoff/almond_schematic.toml | schematic with wire loads | rows of our own that read devices by name, which the extracted netlist renumbers |
 | signoff/almond_core.toml | extracted core | DRC in both decks, LVS, the follower's phase margin, and the missing via fault |
 | sweeps/schematic.toml | schematic with wire loads | the rows of signoff/almond.toml, for the schematic column of make corners |
@@ -179,6 +189,7 @@ measured by almond/measure.py from wrdata files, as the benches' post scripts.
 | noise | noise_nv |
 | oppoint | sat_margin_mv, iq_n_ua, iq_p_ua, tl_gp_mv |
 | swing | gain_swing_db, the loaded gain with out 0.2 V from either rail, and both ends |
+| model | almond/model_bench.py, a command bench. It fits the model to the cell and prints settle_error_pct, thd_error_db, the model's ugb_mhz, gain_db and slews, and the fitted parameters |
 | tail | tail_error_pct |
 
 doc/design_notes.rst keeps the failures met during the design and

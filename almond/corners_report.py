@@ -6,85 +6,21 @@ Each FOLDER is the --out folder of ``signoff run CONFIG``, holding report.json
 and spec/values.csv. Missing or garbled input exits with status 1.
 """
 import argparse
-import csv
-import json
-import math
-import subprocess
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
-VALUE_FIELDS = ["row", "where", "value", "unit", "netlist"]
+from almond.records import RecordError as ReportError
+from almond.records import commit, limit_text, load_config, read_report, read_values, row_status
 
 
-class ReportError(Exception):
-    pass
-
-
-def load_config(path):
-    """Corners and rows of a configuration, with its included files."""
-    try:
-        with open(path, "rb") as f:
-            config = tomllib.load(f)
-    except OSError as e:
-        raise ReportError(f"cannot read {path}: {e.strerror}") from None
-    except tomllib.TOMLDecodeError as e:
-        raise ReportError(f"{path}: {e}") from None
-    corners, rows = [], []
-    included = config.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        more = load_config(name)
-        corners += more["corners"]
-        rows += more["rows"]
-    corners += config.get("corner", [])
-    rows += config.get("spec", [])
-    if not corners:
-        raise ReportError(f"{path}: no [[corner]]")
-    drawn = any("layout" in c for c in config.get("cell", []))
-    return {"corners": corners, "rows": rows, "drawn": drawn}
+# the files that the figures follow
+SOURCES = ["cells", "benches", "signoff", "sweeps", "layout"]
 
 
 def load_run(folder):
     """report.json and the values of spec/values.csv of one signoff run."""
-    folder = Path(folder)
-    try:
-        report = json.loads((folder / "report.json").read_text())
-    except OSError as e:
-        raise ReportError(f"cannot read {folder / 'report.json'}: {e.strerror}") from None
-    except json.JSONDecodeError as e:
-        raise ReportError(f"{folder / 'report.json'}: {e}") from None
-    for key in ("verdict", "name", "version", "checks"):
-        if key not in report:
-            raise ReportError(f"{folder / 'report.json'}: no {key!r}")
-    if "spec" not in report["checks"] or "items" not in report["checks"]["spec"]:
-        raise ReportError(f"{folder / 'report.json'}: no spec check")
-    path = folder / "spec" / "values.csv"
-    try:
-        with open(path, newline="") as f:
-            lines = list(csv.reader(f))
-    except OSError as e:
-        raise ReportError(f"cannot read {path}: {e.strerror}") from None
-    if not lines or lines[0] != VALUE_FIELDS:
-        raise ReportError(f"{path}: header is not {','.join(VALUE_FIELDS)}")
-    values = []
-    for n, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(VALUE_FIELDS):
-            raise ReportError(f"{path}:{n}: {len(fields)} fields, expected {len(VALUE_FIELDS)}")
-        entry = dict(zip(VALUE_FIELDS, fields))
-        try:
-            entry["value"] = float(entry["value"])
-        except ValueError:
-            raise ReportError(f"{path}:{n}: value {entry['value']!r} is not a number") from None
-        if not math.isfinite(entry["value"]):
-            raise ReportError(f"{path}:{n}: value is not finite")
-        corner, _, condition = entry["where"].partition(" ")
-        entry["corner"] = corner.rstrip(",")
-        entry["condition"] = condition.strip(", ")
-        values.append(entry)
-    if not values:
-        raise ReportError(f"{path}: no values")
-    return report, values
+    return read_report(folder), read_values(Path(folder) / "spec" / "values.csv")
 
 
 def outside(row, value):
@@ -92,29 +28,11 @@ def outside(row, value):
     return (low is not None and value < low) or (high is not None and value > high)
 
 
-def limit_text(row):
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f"at least {low:g}" if low is not None else f"at most {high:g}"
-
-
 def corner_text(corner):
     parts = [corner.get("process", ""), f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
     if "res" in corner:
         parts.append(f"res {corner['res']}, cap {corner['cap']}")
     return ", ".join(p for p in parts if p)
-
-
-def row_status(report, row):
-    """signoff's own word on a row: its item, or its stretch note."""
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == row["name"]:
-            return {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
-    for note in report["checks"]["spec"].get("notes", []):
-        if note.startswith(f"stretch row {row['name']},"):
-            return "stretch, " + note.split(",")[1].split(":")[0].strip().split()[0]
-    raise ReportError(f"report.json of {report['name']} has no item for row {row['name']}")
 
 
 def paragraph(text):
@@ -167,8 +85,8 @@ def section(config_path, folder, config, report, values):
                 if row.get("stretch"):
                     misses[-1] = misses[-1][:4] + ({**row, "name": f"{name} (stretch)"},)
             cells[v["corner"]] = text
-        status = row_status(report, row)
-        if status == "missed" and not any(m[0] == name for m in misses):
+        status = row_status(report, name)
+        if status.startswith("missed") and not any(m[0] == name for m in misses):
             raise ReportError(f"signoff misses row {name} in {report['name']}, but no value lies outside its limit")
         unit = row.get("unit", "")
         body.append([name, f"{limit_text(row)} {unit}".strip()] + [cells.get(n, "") for n in names] + [status])
@@ -191,17 +109,6 @@ def section(config_path, folder, config, report, values):
     return lines
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff", "sweeps", "layout"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes to the circuit, layout or benches" if dirty else "")
-
-
 def write(runs, out):
     lines = [
         ".. Generated by almond/corners_report.py (make corners). Do not edit.",
@@ -214,11 +121,13 @@ def write(runs, out):
         "make corners runs every bench of the sign-off configurations at their five "
         "corners, the CI rows once more on the schematic with its estimated wire loads, "
         "then the shortest bench of each block at the crossings outside CI. "
-        f"The figures below come from those {len(runs)} runs at {commit()}. A crossing that "
+        f"The figures below come from those {len(runs)} runs at {commit(SOURCES)}. A crossing that "
         "misses a row stays here as missed until the circuit is fixed, and is "
         "listed in signoff/pending.")
     for config_path, folder in runs:
         config = load_config(config_path)
+        if not config["corners"]:
+            raise ReportError(f"{config_path}: no [[corner]]")
         report, values = load_run(folder)
         lines += section(config_path, folder, config, report, values)
     Path(out).parent.mkdir(parents=True, exist_ok=True)

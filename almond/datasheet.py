@@ -16,15 +16,13 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from almond import measure
-from almond.corners_report import VALUE_FIELDS
+from almond import measure, records
+from almond.records import RecordError, commit, limit_text, load_config, read_report, read_values
 
 PNG = b"\x89PNG\r\n\x1a\n"
 AREA = "almond_drive.area_um2"
@@ -72,24 +70,10 @@ def read_json(path, maker):
 
 
 def read_config(path):
-    """Corners, rows and whether the cell is drawn, with the included files."""
     try:
-        with open(path, "rb") as f:
-            config = tomllib.load(f)
-    except OSError as e:
-        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
-    except tomllib.TOMLDecodeError as e:
-        raise DatasheetError(f"{path}: {e}") from None
-    corners, rows = [], []
-    included = config.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        more = read_config(name)
-        corners += more["corners"]
-        rows += more["rows"]
-    corners += config.get("corner", [])
-    rows += config.get("spec", [])
-    drawn = any(c.get("layout") for c in config.get("cell", []))
-    return {"path": str(path), "corners": corners, "rows": rows, "drawn": drawn}
+        return load_config(path)
+    except RecordError as e:
+        raise DatasheetError(str(e)) from None
 
 
 def netlist_kind(config, netlist, path, n):
@@ -106,70 +90,32 @@ def read_run(config_path, folder):
     config = read_config(config_path)
     maker = f"signoff run {config_path}"
     folder = Path(folder)
-    report = read_json(folder / "report.json", maker)
-    for key in ("verdict", "name", "version", "checks"):
-        if key not in report:
-            raise DatasheetError(f"{folder / 'report.json'}: no {key!r}")
-    spec = report["checks"].get("spec")
-    if not isinstance(spec, dict) or "items" not in spec:
-        raise DatasheetError(f"{folder / 'report.json'}: no spec check")
     path = folder / "spec" / "values.csv"
+    for need in (folder / "report.json", path):
+        if not need.exists():
+            raise DatasheetError(f"{need} is missing: run {maker}")
     try:
-        with open(path, newline="") as f:
-            lines = list(csv.reader(f))
-    except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing: run {maker}") from None
-    except OSError as e:
-        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
-    if not lines or lines[0] != VALUE_FIELDS:
-        raise DatasheetError(f"{path}: header is not {','.join(VALUE_FIELDS)}")
+        report = read_report(folder)
+        values = read_values(path)
+    except RecordError as e:
+        raise DatasheetError(f"{e}; run {maker} again") from None
     names = {c["name"] for c in config["corners"]}
     rows = {r["name"] for r in config["rows"]}
-    values = []
-    for n, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(VALUE_FIELDS):
-            raise DatasheetError(f"{path}:{n}: {len(fields)} fields, expected {len(VALUE_FIELDS)}")
-        entry = dict(zip(VALUE_FIELDS, fields))
-        try:
-            entry["value"] = float(entry["value"])
-        except ValueError:
-            raise DatasheetError(f"{path}:{n}: value {entry['value']!r} is not a number") from None
-        if not math.isfinite(entry["value"]):
-            raise DatasheetError(f"{path}:{n}: value is not finite")
-        corner, _, condition = entry["where"].partition(" ")
-        entry["corner"] = corner.rstrip(",")
-        entry["condition"] = condition.strip(", ")
+    for entry in values:
+        n = entry["line"]
         if entry["corner"] not in names:
             raise DatasheetError(f"{path}:{n}: corner {entry['corner']!r} is not in {config_path}")
         if entry["row"] not in rows:
             raise DatasheetError(f"{path}:{n}: row {entry['row']!r} is not in {config_path}")
         entry["kind"] = netlist_kind(config, entry["netlist"], path, n)
-        values.append(entry)
-    if not values:
-        raise DatasheetError(f"{path}: no values; run {maker} again")
     return {"config": config, "folder": folder, "report": report, "values": values}
 
 
 def row_status(report, name):
-    """signoff's word on a row: its item, its stretch note, and whether it is pending."""
-    spec = report["checks"]["spec"]
-    for item in spec["items"]:
-        if item["name"] == name:
-            word = {"pass": "met", "fail": "missed", "error": "no value"}.get(item["status"], item["status"])
-            return word + (", pending" if item.get("pending") else "")
-    for note in spec.get("notes", []):
-        if note.startswith(f"stretch row {name},"):
-            return "stretch, " + note.split(",")[1].split(":")[0].strip()
-    raise DatasheetError(f"report.json of {report['name']} has no item for row {name}")
-
-
-def limit_text(row):
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is None and high is None:
-        return "none"
-    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+    try:
+        return records.row_status(report, name)
+    except RecordError as e:
+        raise DatasheetError(str(e)) from None
 
 
 def worst(row, entries):
@@ -481,15 +427,8 @@ def table(header, body):
     return lines + [""]
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout", "model",
-                                "almond", "signoff"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+# the files that the figures follow
+SOURCES = ["cells", "benches", "layout", "model", "almond", "signoff"]
 
 
 def link(out, path):
@@ -544,7 +483,7 @@ def write(args):
 
     out = Path(args.out)
     lines = [
-        f"<!-- Generated by almond/datasheet.py (make datasheet) at {commit()}. Do not edit. -->",
+        f"<!-- Generated by almond/datasheet.py (make datasheet) at {commit(SOURCES)}. Do not edit. -->",
         "",
         "# almond-drive datasheet",
         "",

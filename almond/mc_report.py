@@ -9,15 +9,14 @@ FOLDER/spec/BENCH/CORNER_sample_N. A sample whose folder, log or figure is
 missing counts as failed and is listed. Unusable input exits with status 1.
 """
 import argparse
-import csv
 import re
-import subprocess
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
 import numpy as np
+
+from almond.records import RecordError, commit, load_config, read_values
 
 # figures of each bench, and which sample is the worst
 FIGURES = {
@@ -99,28 +98,19 @@ def read_run(folder, bench, corner, samples):
 
 def signoff_sigma(folder, bench, corner, samples, config):
     """signoff's own sigma of a sampled row of this bench, from values.csv, if it gives one."""
-    from almond.corners_report import ReportError as ConfigError, load_config
     try:
         rows = load_config(config)["rows"]
-    except ConfigError as e:
+        entries = read_values(Path(folder) / "spec" / "values.csv", allow_empty=True)
+    except RecordError as e:
         raise ReportError(str(e)) from None
-    path = Path(folder) / "spec" / "values.csv"
-    try:
-        with open(path, newline="") as f:
-            entries = list(csv.DictReader(f))
-    except OSError as e:
-        raise ReportError(f"cannot read {path}: {e.strerror}") from None
     where = f"{corner}, sigma of {samples} samples"
     for row in rows:
         figure_bench, _, figure = row["figure"].partition(".")
         if figure_bench != bench or row.get("statistic") != "sigma":
             continue
         for entry in entries:
-            if entry.get("row") == row["name"] and entry.get("where") == where:
-                try:
-                    return figure, float(entry["value"])
-                except (KeyError, TypeError, ValueError):
-                    raise ReportError(f"{path}: value of {row['name']} is not a number") from None
+            if entry["row"] == row["name"] and entry["where"] == where:
+                return figure, entry["value"]
     return None
 
 
@@ -152,11 +142,9 @@ def table(header, body):
 def netlist(config):
     """extracted when the configuration's cell has a layout key, else schematic."""
     try:
-        with open(config, "rb") as f:
-            cells = tomllib.load(f).get("cell", [])
-    except (OSError, tomllib.TOMLDecodeError) as e:
-        raise ReportError(f"cannot read {config}: {e}") from None
-    return "extracted" if any("layout" in c for c in cells) else "schematic"
+        return "extracted" if load_config(config)["drawn"] else "schematic"
+    except RecordError as e:
+        raise ReportError(str(e)) from None
 
 
 def histogram(run, name, path, kind):
@@ -182,15 +170,8 @@ def histogram(run, name, path, kind):
     plt.close(fig)
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout", "signoff/*.toml"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes to the circuit, layout or benches" if dirty else "")
+# the files that the figures follow
+SOURCES = ["cells", "benches", "layout", "signoff/*.toml"]
 
 
 def write(runs, out, hist, hist_figure, config, bench_config=None, predicted=None):
@@ -212,7 +193,7 @@ def write(runs, out, hist, hist_figure, config, bench_config=None, predicted=Non
     lines += paragraph(
         "make mc runs benches under the kit's mismatch models, one sample a run, "
         "each with its own fixed seed as signoff gives them (seed N for sample N). "
-        f"The runs are at {commit()}. Each row names its netlist, the extracted layout "
+        f"The runs are at {commit(SOURCES)}. Each row names its netlist, the extracted layout "
         "where the bench's configuration holds the drawn cell and the schematic with "
         "estimated wire loads otherwise. Sigma is the sample "
         "standard deviation. The worst sample is the least one for a margin, gain "

@@ -156,12 +156,12 @@ save inn_dut inp vdrv#branch vinp#branch
 ac lin 1 1e6 1e6
 let yn = -i(vdrv)/v(inn_dut)
 let ypn = -i(vinp)/v(inn_dut)
-print real(yn) imag(yn) real(ypn) imag(ypn)
+print imag(yn) imag(ypn)
 alter vdrv acmag = 0
 alter vinp acmag = 1
 ac lin 1 1e6 1e6
 let yp = -i(vinp)/v(inp)
-print real(yp) imag(yp)
+print imag(yp)
 .endc
 .end
 """
@@ -365,8 +365,7 @@ def fit(folder, header, netlist, vdd, cap):
 
     _, y = run(folder, "tr_admittance", transistor_deck(header, netlist, ADMITTANCE, inn="inn_dut"))
     w = 2 * np.pi * 1e6
-    ryn, iyn, rypn, iypn, ryp, iyp = need(
-        y, ["real(yn)", "imag(yn)", "real(ypn)", "imag(ypn)", "real(yp)", "imag(yp)"], "input admittance")
+    iyn, iypn, iyp = need(y, ["imag(yn)", "imag(ypn)", "imag(yp)"], "input admittance")
     cin_d = max(-iypn / w, 0.0)
     cin_n = max(iyn / w - cin_d, 0.0)
     cin_p = max(iyp / w - cin_d, 0.0)

@@ -218,9 +218,3 @@ def fit_miller(vout, gain, vq, floor=1e-3, ceiling=3.0):
         sol = lsq_linear(a, np.log(rise[use]), bounds=([-np.inf, c1_bounds[0], 0], [np.inf, c1_bounds[1], np.inf]))
         sides.append(tuple(float(c) for c in sol.x))
     return sides[0], sides[1], (float(y[0]), float(y[-1]))
-
-
-def capacitance(current, voltage, freq):
-    """C from a complex current into a node and the complex voltage that drives it, at freq."""
-    y = complex(current) / complex(voltage)
-    return y.imag / (2 * np.pi * freq)

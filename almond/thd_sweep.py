@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from almond import measure
-from almond.corners_report import VALUE_FIELDS, ReportError, load_config
+from almond.records import RecordError, commit, load_config, read_values
 from almond.mc_report import ReportError as NetlistError, netlist
 from almond.model_bench import model_deck, spiceinit
 
@@ -47,28 +47,17 @@ class SweepError(Exception):
 def worst_corner(path, corners, row="thd"):
     """Corner and value of the highest THD of the row in a signoff values.csv, each corner at 1.62 V."""
     try:
-        with open(path, newline="") as f:
-            lines = list(csv.reader(f))
-    except OSError as e:
-        raise SweepError(f"cannot read {path}: {e.strerror}") from None
-    if not lines or lines[0] != VALUE_FIELDS:
-        raise SweepError(f"{path}: header is not {','.join(VALUE_FIELDS)}")
+        entries = read_values(path)
+    except RecordError as e:
+        raise SweepError(str(e)) from None
     found = {}
-    for n, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(VALUE_FIELDS):
-            raise SweepError(f"{path}:{n}: {len(fields)} fields, expected {len(VALUE_FIELDS)}")
-        entry = dict(zip(VALUE_FIELDS, fields))
+    for entry in entries:
         if entry["row"] != row:
             continue
+        n, value = entry["line"], entry["value"]
         words = entry["where"].split()
         if len(words) != 2 or words[1] != f"vdd={VDD:g}":
             raise SweepError(f"{path}:{n}: {entry['where']!r} is not a corner at vdd={VDD:g}")
-        try:
-            value = float(entry["value"])
-        except ValueError:
-            raise SweepError(f"{path}:{n}: value {entry['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SweepError(f"{path}:{n}: value is not finite")
         if words[0] in found:
             raise SweepError(f"{path}:{n}: {words[0]} appears twice in row {row}")
         found[words[0]] = value
@@ -237,15 +226,8 @@ def status_line(fits, limit):
     return " ".join(parts)
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout", "model",
-                                "almond", "signoff"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+# the files that the record follows
+SOURCES = ["cells", "benches", "layout", "model", "almond", "signoff"]
 
 
 def write_csv(path, fits, worst, results, limit, kind, made_at):
@@ -313,7 +295,7 @@ def read_config(config):
     """Corner names and model_thd's limit."""
     try:
         loaded = load_config(config)
-    except ReportError as e:
+    except RecordError as e:
         raise SweepError(str(e)) from None
     found = [r.get("max") for r in loaded["rows"] if r.get("name") == "model_thd"]
     if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)):
@@ -347,7 +329,7 @@ def run(args):
         done = check_spec_point(run_corner(args.work, corner, fits[corner]), fits[corner])
         results += [(corner, *r) for r in done]
         failures += [f"{corner}, {r[0]:g} Vpp, {r[1]:.0f} Hz: {r[3]}" for r in done if r[3]]
-    write_csv(args.csv, fits, worst, results, limit, kind, commit())
+    write_csv(args.csv, fits, worst, results, limit, kind, commit(SOURCES))
     plot(args.png, fits, results, kind)
     return failures
 

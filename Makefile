@@ -48,7 +48,7 @@ size: $(VENV)/ready
 	python -m almond.size --cl $(CL) --gbw $(GBW)
 
 # The report is written whatever the verdicts, so that misses are recorded too;
-# the target then fails if either run failed.
+# the target then fails if any run failed.
 corners: $(VENV)/ready layout
 	@status=0; \
 	signoff run -j $(JOBS) --out build/corners/almond signoff/almond.toml || status=1; \
@@ -98,6 +98,7 @@ thd-sweep: $(VENV)/ready layout build/model/almond_drive.osdi
 		--corner $$corners --at vdd=1.62 || true; \
 	python -m almond.thd_sweep run --thd build/thd_sweep/thd --model build/thd_sweep/model \
 		--csv doc/thd_sweep.csv --png doc/plots/thd_sweep.png
+
 # doc/datasheet.md and its plots from the last signoff runs of the three configurations
 # in signoff/, the model bench's records and the THD map of make thd-sweep. While the
 # map is missing, the datasheet says so and the target fails.

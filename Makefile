@@ -110,8 +110,10 @@ datasheet: $(VENV)/ready
 layout: $(VENV)/ready
 	python layout/almond_drive.py
 
+# KLayout's Python module comes with the kit's Python, which PYTHON_EXE names.
 layout-png: layout
-	$${PYTHON_EXE:-/opt/eda/bin/python} layout/render.py
+	@test -n "$$PYTHON_EXE" || { echo "make layout-png: PYTHON_EXE is not set; it names the Python that has KLayout's module" >&2; exit 1; }
+	"$$PYTHON_EXE" layout/render.py
 
 # Extraction and the core's whole check, then its figures. The figures print
 # even when the check fails, and the target then fails with it.

@@ -113,11 +113,15 @@ def gen_list(dev):
 
 
 def generate(keys):
+    if not os.environ.get("PDK_ROOT"):
+        fail("PDK_ROOT is not set, so the kit's Magic set-up cannot be found")
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    if not os.path.exists(rc):
+        fail(f"no {rc}: PDK_ROOT does not hold sky130A")
     os.makedirs(OUT, exist_ok=True)
     with open(os.path.join(OUT, "devices.txt"), "w") as f:
         for key, line in keys.items():
             f.write(f"{key} {line}\n")
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
     gds = os.path.join(OUT, "devices.gds")
     if os.path.exists(gds):
         os.remove(gds)
@@ -382,7 +386,7 @@ def main():
     # Miller network, nulling resistors (dummy, XRP, XRN, dummy) and the two capacitor
     # arrays side by side
     res, mim = cell["res"], cell["mim"]
-    small_n = ("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMPS", "XMND1", "XMND2")
+    small_n = ("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMCN", "XMPS", "XMND1", "XMND2")
     right_n, right_p = ("XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO"), ("XMRP", "XMFP", "XMPO")
 
     def miller():

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import pytest
@@ -42,3 +43,23 @@ def test_wiring_capacitance_sums_both_ends():
 def test_missing_netlist_fails():
     with pytest.raises(SystemExit, match="missing"):
         pex_report.capacitance(os.path.join(ROOT, "tests/cases/no_such.spice"))
+
+
+def test_layout_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        almond_drive.generate({})
+
+
+def test_layout_rejects_wrong_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SystemExit, match="does not hold sky130A"):
+        almond_drive.generate({})
+
+
+def test_layout_png_needs_python_exe():
+    env = {k: v for k, v in os.environ.items() if k != "PYTHON_EXE"}
+    run = subprocess.run(["make", "--no-print-directory", "-o", "layout", "layout-png"], cwd=ROOT, env=env,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "PYTHON_EXE is not set" in run.stderr

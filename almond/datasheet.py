@@ -45,8 +45,10 @@ MODEL_COLUMNS = [
     ("UGB, transistors (MHz)", "ugb_tr_mhz", ".3g"),
     ("Gain, model (dB)", "gain_db", ".3g"),
     ("Gain, transistors (dB)", "gain_tr_db", ".3g"),
-    ("Slew rise (V/us)", "slew_rise_v_us", ".3g"),
-    ("Slew fall (V/us)", "slew_fall_v_us", ".3g"),
+    ("Slew rise, model (V/us)", "slew_rise_v_us", ".3g"),
+    ("Slew rise, transistors (V/us)", "slew_rise_tr_v_us", ".3g"),
+    ("Slew fall, model (V/us)", "slew_fall_v_us", ".3g"),
+    ("Slew fall, transistors (V/us)", "slew_fall_tr_v_us", ".3g"),
     ("Settling error (%)", "settle_error_pct", ".3g"),
     ("THD, model (dBc)", "thd_model_dbc", ".4g"),
     ("THD, transistors (dBc)", "thd_tr_dbc", ".4g"),
@@ -521,9 +523,10 @@ def write(args):
         "## Behavioural model",
         "",
         f"The model bench of `signoff run {main['config']['path']}` fits the model to the extracted "
-        f"transistors at each corner, then runs both in the same benches. The slews are the model's, "
-        f"which the bench tunes to the transistors'. The settling error is the model's 0.1% settling "
-        f"time against the transistors'.",
+        f"transistors at each corner, then runs both in the same benches. The fit matches each edge of "
+        f"the model's step to the transistors' in both its 10% to 90% time and its steepest slope, the "
+        f"specification's slew. The settling error is the model's 0.1% settling time against the "
+        f"transistors'.",
         "",
     ]
     body, failures = [], []

@@ -13,7 +13,8 @@ benches/standard.spice:
   input capacitances;
 - a DC sweep of the closed loop over the whole output range, for the output
   stage's static transfer and the output limits;
-- a 0.5 V step up and down, for the slew limits and the settling time;
+- a 0.5 V step up and down, for the slew limits, the knee, the tail node's
+  capacitance and the settling time;
 - the thd bench.
 
 It fits the parameters of model/almond_drive.va (compiled into
@@ -35,7 +36,8 @@ from pathlib import Path
 import numpy as np
 
 from almond import measure
-from almond.model_fit import FitError, fit_miller, fit_small_signal, fit_stage, load, unity
+from almond.model_fit import (FitError, bounded_step, fit_miller, fit_small_signal, fit_stage, load, secant,
+                              slew_error, unity)
 from almond.size import SizeError, mim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,6 +45,14 @@ OSDI = ROOT / "build" / "model" / "almond_drive.osdi"
 STANDARD = ROOT / "benches" / "standard.spice"
 THD = ROOT / "benches" / "thd.spice"
 RL, CL, RSRC = 20e3, 5e-12, 1e3
+# The first stage's knee: n = 2.5 is about tanh, n = 2 the softest knee that
+# stays smooth at vd = 0, and beyond 32 the limit is as sharp as a clip.
+# At a given edge time a sharper knee lowers the falling edge's steepest slope,
+# by about 0.15 in log slew per unit of log n at tt, and each pF on the tail
+# node raises the rising edge's by about 0.17. Both fits stop within 1 %.
+KNEE_START, KNEE_BOUNDS, KNEE_SLOPE, KNEE_SLOPES = 2.5, (2.0, 32.0), -0.15, (-3.0, -0.02)
+TAIL_BOUNDS_PF, TAIL_SLOPE, TAIL_SLOPES = (0.0, 10.0), 0.17, (0.01, 2.0)
+SLOPE_TOL = 0.01
 # The step is the step bench's, with each level held 4 us, so that an amplifier
 # ten times slower than this one still settles inside its half of the record.
 STEP = """
@@ -277,8 +287,10 @@ def thd_body():
 
 def mim_cc(netlist, cap):
     """Miller capacitance: every MIM unit with a plate on out, from the kit's area capacitance."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set, so the MIM capacitance cannot be read")
     try:
-        ca, dw = mim(os.environ.get("PDK_ROOT", "/opt/pdk"), {"high": "high", "low": "low"}.get(cap, "nom"))
+        ca, dw = mim(os.environ["PDK_ROOT"], {"high": "high", "low": "low"}.get(cap, "nom"))
     except SizeError as e:
         raise BenchError(str(e)) from None
     total = 0.0
@@ -378,6 +390,7 @@ def fit(folder, header, netlist, vdd, cap):
     params = {
         "cin_p": cin_p, "cin_n": cin_n, "cin_d": cin_d,
         "gm1": ss.gm1, "i_rise": tr["slew_rise_v_us"] * 1e6 * cc, "i_fall": tr["slew_fall_v_us"] * 1e6 * cc,
+        "n": KNEE_START, "c_tail": 0.0,
         "fp2": ss.fp2, "fd": ss.fd, "fz": ss.fz, "r1": ss.r1, "c1": ss.c1, "vg0": vg0, "cc": cc, "vscale": vscale,
         **{f"p{k}": float(c) for k, c in enumerate(coef)},
         "vq": vout0, "qscale": qscale, **{f"q{k}": float(c) for k, c in enumerate(qcoef)},
@@ -450,41 +463,74 @@ def transitions(folder):
     return found
 
 
-def tune_slew(folder, header, params, tr, rounds=8):
+def tune_slew(folder, header, params, tr, tag="", rounds=8):
     """Set each side's current limit so that the model's step edges take as long as the transistors'.
 
     Each edge's 10 % to 90 % time carries the slewing of the whole edge, where
     the fastest slope of the step bench sees only part of it. The time does not
     scale in proportion to the limit, since the step is only partly slewed, so
     each side takes secant steps on log time against log current, from the
-    first guess of slew times cc.
+    first guess of slew times cc. Returns the last run's folder and its figures.
     """
     want = transitions(folder / "tr_step")
     tried = {"rise": [], "fall": []}
     for k in range(rounds):
-        d, _ = run(folder, f"model_step_{k}", model_deck(header, params, STEP))
+        d, _ = run(folder, f"model_step_{tag}{k}", model_deck(header, params, STEP))
         got = transitions(d)
         done = True
         for side in ("rise", "fall"):
             key = f"i_{side}"
             tried[side].append((np.log(params[key]), np.log(got[side])))
-            miss = np.log(want[side]) - tried[side][-1][1]
-            if abs(miss) > 0.005:
+            if abs(np.log(want[side]) - tried[side][-1][1]) > 0.005:
                 done = False
-                slope = -1.0
-                if len(tried[side]) > 1:
-                    (x0, y0), (x1, y1) = tried[side][-2:]
-                    if x1 != x0:
-                        slope = float(np.clip((y1 - y0) / (x1 - x0), -2.0, -0.1))
-                params[key] = float(np.exp(tried[side][-1][0] + miss / slope))
+                params[key] = float(np.exp(secant(tried[side], np.log(want[side]), -1.0, (-2.0, -0.1))))
         if done:
+            return d, step_figures(d)
+    raise BenchError(f"the model's step edges did not reach the transistors' 10 % to 90 % times of "
+                     f"{want['rise']:.4g} and {want['fall']:.4g} ns in {rounds} steps; see {folder}")
+
+
+def tune_slopes(folder, header, params, tr, rounds=8):
+    """Fit the knee and the tail node's capacitance so that the model's steepest slopes are the transistors'.
+
+    Each round sets the current limits for the edge times, then takes a secant
+    step on log n against the falling edge's log slew and on c_tail against
+    the rising edge's, while either misses by more than SLOPE_TOL. The two
+    steps are taken together, since each moves the other edge only a little.
+    A parameter that its bound stops keeps that bound and its miss, which
+    slew_error_pct then shows. At most rounds times tune_slew's runs. Returns
+    the figures of the last step run, kept as model_step, and how each fit
+    ended: "fitted" or "held at ...".
+    """
+    fits = {
+        "n": ("slew_fall_v_us", np.log, np.exp, np.log(KNEE_BOUNDS), KNEE_SLOPE, KNEE_SLOPES),
+        "c_tail": ("slew_rise_v_us", lambda c: c * 1e12, lambda x: x * 1e-12, TAIL_BOUNDS_PF, TAIL_SLOPE,
+                   TAIL_SLOPES),
+    }
+    tried = {key: [] for key in fits}
+    for j in range(rounds):
+        d, model = tune_slew(folder, header, params, tr, tag=f"{j}_")
+        ended = {}
+        for key, (slew, to_x, from_x, bounds, first, slopes) in fits.items():
+            tried[key].append((to_x(params[key]), np.log(model[slew])))
+            try:
+                x = bounded_step(tried[key], np.log(tr[slew]), bounds, SLOPE_TOL, first, slopes)
+            except FitError as e:
+                raise BenchError(f"{key}: {e}") from None
+            if x is None:
+                miss = abs(tried[key][-1][1] - np.log(tr[slew]))
+                ended[key] = "fitted" if miss <= SLOPE_TOL else f"held at {key} = {params[key]:.3g}"
+            else:
+                params[key] = float(from_x(x))
+        if len(ended) == len(fits):
             final = folder / "model_step"
             if final.exists():
                 shutil.rmtree(final)
             d.rename(final)
-            return step_figures(final)
-    raise BenchError(f"the model's step edges did not reach the transistors' 10 % to 90 % times of "
-                     f"{want['rise']:.4g} and {want['fall']:.4g} ns in {rounds} steps; see {folder}")
+            return model, ended
+    raise BenchError(f"the model's steepest slopes did not reach the transistors' "
+                     f"{tr['slew_rise_v_us']:.4g} and {tr['slew_fall_v_us']:.4g} V/us in {rounds} rounds; "
+                     f"see {folder}")
 
 
 def main():
@@ -497,7 +543,8 @@ def main():
             raise BenchError(f"{OSDI} is missing: run make model")
         params, tr, info = fit(folder, header, netlist, vdd, cap)
         tune_input(folder, header, params)
-        model = tune_slew(folder, header, params, tr)
+        model, fitted = tune_slopes(folder, header, params, tr)
+        slew_error_pct = slew_error(model, tr)
         d, _ = run(folder, "model_openloop", model_deck(header, params, OPENLOOP_MODEL))
         f, h = complex_wrdata(d / "ac.data")
         ugb, phase = unity(f, h)
@@ -512,8 +559,11 @@ def main():
         "settle_tr_ns": tr["settle_ns"],
         "ugb_mhz": ugb / 1e6,
         "gain_db": 20 * np.log10(abs(h[0])),
+        "slew_error_pct": slew_error_pct,
         "slew_rise_v_us": model["slew_rise_v_us"],
+        "slew_rise_tr_v_us": tr["slew_rise_v_us"],
         "slew_fall_v_us": model["slew_fall_v_us"],
+        "slew_fall_tr_v_us": tr["slew_fall_v_us"],
         "thd_model_dbc": thd_model,
         "thd_tr_dbc": tr["thd_dbc"],
         "thd_error_db": abs(thd_model - tr["thd_dbc"]),
@@ -531,10 +581,12 @@ def main():
         "cin_d_ff": params["cin_d"] * 1e15,
         "i_rise_ua": params["i_rise"] * 1e6,
         "i_fall_ua": params["i_fall"] * 1e6,
+        "n": params["n"],
+        "c_tail_pf": params["c_tail"] * 1e12,
     }
     (folder / "fit.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "params": params,
-         "figures": figures, **info}, indent=1) + "\n")
+         "figures": figures, "slope_fit": fitted, **info}, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:#.6g}")
 

@@ -218,3 +218,56 @@ def fit_miller(vout, gain, vq, floor=1e-3, ceiling=3.0):
         sol = lsq_linear(a, np.log(rise[use]), bounds=([-np.inf, c1_bounds[0], 0], [np.inf, c1_bounds[1], np.inf]))
         sides.append(tuple(float(c) for c in sol.x))
     return sides[0], sides[1], (float(y[0]), float(y[-1]))
+
+
+def secant(tried, want, first, slopes):
+    """The next x toward y = want, from the (x, y) points tried.
+
+    The step is a secant through the last two points, or the slope first after
+    a single point. The slope is held inside slopes, a (low, high) pair of one
+    sign, so that a flat stretch or a noisy point cannot throw x far away.
+    """
+    try:
+        points = np.asarray(tried, dtype=float)
+    except (TypeError, ValueError):
+        points = np.empty(0)
+    if points.ndim != 2 or points.shape[1] != 2 or not len(points) or not np.isfinite(points).all():
+        raise FitError(f"secant: expected finite (x, y) points, got {tried!r}")
+    if not (np.isfinite(want) and np.isfinite(first)) or slopes[0] * slopes[1] <= 0 or slopes[0] > slopes[1]:
+        raise FitError(f"secant: bad target {want!r}, first slope {first!r} or slope range {slopes!r}")
+    (x0, y0), (x1, y1) = points[-2] if len(points) > 1 else points[-1], points[-1]
+    slope = first if x1 == x0 else (y1 - y0) / (x1 - x0)
+    return float(x1 + (want - y1) / np.clip(slope, *slopes))
+
+
+def bounded_step(tried, want, bounds, tol, first, slopes):
+    """The next x toward y = want inside bounds, from the (x, y) points tried, or None when done.
+
+    Done is y within tol of want, or x held at a bound: the last point sits on
+    it and the secant points beyond it. The caller then keeps that bound and
+    its miss. first and slopes are secant's.
+    """
+    try:
+        x, y = np.asarray(tried, dtype=float)[-1]
+    except (TypeError, ValueError, IndexError):
+        x = y = np.nan
+    lo, hi = bounds
+    if not (np.isfinite(want) and np.isfinite(tol) and tol > 0 and lo < hi and lo - 1e-9 <= x <= hi + 1e-9):
+        raise FitError(f"bounded step: bad point {tried!r}, target {want!r}, bounds {bounds!r} or tolerance {tol!r}")
+    if abs(y - want) <= tol:
+        return None
+    nxt = min(max(secant(tried, want, first, slopes), lo), hi)
+    held = abs(nxt - x) < 1e-9
+    return None if held else nxt
+
+
+def slew_error(model, tr):
+    """The larger of the two edges' slew differences, in percent of the transistors' slew."""
+    worst = 0.0
+    for key in ("slew_rise_v_us", "slew_fall_v_us"):
+        m, t = model.get(key), tr.get(key)
+        if not all(isinstance(v, (int, float)) and np.isfinite(v) and v > 0 for v in (m, t)):
+            raise FitError(f"slew error: {key} is {m!r} in the model and {t!r} in the transistors, "
+                           f"not a positive number")
+        worst = max(worst, 100 * abs(m - t) / t)
+    return worst

@@ -8,17 +8,22 @@
 module almond_drive(vdd, vss, ibias, inp, inn, out);
     inout vdd, vss, ibias, inp, inn, out;
     electrical vdd, vss, ibias, inp, inn, out;
-    electrical x, y2, g;
+    electrical x, y2, g, w;
 
     // input capacitances
     parameter real cin_p = 0.2e-12 from [0:inf);
     parameter real cin_n = 0.2e-12 from [0:inf);
     parameter real cin_d = 0.2e-12 from [0:inf);
 
-    // first stage: transconductance with a tanh limit on each side
+    // first stage: transconductance limited to i_rise or i_fall with a knee n.
+    // The input pair's tail node follows the lower input, and the current of
+    // its capacitance c_tail adds to the limit while it falls and takes from
+    // it while it rises.
     parameter real gm1 = 360e-6 from (0:inf);
     parameter real i_rise = 30e-6 from (0:inf);
     parameter real i_fall = 30e-6 from (0:inf);
+    parameter real n = 2.5 from [2:64];
+    parameter real c_tail = 0 from [0:inf);
 
     // second pole, and a pole-zero doublet near the unity-gain frequency that
     // stands for the mirror and folding nodes, in the first stage's current
@@ -80,6 +85,7 @@ module almond_drive(vdd, vss, ibias, inp, inn, out);
 
     // fixed scales of the model, not fitted
     parameter real r_x = 10e3 from (0:inf);
+    parameter real v_tail = 50e-3 from (0:inf);
     parameter real v_soft = 10e-3 from (0:inf);
     parameter real g_clip = 0.1 from (0:inf);
 
@@ -108,18 +114,28 @@ module almond_drive(vdd, vss, ibias, inp, inn, out);
         dpoly = a1 + x*(2*a2 + x*(3*a3 + x*(4*a4 + x*(5*a5 + x*(6*a6 + x*7*a7)))));
     endfunction
 
-    real vd, i1, u, i_edge, iout, z, y, rise;
+    real vd, vt, i_tail, i1, u, i_edge, iout, z, y, rise;
 
     analog begin
         I(inp, vss) <+ ddt(cin_p*V(inp, vss));
         I(inn, vss) <+ ddt(cin_n*V(inn, vss));
         I(inp, inn) <+ ddt(cin_d*V(inp, inn));
 
+        // The tail node vt sits a fixed drop above the lower input, smoothed over
+        // v_tail; V(w) is r_x times the current that its capacitance draws.
         vd = V(inp, inn);
-        if (vd >= 0)
-            i1 = i_rise*tanh(gm1*vd/i_rise);
-        else
-            i1 = i_fall*tanh(gm1*vd/i_fall);
+        vt = (V(inp, vss) + V(inn, vss))/2 - sqrt(vd*vd/4 + v_tail*v_tail);
+        I(w, vss) <+ V(w, vss)/r_x - ddt(c_tail*vt);
+        i_tail = V(w, vss)/r_x;
+
+        // i1 = (I - i_tail) u/(1 + |u|^n)^(1/n) with u = gm1 vd/I, of slope gm1 at vd = 0
+        if (vd >= 0) begin
+            u = gm1*vd/i_rise;
+            i1 = (i_rise - i_tail)*u/pow(1 + pow(abs(u), n), 1/n);
+        end else begin
+            u = gm1*vd/i_fall;
+            i1 = (i_fall - i_tail)*u/pow(1 + pow(abs(u), n), 1/n);
+        end
 
         // V(x) is r_x times the first stage's current after the second pole
         I(x, vss) <+ V(x, vss)/r_x - i1;

@@ -107,3 +107,106 @@ def test_miller_fit_refuses_bad_input():
         mf.fit_miller(vout, -np.ones(29), 0.81)
     with pytest.raises(mf.FitError, match="do not span"):
         mf.fit_miller(vout, np.ones(29), 1.6)
+
+
+def test_secant_known_steps():
+    # one point: the first slope; two points on y = 2x + 1: the root of the line
+    assert mf.secant([(0.0, 1.0)], 3.0, 2.0, (0.5, 4.0)) == pytest.approx(1.0)
+    assert mf.secant([(0.0, 1.0), (1.0, 3.0)], 7.0, 0.5, (0.5, 4.0)) == pytest.approx(3.0)
+    # only the last two points count
+    assert mf.secant([(5.0, -9.0), (0.0, 1.0), (1.0, 3.0)], 7.0, 0.5, (0.5, 4.0)) == pytest.approx(3.0)
+    # a falling line, as time against current
+    assert mf.secant([(0.0, 0.0), (1.0, -0.5)], -1.0, -1.0, (-2.0, -0.1)) == pytest.approx(2.0)
+
+
+def test_secant_holds_the_slope_in_its_range():
+    # flat: slope 0 is held at -0.1, so the step is 10 times the miss, not infinite
+    assert mf.secant([(0.0, 1.0), (1.0, 1.0)], 0.9, -1.0, (-2.0, -0.1)) == pytest.approx(2.0)
+    # wrong sign: held at -0.1 as well
+    assert mf.secant([(0.0, 1.0), (1.0, 2.0)], 1.9, -1.0, (-2.0, -0.1)) == pytest.approx(2.0)
+    # steeper than -2: held at -2
+    assert mf.secant([(0.0, 10.0), (1.0, 0.0)], -4.0, -1.0, (-2.0, -0.1)) == pytest.approx(3.0)
+    # a repeated x takes the first slope
+    assert mf.secant([(1.0, 0.0), (1.0, 0.5)], 1.5, -1.0, (-2.0, -0.1)) == pytest.approx(0.0)
+
+
+def test_secant_refuses_bad_input():
+    for tried in ([], [(0.0,)], [(0.0, np.nan)], "ab"):
+        with pytest.raises(mf.FitError, match="secant"):
+            mf.secant(tried, 1.0, -1.0, (-2.0, -0.1))
+    with pytest.raises(mf.FitError, match="slope range"):
+        mf.secant([(0.0, 0.0)], 1.0, -1.0, (-2.0, 0.1))
+    with pytest.raises(mf.FitError, match="slope range"):
+        mf.secant([(0.0, 0.0)], np.inf, -1.0, (-2.0, -0.1))
+
+
+LOG_N = (0.0, np.log(32.0))
+
+
+def test_bounded_step_moves_against_the_miss():
+    want = np.log(16.0)
+    # a knee too slow: softer, by the miss over the first slope -0.15
+    x = mf.bounded_step([(np.log(4.0), np.log(15.0))], want, LOG_N, 0.01, -0.15, (-3.0, -0.02))
+    assert x == pytest.approx(np.log(4.0) - np.log(16 / 15) / 0.15, rel=1e-9)
+    # too fast: sharper
+    x = mf.bounded_step([(np.log(4.0), np.log(17.0))], want, LOG_N, 0.01, -0.15, (-3.0, -0.02))
+    assert x == pytest.approx(np.log(4.0) + np.log(17 / 16) / 0.15, rel=1e-9)
+    # two points on y = log 20 - 0.2 x: the root
+    line = [(x, np.log(20.0) - 0.2 * x) for x in (0.5, 1.0)]
+    assert mf.bounded_step(line, want, LOG_N, 0.001, -0.15, (-3.0, -0.02)) == pytest.approx(np.log(20 / 16) / 0.2)
+    # a rising line in plain units, as the slew against a capacitance in pF
+    assert mf.bounded_step([(1.0, 14.0)], 16.0, (0.0, 10.0), 0.1, 4.0, (0.5, 8.0)) == pytest.approx(1.5)
+
+
+def test_bounded_step_stops_when_met_or_held():
+    want = np.log(16.0)
+    step = dict(bounds=LOG_N, tol=0.01, first=-0.15, slopes=(-3.0, -0.02))
+    assert mf.bounded_step([(np.log(3.0), np.log(16.1))], want, **step) is None
+    # from inside, the step stops at the bound
+    assert mf.bounded_step([(np.log(1.2), np.log(12.0))], want, **step) == pytest.approx(0.0)
+    assert mf.bounded_step([(np.log(30.0), np.log(20.0))], want, **step) == pytest.approx(np.log(32.0))
+    # on the bound and still missing the same way: held there
+    assert mf.bounded_step([(np.log(1.2), np.log(12.0)), (0.0, np.log(12.5))], want, **step) is None
+    assert mf.bounded_step([(np.log(32.0), np.log(20.0))], want, **step) is None
+    # on the bound but missing the other way: back inside
+    assert mf.bounded_step([(0.0, np.log(17.0))], want, **step) > 0.0
+
+
+def test_bounded_step_refuses_bad_input():
+    want = np.log(16.0)
+    for tried, bounds, tol in (([], LOG_N, 0.01), ([(np.log(40.0), 2.7)], LOG_N, 0.01),
+                               ([(1.0, np.nan)], LOG_N, 0.01), ([(1.0, 2.7)], LOG_N[::-1], 0.01),
+                               ([(1.0, 2.7)], LOG_N, 0.0), ("ab", LOG_N, 0.01), ([(1.0, 2.7, 3.0)], LOG_N, 0.01)):
+        with pytest.raises(mf.FitError):
+            mf.bounded_step(tried, want, bounds, tol, -0.15, (-3.0, -0.02))
+
+
+def slews(rise, fall):
+    return {"slew_rise_v_us": rise, "slew_fall_v_us": fall}
+
+
+def test_slew_error_known_answer():
+    assert mf.slew_error(slews(16.0, 14.0), slews(20.0, 14.0)) == pytest.approx(20.0)
+    assert mf.slew_error(slews(22.0, 13.0), slews(20.0, 14.0)) == pytest.approx(10.0)
+    # each edge against its own: crossed edges would read 30 % here
+    assert mf.slew_error(slews(16.0, 14.0), slews(20.0, 14.0)) != pytest.approx(30.0)
+
+
+def test_slew_error_takes_the_worse_edge_either_way():
+    tr = slews(20.0, 10.0)
+    assert mf.slew_error(slews(19.0, 12.0), tr) == pytest.approx(20.0)
+    assert mf.slew_error(slews(15.0, 10.5), tr) == pytest.approx(25.0)
+    # the same misses with the edges' roles swapped
+    tr = slews(10.0, 20.0)
+    assert mf.slew_error(slews(12.0, 19.0), tr) == pytest.approx(20.0)
+    assert mf.slew_error(slews(10.5, 15.0), tr) == pytest.approx(25.0)
+
+
+def test_slew_error_refuses_bad_input():
+    good = slews(16.0, 14.0)
+    for bad in ({"slew_rise_v_us": 16.0}, slews(np.nan, 14.0), slews(16.0, 0.0), slews(16.0, -3.0),
+                slews("16", 14.0), slews(None, 14.0)):
+        with pytest.raises(mf.FitError, match="slew error"):
+            mf.slew_error(bad, good)
+        with pytest.raises(mf.FitError, match="slew error"):
+            mf.slew_error(good, bad)

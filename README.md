@@ -189,7 +189,7 @@ measured by almond/measure.py from wrdata files, as the benches' post scripts.
 | noise | noise_nv |
 | oppoint | sat_margin_mv, iq_n_ua, iq_p_ua, tl_gp_mv |
 | swing | gain_swing_db, the loaded gain with out 0.2 V from either rail, and both ends |
-| model | almond/model_bench.py, a command bench. It fits the model to the cell and prints settle_error_pct, thd_error_db, the model's ugb_mhz, gain_db and slews, and the fitted parameters |
+| model | almond/model_bench.py, a command bench. It fits the model to the cell and prints settle_error_pct, slew_error_pct, thd_error_db, the model's ugb_mhz and gain_db, both slews of the model and of the transistors, and the fitted parameters |
 | tail | tail_error_pct |
 
 doc/design_notes.rst keeps the failures met during the design and

@@ -433,3 +433,143 @@ for some 40 ns after the slew, and a 50 mV step at ff_hot settles in 72 ns with
 0.13% of overshoot where the model overshoots by 0.47% and takes 84 ns. Neither
 the doublet nor the input capacitance fitted to the closed loop reproduces
 that damping, so model_settle stays in signoff/pending with these figures.
+
+Settling tail from the ncasc line
+---------------------------------
+
+On the drawn core the falling edge at ff_hot settled in 109 ns, where the
+fitted model read about 82 ns, so model_settle missed by 25%. With ncasc and
+pcasc saved in the step bench the node that moved first was ncasc. While the
+output slews, the folding nodes swing by 70 to 94 mV, and the gate capacitance
+of the two 100/2 um NMOS cascodes kicks ncasc by 38 to 42 mV. ncasc was held
+only by the 13.9/2 um diode at 10 uA, which takes about 100 ns to bring it
+back, and the folding nodes and the output follow it. pcasc moves by 0.5 to
+1.1 mV.
+
+The fix is XMCN in almond_bias, an nfet_01v8 MOS capacitor with its gate on
+ncasc and its source, drain and body on vss. It sits 0.2 to 0.3 V past
+threshold at every corner and gives about 7.5 fF/um2 there. Each size below was
+drawn and run as ``signoff sim signoff/almond.toml step`` at the five corners
+on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMCN
+     - Largest ncasc kick
+     - settle_ns, ff_hot
+     - settle_ns, ff_cold
+   * - none
+     - 41.6 mV (ss_hot)
+     - 109.4 ns
+     - 86.2 ns
+   * - 92/6 um, 552 um2, 4.1 pF
+     - 10.04 mV (ss_hot)
+     - 81.5 ns
+     - 70.9 ns
+   * - 100/6 um, 600 um2, 4.5 pF
+     - 9.43 mV (ss_hot)
+     - 81.6 ns
+     - 71.0 ns
+
+The kick falls as 1/(1.3 pF + C), so the plan's 3.6 pF was short. We kept
+100/6 um, the smallest size with room under the 10 mV row. XMP4 charges it at
+power-up, and the power bench's start-up at ss_cold rose from 2.86 us to
+3.21 us. The follower's phase margin at ff_hot
+rose from 63.4 to 65.0 degrees with it. pcasc carries about 55 pF of cascode
+gates already and gets no capacitor.
+
+Model slews
+-----------
+
+With XMCN drawn, the model bench (``signoff sim signoff/almond.toml model`` at
+the five corners, model against the extracted core) read the tanh model's
+settling within 0.7% to 7.0%, so model_settle was met. By the specification's
+slew measurement, though, the model's rising edge read 12.6 V/us at tt against
+the transistors' 17.9 V/us, 29% low, although the two edges took the same 10%
+to 90% time. The plan asked for a limit with a fitted knee. Each attempt below
+was run as the model bench at the corners named.
+
+1. The knee swept at tt with the edge times held. At n = 1.2, 2, 2.5, 4 and 40
+   the rising edge's steepest slope read 13.8, 12.75, 12.3, 11.5 and
+   10.6 V/us. A sharper knee at the same edge time lowers the steepest slope,
+   so the knee alone works against the plan's aim.
+2. A knee per side, n from 1 to 32. The rising side ran to n = 1, with i_rise
+   at 140 uA at ss_cold, and still missed by 20% to 31%. At n = 1 ngspice
+   stalled after the falling edge at ff_hot. The lower bound is now 2, where
+   the knee stays smooth at vd = 0.
+3. A knee per side from n = 2. The falling edge fits, the rising one misses by
+   22.8% to 39.2% over the corners.
+
+We then saved the input pair's tail node in the step bench at tt. On the rising
+edge inn falls 0.27 V, and the tail node follows it down by 0.20 V within
+12 ns, then comes back 0.13 V over the next 10 ns. The charge it gives up adds
+to the tail current, and recharging it takes current away, so the transistors'
+rising slope peaks at 16.7 V/us at 14 ns and falls to about 8 V/us until 35 ns.
+No limit that depends on vd alone gives a peak followed by a dip. On the
+falling edge the tail node moves only 0.06 V and there is no peak.
+
+4. The tail node's capacitance in the model, c_tail, swept at tt with
+   n = 2.5. At 0, 0.5, 1, 2 and 3 pF the rising edge read 12.3, 13.4, 14.8,
+   18.0 and 20.8 V/us.
+5. One knee fitted to the falling edge's slope and c_tail to the rising one's,
+   each with the edge times held. Kept. The tail node sits a fixed drop above
+   the lower input, smoothed over 50 mV, and the current of c_tail adds to the
+   limit while it falls. Both slews now lie within 1% at every corner.
+6. At ff_hot the model then settled 12.6% apart from the transistors. Its
+   falling edge overshoots by 1.2e-3 of the step against 0.15e-3 for the
+   transistors and crosses the 0.1% band. A 20 mV smoothing scale gave 88 ns
+   against 81.5 ns there, and the tail term on the rising side alone 83.4 ns,
+   but the latter puts a slope jump at vd = 0. Neither was carried to the
+   other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising slew, model / transistors
+     - Falling slew, model / transistors
+     - slew_error_pct
+     - settle_error_pct
+     - n
+     - c_tail
+   * - tt
+     - 17.86 / 17.87 V/us
+     - 13.66 / 13.75 V/us
+     - 0.59
+     - 1.42
+     - 2.47
+     - 1.85 pF
+   * - ss_hot
+     - 15.36 / 15.21 V/us
+     - 11.83 / 11.74 V/us
+     - 0.97
+     - 1.86
+     - 2.33
+     - 2.16 pF
+   * - ff_cold
+     - 21.59 / 21.73 V/us
+     - 16.55 / 16.43 V/us
+     - 0.75
+     - 10.15
+     - 2.09
+     - 1.86 pF
+   * - ss_cold
+     - 19.08 / 19.26 V/us
+     - 12.46 / 12.46 V/us
+     - 0.91
+     - 3.46
+     - 2.00
+     - 2.36 pF
+   * - ff_hot
+     - 17.25 / 17.35 V/us
+     - 14.56 / 14.58 V/us
+     - 0.58
+     - 12.55
+     - 2.29
+     - 1.99 pF
+
+model_settle and model_slew now hold at every corner. The model's THD is the
+same to 0.01 dB with either limit. model_thd at ff_hot reads 5.91 dB against
+6 dB, up from 5.6 dB before XMCN with the old model as well, so the change came
+from the transistors.

@@ -422,6 +422,9 @@ def tune_input(folder, header, params, rounds=6):
     The admittance deck opens the loop, so any capacitance from inn to out is
     multiplied by the open-loop gain there. The closed loop of the standard
     network sees it as it is, so the capacitance at inn is set from there.
+    A loop that lags even with none there, as the schematic's can, holds it at
+    zero. Returns the phase left over, the model's less the transistors', in
+    degrees.
     """
     f3, want = closed_loop_phase(folder / "tr_openloop")
     tried = []
@@ -430,12 +433,14 @@ def tune_input(folder, header, params, rounds=6):
         got = closed_loop_phase(d, f3)[1]
         tried.append((params["cin_n"], got))
         if abs(got - want) < 0.2:
-            return
+            return got - want
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
             (c0, p0), (c1, p1) = tried[-2:]
             step = (want - p1) * (c1 - c0) / (p1 - p0)
         else:
             step = 0.2 * (params["cin_n"] + params["cin_d"]) * np.sign(got - want)
+        if params["cin_n"] == 0 and step < 0:
+            return got - want
         params["cin_n"] = float(max(params["cin_n"] + step, 0.0))
     raise BenchError(f"the model's closed-loop phase at {f3 / 1e6:.3g} MHz did not reach the transistors' "
                      f"{want:.2f} deg in {rounds} steps; see {folder}")
@@ -542,7 +547,7 @@ def main():
         if not OSDI.exists():
             raise BenchError(f"{OSDI} is missing: run make model")
         params, tr, info = fit(folder, header, netlist, vdd, cap)
-        tune_input(folder, header, params)
+        loop_phase = tune_input(folder, header, params)
         model, fitted = tune_slopes(folder, header, params, tr)
         slew_error_pct = slew_error(model, tr)
         d, _ = run(folder, "model_openloop", model_deck(header, params, OPENLOOP_MODEL))
@@ -579,6 +584,7 @@ def main():
         "cin_p_ff": params["cin_p"] * 1e15,
         "cin_n_ff": params["cin_n"] * 1e15,
         "cin_d_ff": params["cin_d"] * 1e15,
+        "loop_phase_error_deg": loop_phase,
         "i_rise_ua": params["i_rise"] * 1e6,
         "i_fall_ua": params["i_fall"] * 1e6,
         "n": params["n"],

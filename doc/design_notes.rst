@@ -432,7 +432,8 @@ At the fast corners the transistors' falling edge keeps a tail of about 1 mV
 for some 40 ns after the slew, and a 50 mV step at ff_hot settles in 72 ns with
 0.13% of overshoot where the model overshoots by 0.47% and takes 84 ns. Neither
 the doublet nor the input capacitance fitted to the closed loop reproduces
-that damping, so model_settle stays in signoff/pending with these figures.
+that damping, so model_settle stayed in signoff/pending with these figures
+until the ncasc line was quieted (the section on the settling tail below).
 
 Settling tail from the ncasc line
 ---------------------------------

@@ -30,7 +30,7 @@ Plan review
      - blocks offset
      - Pair at 140/1.4, top sources grown (now 3430 um2), mirror at 400 um2,
        Cc of 3.6 pF. Design target 1.6 mV.
-     - offset row, 30 samples at tt: 1.55 mV extracted (1.29 mV schematic).
+     - offset row, 30 samples at tt: 1.36 mV extracted (1.62 mV schematic).
        make mc, 200 samples at tt on the extracted core: 1.35 mV. The same 200
        seeds on the schematic (``signoff sim signoff/almond.toml offset
        --corner tt --samples 200 --schematic``) read 1.46 mV. make size, a
@@ -49,7 +49,7 @@ Plan review
        inversion, with one weak-inversion sink.
      - oppoint bench at every corner. Rows sat_margin (at least 50 mV) and
        iq_out (76 to 176 uA). ss_cold: 75.3 mV and 84.1 uA. make size gives
-       the sink 216 mV of room there. pm at ss_cold: 70.0 deg extracted. make
+       the sink 216 mV of room there. pm at ss_cold: 71.4 deg extracted. make
        corners runs the crossings outside CI. At sf, 1.62 V, -40 C the loop
        first missed (-8.1 mV), and a wider floating PMOS now gives 56.6 mV and
        77.9 uA there (design notes).
@@ -59,7 +59,7 @@ Plan review
      - costs slew_fall and ugb margin
      - One pfet_01v8 tail with no cascode, the pair's n-well on its common
        source.
-     - step at ss_cold, extracted: 17.5 and 12.6 V/us. tail bench, inn from
+     - step at ss_cold, extracted: 19.4 and 12.4 V/us. tail bench, inn from
        0.35 V to 0.85 V, row tail (at most 5% from 60 uA): 2.5% at ss_cold,
        3.8% at ff_cold (worst).
    * - R4
@@ -84,7 +84,7 @@ Plan review
      - Output PMOS at L of 0.5 um or more (now 1 um), NMOS cascodes and
        mirror at 2 um.
      - gain at every corner: 88.8 dB or more, extracted. pm at every corner:
-       63.4 deg or more (ff_hot), 65.3 deg at ff_cold, extracted. make gmid
+       65.0 deg or more (ff_hot), 67.4 deg at ff_cold, extracted. make gmid
        prints gm/gds at
        gm/ID = 10 /V and half the supply across the device. Over the five
        corners pfet_01v8_lvt reads 13 to 15 at 0.35 um, 23 to 25 at 0.5 um, 70
@@ -113,9 +113,9 @@ Plan review
        open-loop phase at unity gain.
      - The model bench fits cin at inp and inn and between them at each corner,
        and sets the capacitance at inn from the transistors' closed-loop phase
-       at the 3 dB frequency (design notes). Row model_settle: 2.8% at tt,
-       1.1% at ss_hot and 3.1% at ss_cold, but 22.6% at ff_cold and 25.3% at
-       ff_hot, so the row stays in signoff/pending after five attempts.
+       at the 3 dB frequency (design notes). Row model_settle: 1.4% at tt,
+       1.9% at ss_hot, 10.2% at ff_cold, 3.5% at ss_cold and 12.6% at ff_hot.
+       The fast corners met it only once the ncasc tail was gone (Q1).
    * - R8
      - A bias diode ten times too wide lowers power, so the power row cannot
        catch it, and one Miller capacitor ten times too large still settles
@@ -126,8 +126,8 @@ Plan review
        the layout, which takes its sizes from there, is rebuilt with it. It
        fails the power row on the extracted core, 2.43 mW at tt.
        tests/faults/big_miller_caps.patch draws every Miller unit at ten times
-       its area. It fails ugb on the extracted transistors (3.17 MHz at ss_hot,
-       5.05 MHz at most over the corners) and model_ugb on the refitted model
+       its area. It fails ugb on the extracted transistors (3.16 MHz at ss_hot,
+       5.03 MHz at most over the corners) and model_ugb on the refitted model
        (3.91 MHz at tt).
    * - R9
      - The replica's NMOS is off, so both branches do not see the same
@@ -162,8 +162,78 @@ Second review
        polynomials driving out and the Miller capacitance from out to that
        node, so the loop works on the stage as in the transistors. Row
        model_thd holds the model's THD in the thd bench within 6 dB of the
-       transistors' at 1.62 V. The model reads -94.5, -90.6, -100.5, -101.2 and
-       -88.3 dBc at tt, ss_hot, ff_cold, ss_cold and ff_hot against -99.3,
-       -95.6, -103.8, -105.0 and -93.8 dBc, 3.3 to 5.6 dB apart. The second
+       transistors' at 1.62 V. The model reads -94.0, -90.0, -100.1, -100.5 and
+       -87.9 dBc at tt, ss_hot, ff_cold, ss_cold and ff_hot against -99.3,
+       -95.6, -103.8, -105.0 and -93.8 dBc, 3.7 to 5.9 dB apart. The second
        harmonic needs the Miller capacitance's rise near the rails (design
        notes). make thd-sweep records the map on that model.
+
+Third review
+------------
+
+The first case below was found in the step bench's waveforms on the extracted
+core, and the second in the model bench's. The power-down and noise cases came
+from a reading of the plan for that work and are covered when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and figure
+   * - Q1
+     - The folding nodes kick ncasc by 38 to 42 mV while the output slews, and
+       the 10 uA diode takes about 100 ns to bring it back. The falling edge
+       at ff_hot settled in 109 ns against the model's 82 ns, and
+       model_settle missed by 25%.
+     - blocks model_settle
+     - XMCN, a 600 um2 nfet_01v8 MOS capacitor (4.5 pF) from ncasc to vss,
+       sized for a kick under 10 mV. No capacitor on pcasc.
+     - Step bench, row ncasc_kick (at most 10 mV): 8.5 to 9.4 mV over the
+       five corners, the largest at ss_hot. settle_ns at ff_hot fell from
+       109.4 ns to 81.6 ns. model_settle holds at every corner, 12.6% at
+       ff_hot the largest. Start-up at ss_cold rose from 2.86 us to 3.21 us.
+   * - Q2
+     - The model's edges matched the transistors' 10% to 90% times, but by
+       the specification's slew measurement it read 12.5 V/us rising at tt
+       against the transistors' 16.7 V/us.
+     - wrong model slews in the datasheet
+     - A knee alone lowers the steepest slope at a given edge time (design
+       notes). The model holds a knee fitted to the falling edge and the
+       charge of the input pair's tail node, fitted to the rising edge.
+     - Model bench, row model_slew (at most 10%): 0.58% to 0.97% over the
+       five corners.
+   * - T1
+     - In power-down the floating pair's gates are left to their diodes, so
+       both output devices turn on.
+     - blocks the power-down rows
+     - Not built yet. The power-down mode is listed in signoff/pending.
+     - Not built yet.
+   * - T2
+     - A no-reference hold that closes the ibias clamp never lets go.
+     - blocks noref_wake
+     - Not built yet.
+     - Not built yet.
+   * - T3
+     - A seventh port on almond_drive breaks every deck that builds its own
+       network or stand-in.
+     - blocks several rows
+     - Not built yet.
+     - Not built yet.
+   * - T4
+     - Wake-up counted from charge leaves about 1 us of the 5 us row at
+       ss_cold.
+     - costs wake_up margin
+     - No pcasc capacitor, and XMCN at the least size that meets 10 mV. The
+       rest comes with the power-down mode.
+     - Not built yet. The wake bench comes with the power-down mode.
+   * - T5
+     - The noise bench's own breakdown leaves about 32.5 nV/rtHz with every
+       flicker term removed, and the (2/3)gm estimate puts the mirror 2.7
+       times low in power.
+     - costs the noise stretch row
+     - Not built yet. The noise stretch row is listed in signoff/pending.
+     - Not built yet.

@@ -34,7 +34,7 @@ input common mode is always 0.6 V.
 
 | Cell | Function | Ports |
 |---|---|---|
-| almond_bias | wide-swing cascode bias from the 10 uA reference | vdd vss ibias pbias pcasc ncasc nbias |
+| almond_bias | wide-swing cascode bias from the 10 uA reference, with a MOS capacitor that holds ncasc still while the output slews | vdd vss ibias pbias pcasc ncasc nbias |
 | almond_fold | input pair, tail, top sources, cascodes and NMOS mirror | vdd vss inp inn pbias pcasc ncasc gp gn tl ml |
 | almond_classab | floating class-AB pair, its replica and both translinear loops | vdd vss gp gn tl ml pbias nbias |
 | almond_output | common-source output pair | vdd vss gp gn out |
@@ -57,30 +57,35 @@ the worst of the five corners, the same corner on both netlists.
 |---|---|---|---|---|---|---|
 | loaded open-loop gain | at least 80 dB | 95.9 dB | 95.6 dB | 89.1 dB | 88.8 dB | ff_hot |
 | loaded gain, out 0.2 V from either rail | at least 80 dB | 90.6 dB | 90.3 dB | 81.6 dB | 81.2 dB | ff_hot |
-| unity-gain bandwidth | at least 8 MHz | 16.1 MHz | 14.7 MHz | 13.2 MHz | 12.1 MHz | ss_hot |
-| phase margin, follower | at least 55 deg | 69.6 deg | 69.3 deg | 63.1 deg | 63.4 deg | ff_hot |
+| unity-gain bandwidth | at least 8 MHz | 16.0 MHz | 14.6 MHz | 13.1 MHz | 12.0 MHz | ss_hot |
+| phase margin, follower | at least 55 deg | 71.2 deg | 70.7 deg | 65.0 deg | 65.0 deg | ff_hot |
 | THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -100.2 dBc | -99.3 dBc | -94.9 dBc | -93.8 dBc | ff_hot |
-| slew rate, rising | at least 10 V/us | 16.9 V/us | 16.7 V/us | 14.6 V/us | 14.3 V/us | ss_hot |
-| slew rate, falling | at least 10 V/us | 14.9 V/us | 13.9 V/us | 12.7 V/us | 11.9 V/us | ss_hot |
-| offset sigma, 30 samples | at most 2 mV | 1.29 mV | 1.55 mV | | | tt only |
+| slew rate, rising | at least 10 V/us | 18.5 V/us | 17.9 V/us | 15.9 V/us | 15.2 V/us | ss_hot |
+| slew rate, falling | at least 10 V/us | 14.7 V/us | 13.7 V/us | 12.6 V/us | 11.7 V/us | ss_hot |
+| offset sigma, 30 samples | at most 2 mV | 1.62 mV | 1.36 mV | | | tt only |
 | quiescent power | at most 1.1 mW | 0.83 mW | 0.83 mW | | | tt only |
-| 0.1% settling, 0.5 V step | at most 1000 ns | 104 ns | 107 ns | 129 ns | 135 ns | ss_hot |
-| start-up | at most 10 us | 2.16 us | 2.29 us | 2.70 us | 2.86 us | ss_cold |
+| 0.1% settling, 0.5 V step | at most 1000 ns | 96 ns | 100 ns | 124 ns | 130 ns | ss_hot |
+| start-up | at most 10 us | 2.50 us | 2.62 us | 3.04 us | 3.21 us | ss_cold |
 | input noise at 100 kHz (stretch) | at most 25 nV/rtHz | 49.4 nV/rtHz | 51.3 nV/rtHz | 54.4 nV/rtHz | 56.7 nV/rtHz | ff_hot, missed |
 | THD at typical (stretch) | at most -80 dBc | -100.2 dBc | -99.3 dBc | | | tt only |
-| model against extracted, 0.1% settling time | at most 15% | | 2.8% | | 25.3%, missed | ff_hot |
-| model against extracted, THD at 1.62 V (ours) | at most 6 dB | | 4.8 dB | | 5.6 dB | ff_hot |
-| model's unity-gain bandwidth (ours) | at least 8 MHz | | 14.8 MHz | | | tt only |
+| ncasc kick in the 0.5 V step (ours) | at most 10 mV | 9.3 mV | 8.9 mV | 9.9 mV | 9.4 mV | ss_hot |
+| model against extracted, 0.1% settling time | at most 15% | | 1.4% | | 12.6% | ff_hot |
+| model against extracted, slew (ours) | at most 10% | | 0.6% | | 1.0% | ss_hot |
+| model against extracted, THD at 1.62 V (ours) | at most 6 dB | | 5.3 dB | | 5.9 dB | ff_hot |
+| model's unity-gain bandwidth (ours) | at least 8 MHz | | 14.6 MHz | | | tt only |
 
 The model rows compare model/almond_drive.va, fitted at each corner by the
 model bench, with the extracted transistors in the same decks, and come from
-`signoff run signoff/almond.toml`. model_settle misses at ff_cold (22.6%) and
-ff_hot and stays in signoff/pending; doc/design_notes.rst records the attempts.
+`signoff run signoff/almond.toml`. doc/design_notes.rst records how the model
+came to meet them.
 doc/datasheet.md, made by `make datasheet`, collects every figure with its
 netlist and run.
 
 The 200-sample mismatch run of make mc gives an offset sigma of 1.35 mV at tt
-on the extracted core. The device-level rows of signoff/almond_schematic.toml
+on the extracted core. That run predates the ncasc capacitor XMCN. XMCN takes a
+mismatch draw of its own, so each seed now draws other values for the devices
+after it, and the 30-sample figures moved from 1.29 and 1.55 mV to 1.62 and
+1.36 mV. The device-level rows of signoff/almond_schematic.toml
 (saturation margins, output quiescent current, replica drain, tail current and
 the output devices at the THD peaks) hold at every corner on the schematic. At
 the eight crossings outside CI every row holds. The closest is the loaded gain
@@ -103,6 +108,7 @@ nets that span rows join on metal-5 trunks.
 | Miller capacitors | two arrays of four 15 x 15 um units side by side |
 | nulling resistors | XRP and XRN side by side between two dummies |
 | class-AB PMOS | each in its own n-well on its source |
+| ncasc capacitor | one four-finger nfet_01v8 in the row of the bias generator's NMOS |
 | every device | its own guard ring, n-tap on the well's net or p-tap on vss |
 
 ![layout](doc/plots/layout.png)
@@ -115,7 +121,7 @@ extracted layout.
 | DRC, KLayout and Magic decks | no errors |
 | LVS | matched |
 | core area | 92,866 um2 (348.7 um x 266.3 um) |
-| phase margin, follower | 69.3 deg at tt, 63.4 deg at ff_hot (worst), at least 55 |
+| phase margin, follower | 70.7 deg at tt, 65.0 deg at ff_hot (worst), at least 55 |
 | planted missing via on XRP | caught by LVS |
 
 The extracted wiring capacitance is far above the estimates in
@@ -154,15 +160,15 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make thd-sweep | make layout, then the thd row at the five corners and the model bench at tt and the thd row's worst corner at 1.62 V, then the fitted model's THD from 0.1 to 1.4 Vpp and 1 kHz to 1 MHz, written to doc/thd_sweep.csv and doc/plots/thd_sweep.png. It fails while a run or a point fails, after writing the record |
 | make datasheet | doc/datasheet.md and its plots from the last signoff run of each configuration in signoff/, the model bench's records and the THD map of make thd-sweep. It fails while that map is missing |
 | make model | build/model/almond_drive.osdi from model/almond_drive.va with OpenVAF, then the model bench at tt |
-| make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice |
-| make layout-png | doc/plots/layout.png from that GDS, with KLayout |
+| make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice. It stops while PDK_ROOT does not hold sky130A |
+| make layout-png | doc/plots/layout.png from that GDS, with the KLayout module of the Python that PYTHON_EXE names. It stops while PYTHON_EXE is unset |
 | make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |
 
 ## Configurations
 
 | File | Netlist | What it judges |
 |---|---|---|
-| signoff/almond.toml | extracted core, and the model fitted to it | every row of the specification at its corners, gain_swing, model_ugb and model_thd, the narrow bias diode fault and the Miller fault on the transistors and on the model |
+| signoff/almond.toml | extracted core, and the model fitted to it | every row of the specification at its corners, gain_swing, ncasc_kick, model_ugb, model_slew and model_thd, the narrow bias diode fault and the Miller fault on the transistors and on the model |
 | signoff/almond_schematic.toml | schematic with wire loads | rows of our own that read devices by name, which the extracted netlist renumbers |
 | signoff/almond_core.toml | extracted core | DRC in both decks, LVS, the follower's phase margin, and the missing via fault |
 | sweeps/schematic.toml | schematic with wire loads | the rows of signoff/almond.toml, for the schematic column of make corners |
@@ -181,7 +187,7 @@ measured by almond/measure.py from wrdata files, as the benches' post scripts.
 |---|---|
 | openloop | gain_db, ugb_mhz |
 | follower | pm_deg by Tian's two-injection method |
-| step | slew_rise_v_us, slew_fall_v_us, settle_ns |
+| step | slew_rise_v_us, slew_fall_v_us, settle_ns, and ncasc_kick_mv and pcasc_kick_mv, the largest excursion of each cascode bias line from its level before either edge |
 | thd | thd_dbc |
 | thd_peaks | the output device's saturation margin near its rail and the second-stage gain at both peaks of the thd sine |
 | offset | offset_mv, one mismatch sample a run |

@@ -322,7 +322,17 @@ missed, but a pin that must stay quiet at power-up would see the dip.
 
 Those figures predate the longer top sources of the section on the extracted
 core. Since then the startup row reads 2.16 us at tt and 2.70 us at ss_cold on
-the schematic (``make corners``). We have not looked at the dip again.
+the schematic (``make corners``).
+
+With the ncasc capacitor XMCN (the section on the settling tail below) we reran
+the power bench on the extracted core at tt and ss_cold with the bias lines
+saved, in plain ngspice on the decks that ``signoff sim`` wrote. ncasc stays
+near 0 V until pbias has come down, then XMP4 charges XMCN. While it does, out
+sits below 0.1 V from 2.88 us to 3.43 us at tt and from 3.45 us to 4.03 us at
+ss_cold, about 0.55 us each, where the older figure above was 160 ns. ncasc
+reaches 0.5 V at 3.15 us at tt. The startup row still holds (3.21 us at
+ss_cold against 10 us), but a pin that must stay quiet at power-up sees the
+dip for longer now. We have not run this deck without XMCN.
 
 Output current in make size
 ---------------------------

@@ -43,6 +43,7 @@ from almond.size import SizeError, mim
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "almond_drive.osdi"
 STANDARD = ROOT / "benches" / "standard.spice"
+NETWORK = ROOT / "benches" / "network.spice"
 THD = ROOT / "benches" / "thd.spice"
 RL, CL, RSRC = 20e3, 5e-12, 1e3
 # The first stage's knee: n = 2.5 is about tanh, n = 2 the softest knee that
@@ -121,7 +122,7 @@ vinp inp 0 0.6
 vset set 0 pwl(0 0.5 10u 0.5 210u 0.7)
 hloop inn set vhold 100
 vhold out 0 %(vq).6g
-xdut vdd 0 ibias inp inn out almond_drive
+xdut vdd 0 ibias inp inn out 0 almond_drive
 .control
 save xdut.gp xdut.gn vhold#branch
 tran 0.2u 210u 0 0.2u
@@ -248,7 +249,7 @@ def need(values, names, what):
     return [values[n] for n in names]
 
 
-DUT = "xdut vdd 0 ibias inp inn out almond_drive"
+DUT = "xdut vdd 0 ibias inp inn out 0 almond_drive"
 
 
 def network(inn="inn"):
@@ -256,6 +257,10 @@ def network(inn="inn"):
     text = STANDARD.read_text()
     if text.count(DUT) != 1:
         raise BenchError(f"{STANDARD}: no line '{DUT}'")
+    include = f".include {NETWORK.name}\n"
+    if text.count(include) != 1:
+        raise BenchError(f"{STANDARD}: no line '{include.strip()}'")
+    text = text.replace(include, NETWORK.read_text())
     return text.replace(DUT, DUT.replace(" inn ", f" {inn} "))
 
 
@@ -266,7 +271,7 @@ def transistor_deck(header, netlist, body, inn="inn"):
 
 def model_card(p):
     words = " ".join(f"{k}={v:.10g}" for k, v in p.items())
-    return (".subckt almond_drive vdd vss ibias inp inn out\n"
+    return (".subckt almond_drive vdd vss ibias inp inn out pd\n"
             "nmodel vdd vss ibias inp inn out almond_fit\n.ends\n"
             f".model almond_fit almond_drive {words}\n")
 

@@ -13,7 +13,7 @@ iref vdd ibias 10u
 vsrc src 0 {vcm}
 rsrc src inp 1k
 
-xdut vdd 0 ibias inp out out almond_drive
+xdut vdd 0 ibias inp out out 0 almond_drive
 
 cload out 0 5p
 rload out 0 20k

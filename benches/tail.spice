@@ -7,7 +7,7 @@ iref vdd ibias 10u
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 
-xdut vdd 0 ibias inp inn out almond_drive
+xdut vdd 0 ibias inp inn out 0 almond_drive
 
 cload out 0 5p
 rload out 0 20k

@@ -5,7 +5,7 @@
 
 * Stands in for the amplifier under its own name, so that the thd deck and
 * standard.spice run unchanged. Never include it next to the real cells.
-.subckt almond_drive vdd vss ibias inp inn out
+.subckt almond_drive vdd vss ibias inp inn out pd
 rbias ibias vss 10k
 * 100 dB, one pole at 160 Hz, 16 MHz unity gain
 gin vss x inp inn 1m

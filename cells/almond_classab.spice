@@ -1,6 +1,6 @@
 * almond_classab: Monticelli floating class-AB control with its replica and translinear bias stacks
 
-.subckt almond_classab vdd vss gp gn tl ml pbias nbias
+.subckt almond_classab vdd vss gp gn tl ml pbias nbias vbpab vbnab
 
 * floating pair, 72 uA between them at rest. Each PMOS of the PMOS loop has its
 * own n-well on its source, so the loop fits at ss_cold. FP is wide for a low

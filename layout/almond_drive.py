@@ -18,7 +18,7 @@ import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
-BLOCKS = ["almond_bias", "almond_fold", "almond_classab", "almond_output", "almond_miller"]
+BLOCKS = ["almond_bias", "almond_fold", "almond_classab", "almond_output", "almond_miller", "almond_pd"]
 PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out"]
 
 NWELL, M1, M2, M3, M4, M5 = (64, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)

@@ -1,0 +1,43 @@
+* almond_pd: power-down inverter, no-reference hold and the clamps
+
+.subckt almond_pd vdd vss pd ibias pbias pcasc ncasc nbias gp gn vbpab vbnab
+
+* reference sense. The copy is MN1 over 5, against four 8 um pull-ups in series
+* that give 0.2 to 0.6 uA over the corners, so hold falls once 1 to 3 uA of
+* reference flows. With no reference, hold sits at vdd and the core stays off.
+XMRS hold ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPU1 hold vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPU2 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPU3 pu2 vss pu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPU4 pu3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* run = not (pd or hold), halt = not run. L = 0.5 um keeps their leakage
+* at ff_hot under 1 nA, and hold moves slowly anyway.
+XMNR1 run pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR2 run hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR1 nor1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR2 run hold nor1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNH halt run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH halt run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference clamp, on pd alone. It takes the reference into vss below 10 mV.
+* Driven by the hold as well, it would swallow the arriving reference for good.
+XMCI ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias clamps. pbias and pcasc carry about 100 pF and 55 pF of gate, so their
+* pull-ups are wider, for about 60 ns.
+XMCPB pbias run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPC pcasc run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCNC ncasc halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCNB nbias halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output gate clamps, a few fF on nodes of about 1 pF
+XMCGP gp run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCGN gn halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* floating pair clamps. Left to their diodes with gp at vdd and gn at vss,
+* FP and FN would each pass about 1 mA and turn both output devices on.
+XMCAP vbpab run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCAN vbnab halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends almond_pd

@@ -1,12 +1,12 @@
 * almond_classab: Monticelli floating class-AB control with its replica and translinear bias stacks
 
-.subckt almond_classab vdd vss gp gn tl ml pbias nbias vbpab vbnab
+.subckt almond_classab vdd vss gp gn tl ml pbias nbias vbpab vbnab fpd
 
 * floating pair, 72 uA between them at rest. Each PMOS of the PMOS loop has its
 * own n-well on its source, so the loop fits at ss_cold. FP is wide for a low
 * source-gate voltage, since the kit's sf corner slows the lvt PMOS by 0.15 V
 * and the sink must still keep its room at sf, 1.62 V, -40 C.
-XMFP gn vbpab gp gp sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=16 ad=20.88 as=23.49 pd=148.6 ps=167.2
+XMFP fpd vbpab gp gp sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=16 ad=20.88 as=23.49 pd=148.6 ps=167.2
 XMFN gp vbnab gn vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.5 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96
 
 * replica in the mirror branch. Its NMOS is nearly off, so its PMOS is twice as wide.

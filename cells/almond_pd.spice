@@ -1,6 +1,6 @@
 * almond_pd: power-down inverter, no-reference hold and the clamps
 
-.subckt almond_pd vdd vss pd ibias pbias pcasc ncasc nbias gp gn vbpab vbnab
+.subckt almond_pd vdd vss pd ibias pbias pcasc ncasc nbias gp gn vbpab vbnab fpd
 
 * reference sense. The copy is MN1 over 5, against four 8 um pull-ups in series
 * that give 0.2 to 0.6 uA over the corners, so hold falls once 1 to 3 uA of
@@ -41,5 +41,9 @@ XMCGN gn halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=
 * FP and FN conduct from one output gate clamp into the other, 45 uA at tt.
 XMCAP vbpab run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCAN vbnab halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FP's drain switch. FP leaks about 2 uA at ff_hot with gp at vdd and gn at vss,
+* so its path opens in power-down. 7 mV at 72 uA, where FP is saturated.
+XMSF fpd run gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 .ends almond_pd

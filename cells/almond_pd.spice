@@ -37,8 +37,8 @@ XMCNB nbias halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XMCGP gp run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCGN gn halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* floating pair clamps. Left to their bias diodes with gp at vdd and gn at vss,
-* FP and FN conduct from one output gate clamp into the other, 45 uA at tt.
+* floating pair clamps. Left to its bias diodes with gp at vdd and gn at vss,
+* FN conducts from one output gate clamp into the other, 25 uA at tt.
 XMCAP vbpab run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCAN vbnab halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

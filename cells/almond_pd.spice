@@ -32,9 +32,8 @@ XMCNC ncasc halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XMCNB nbias halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output gate clamps, a few fF on nodes of about 1 pF. At L = 0.15 um their
-* leakage cost 0.3 dB of gain at ff_hot. GP is wider, since FP's leakage at
-* ff_hot flows through it and drops gp by 10 mV at 2 um.
-XMCGP gp run vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* leakage cost 0.3 dB of gain at ff_hot.
+XMCGP gp run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCGN gn halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * floating pair clamps. Left to its bias diodes with gp at vdd and gn at vss,

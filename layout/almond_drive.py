@@ -4,7 +4,8 @@ Sizes come from cells/*.spice. The kit's Magic generators draw each distinct
 device once (layout/devices.tcl); this script places them by reference and wires
 them by coordinate. Each row of devices has a channel above it with one metal-4
 track per net, every terminal rises to its track on metal 3, and nets that reach
-more than one channel join on a metal-5 trunk.
+more than one channel join on a metal-5 trunk. Nets wholly within one row that
+do not overlap share a track.
 
     python layout/almond_drive.py
 """
@@ -19,7 +20,7 @@ import gdstk
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
 BLOCKS = ["almond_bias", "almond_fold", "almond_classab", "almond_output", "almond_miller", "almond_pd"]
-PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out"]
+PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out", "pd"]
 
 NWELL, M1, M2, M3, M4, M5 = (64, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)
 VIA = {1: (68, 44), 2: (69, 44), 3: (70, 44), 4: (71, 44)}
@@ -34,7 +35,7 @@ def fail(msg):
 # netlist
 
 def read_cells():
-    """Every device of the five blocks, with its nets in the top cell."""
+    """Every device of the blocks, with its nets in the top cell."""
     subckts = {}
     for block in BLOCKS + ["almond_drive"]:
         path = os.path.join(ROOT, "cells", block + ".spice")
@@ -216,13 +217,17 @@ class Placed:
         d, ox, oy = self.dev, self.dx, self.dy
         rx0, ry0, rx1, ry1 = (d.ring[0] + ox, d.ring[1] + oy, d.ring[2] + ox, d.ring[3] + oy)
         nets = sorted({n for n in stripes if n not in (None, "ring")})
-        span = (d.diff[1] - d.diff[0]) / (len(nets) + 1)
+        w = d.diff[1] - d.diff[0]
+        span = w / (len(nets) + 1)
         t = min(1.0, max(0.32, 0.6 * span))
-        narrow = nets and span < 0.6    # no room for two straps: each stripe rises in place
+        at = [(i + 1) * span for i in range(len(nets))]
+        if nets and span < 0.6:     # straps at the middles of equal parts
+            at = [(i + 0.5) * w / len(nets) for i in range(len(nets))]
+        narrow = nets and w / len(nets) < 0.5      # no room for two straps: each stripe rises in place
         if narrow and len(stripes) != 2:
             fail(f"{d.cell.name} is too narrow for straps across its fingers")
         for i, net in enumerate(nets):
-            y = d.diff[0] + oy + (0.5 * len(nets) + 0.5 if narrow else i + 1) * span
+            y = d.diff[0] + oy + (w / 2 if narrow else at[i])
             xs = [(s[0] + s[2]) / 2 + ox for s, n in zip(d.stripes, stripes) if n == net]
             if narrow:
                 self.hint[net] = xs[0]
@@ -250,6 +255,10 @@ class Placed:
                     xs[n].append((p[0] + p[2]) / 2)
             for n, x in xs.items():
                 self.straps.append((n, y, min(x) - 0.2, max(x) + 0.2, 0.32))
+            for i, p in enumerate(pads):    # a short gate's unused pad is under metal 1's minimum area
+                if (i >= len(gnets) or gnets[i] is None) and p[2] - p[0] < 0.4:
+                    cx = (p[0] + p[2]) / 2 + ox
+                    box(c, M1, cx - 0.2, p[1] + oy, cx + 0.2, p[3] + oy)
         if ring:                # guard ring on metal 2 along its top side
             y = ry1 - 0.085
             box(c, M1, rx0, y - 0.16, rx1, y + 0.16)
@@ -283,14 +292,21 @@ def array_wiring(n_stripes, src, drains, gate, bot_gate=None):
 class Layout:
     """Rows upward from y = 0, each with its channel of metal-4 tracks above it."""
 
-    def __init__(self, top):
+    def __init__(self, top, dev):
         self.top = top
         self.risers = []        # (row, net, x, y of its strap)
         self.tracks = {}        # (row, net) -> y
         self.y, self.row_no = 0.0, 0
+        self.drawn = []         # names of the devices placed
+        self.users = defaultdict(set)
+        for name, d in dev.items():
+            for n in d["nets"]:
+                self.users[n].add(name)
 
-    def item(self, x, cells, riser_x=None):
-        """Cells stacked upward from (x, self.y), each (Device, wiring); one riser a net."""
+    def item(self, x, cells, riser_x=None, names=()):
+        """Cells stacked upward from (x, self.y), each (Device, wiring); one riser a net.
+        names are the devices that the cells draw. self.edge is where their straps end."""
+        self.drawn += names
         placed, y = [], self.y
         width = max(d.x1 - d.x0 for d, _ in cells)
         for dev, wiring in cells:
@@ -303,10 +319,11 @@ class Layout:
         hint = {n: v for p in placed for n, v in p.hint.items()}
         riser_x = {**hint, **(riser_x or {})}
         free = sorted({s[0] for s in straps} - set(riser_x))
-        if free and width / len(free) < 0.75:
-            fail(f"no room for {len(free)} risers over {width:.2f} um")
+        pitch = width / max(len(free), 1)
+        if pitch < 0.75:        # risers beyond a small device's right edge
+            pitch = 0.8
         for i, n in enumerate(free):
-            riser_x[n] = grid(x + (i + 0.5) * width / len(free), 0.01)
+            riser_x[n] = grid(x + (i + 0.5) * pitch, 0.01)
             if hint:            # beside a narrow device's stripes, clear of them
                 riser_x[n] = grid(max(hint.values()) + 0.8 * (i + 1), 0.01)
         xs = sorted(riser_x.values())
@@ -318,15 +335,32 @@ class Layout:
             via(self.top, 2, rx, ys)
             self.risers.append((self.row_no, net, rx, ys))
         self.height = max(self.height, y - 0.3 - self.y)
+        self.edge = max([x + width] + [rx + 0.3 for rx in riser_x.values()])
         return placed
 
     def row(self, build):
-        self.height = 0.0
+        """A net whose devices are all in this row is local to it, and local nets that
+        do not overlap share a track."""
+        self.height, first = 0.0, len(self.drawn)
         build()
-        nets = sorted({n for r, n, _, _ in self.risers if r == self.row_no})
-        for i, n in enumerate(nets):
-            self.tracks[(self.row_no, n)] = self.y + self.height + 1.5 + i * PITCH
-        self.y += self.height + 1.5 + len(nets) * PITCH + 1.0
+        here = set(self.drawn[first:])
+        xs = defaultdict(list)
+        for r, n, x, _ in self.risers:
+            if r == self.row_no:
+                xs[n].append(x)
+        local = sorted((n for n in xs if self.users[n] <= here), key=lambda n: min(xs[n]))
+        slots = [[n] for n in sorted(xs) if n not in local]
+        ends = {}               # right end of each shared slot
+        for n in local:
+            i = next((i for i, e in ends.items() if e + 2.0 < min(xs[n])), len(slots))
+            if i == len(slots):
+                slots.append([])
+            slots[i].append(n)
+            ends[i] = max(xs[n])
+        for i, nets in enumerate(slots):
+            for n in nets:
+                self.tracks[(self.row_no, n)] = self.y + self.height + 1.5 + i * PITCH
+        self.y += self.height + 1.5 + len(slots) * PITCH + 1.0
         self.row_no += 1
 
     def channels(self):
@@ -356,6 +390,9 @@ class Layout:
 
 
 def main():
+    gds = os.path.join(OUT, "almond_drive.gds")
+    if os.path.exists(gds):     # a failed run leaves none
+        os.remove(gds)
     dev = read_cells()
     keys, cellkey = gen_list(dev)
     _, gcells = generate(keys)
@@ -366,35 +403,39 @@ def main():
     top = lib.new_cell("almond_drive")
     for k in keys:
         lib.add(gcells[k])
-    L = Layout(top)
+    L = Layout(top, dev)
 
     def plain(*names, x=0.0):
         for n in names:
             d = cell[n]
-            L.item(x, [(d, mos_wiring(dev[n], len(d.stripes)))])
-            x += d.x1 - d.x0 + GAP
+            L.item(x, [(d, mos_wiring(dev[n], len(d.stripes)))], names=[n])
+            x = L.edge + GAP
         return x
 
     def column(x, names, riser_x=None):
-        L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in names], riser_x)
-        return x + max(cell[n].x1 - cell[n].x0 for n in names) + GAP
+        L.item(x, [(cell[n], mos_wiring(dev[n], len(cell[n].stripes))) for n in names], riser_x, names)
+        return L.edge + GAP
 
     def width(*names):
         return sum(cell[n].x1 - cell[n].x0 + GAP for n in names)
 
-    # row 0: the bias generator's NMOS and the class-AB sinks on the left; on the right the
-    # Miller network, nulling resistors (dummy, XRP, XRN, dummy) and the two capacitor
-    # arrays side by side
+    # row 0: the bias generator's NMOS, the class-AB sinks and the power-down block on the
+    # left; on the right the Miller network, nulling resistors (dummy, XRP, XRN, dummy) and
+    # the two capacitor arrays side by side
     res, mim = cell["res"], cell["mim"]
     small_n = ("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMCN", "XMPS", "XMND1", "XMND2")
+    power_down = ("XMCI", "XMRS", "XMPU1", "XMPU2", "XMPU3", "XMPU4", "XMNR1", "XMNR2", "XMPR1",
+                  "XMPR2", "XMNH", "XMPH", "XMCPB", "XMCPC", "XMCGP", "XMCAP", "XMCNC", "XMCNB",
+                  "XMCGN", "XMCAN")
     right_n, right_p = ("XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO"), ("XMRP", "XMFP", "XMPO")
 
     def miller():
-        plain(*small_n)
+        x = plain(*small_n, *power_down)
+        L.right = max(L.right, x + width("res") + 2 * (mim.x1 - mim.x0 + GAP))
         x = L.right - width("res") - 2 * (mim.x1 - mim.x0 + GAP)
         mid = [(p[0] + p[2]) / 2 for p in res.top]
         rx = {"gp": x - res.x0 + mid[1], "gn": x - res.x0 + mid[2], "vss": x + 1.0}
-        r = L.item(x, [(res, ([], [None, "gp", "gn", None], [], "vss"))], rx)[0]
+        r = L.item(x, [(res, ([], [None, "gp", "gn", None], [], "vss"))], rx, ["XRP", "XRN"])[0]
         for i in (0, 3):        # dummies: both ends to the ring
             t, b = res.top[i], res.bot[i]
             cx = (t[0] + t[2]) / 2 + r.dx
@@ -406,8 +447,8 @@ def main():
         ends = [((p[0] + p[2]) / 2 + r.dx, (p[1] + p[3]) / 2 + r.dy) for p in res.bot[1:3]]
         x += width("res")
         plates = []
-        for _ in ("cp", "cn"):
-            m = L.item(x, [(mim, ([], [], [], None))], {})[0]
+        for side in ("XCP", "XCN"):
+            m = L.item(x, [(mim, ([], [], [], None))], {}, [n for n in dev if n.startswith(side)])[0]
             m4 = rects(mim.cell, M4)
             for s in m4:        # bottom plates: full-height strips, up to the channel
                 if s[1] <= mim.y0 + 0.01 and s[3] >= mim.y1 - 0.01:
@@ -436,14 +477,13 @@ def main():
     L.right = max(width("XMCO", "XMPD1", "XMPD2", *right_p),
                   width("XMTAIL") + pair.x1 - pair.x0,
                   topc.x1 - topc.x0,
-                  width(*right_n) + mirror.x1 - mirror.x0,
-                  width(*small_n, "res") + 2 * (mim.x1 - mim.x0 + GAP))
+                  width(*right_n) + mirror.x1 - mirror.x0)
     L.row(miller)
 
     def nmos():
         x, n = 0.0, int(dev["XMBO"]["nf"]) // 2
         drains = ["fo" if u % 2 == 0 else "fm" for u in range(2 * n)]
-        L.item(x, [(mirror, array_wiring(len(mirror.stripes), "vss", drains, "ml"))])
+        L.item(x, [(mirror, array_wiring(len(mirror.stripes), "vss", drains, "ml"))], names=["XMBO", "XMBM"])
         plain(*right_n, x=L.right - width(*right_n))
     L.row(nmos)
 
@@ -462,7 +502,7 @@ def main():
         for r in range(2):
             drains = ["to" if (u + r) % 2 == 0 else "tm" for u in range(n)]
             rows.append((topc, array_wiring(len(topc.stripes), "vdd", drains, "pbias")))
-        L.item(0.0, rows)
+        L.item(0.0, rows, names=["XMTO", "XMTM"])
     L.row(sources)
 
     def input_pair():
@@ -474,7 +514,7 @@ def main():
             drains = [a if u % 2 == 0 else b for u in range(n)]
             rows.append((pair, array_wiring(len(pair.stripes), "tail", drains,
                                             {"fo": "inp"}, {"fm": "inn"})))
-        L.item(x, rows)
+        L.item(x, rows, names=["XM1", "XM2"])
     L.row(input_pair)
 
     def bias_pmos():    # each source under its cascode
@@ -483,13 +523,19 @@ def main():
             x = column(x, names)
     L.row(bias_pmos)
 
+    unplaced = sorted(set(dev) - set(L.drawn))
+    if unplaced:
+        fail(f"generated but not placed: {' '.join(unplaced)}")
+    twice = sorted({n for n in L.drawn if L.drawn.count(n) > 1})
+    if twice:
+        fail(f"placed twice: {' '.join(twice)}")
     L.channels()
     tracks = L.tracks
     for net in PORTS:
         r = min(rr for rr, n in tracks if n == net)
         top.add(gdstk.Label(net, (min(x for rr, n, x, _ in L.risers if rr == r and n == net),
                                   tracks[(r, net)]), layer=71, texttype=5))
-    lib.write_gds(os.path.join(OUT, "almond_drive.gds"))
+    lib.write_gds(gds)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"almond_drive.gds: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(keys)} generated devices")
 

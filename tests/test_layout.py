@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -63,3 +64,19 @@ def test_layout_png_needs_python_exe():
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "PYTHON_EXE is not set" in run.stderr
+
+
+def test_layout_fails_on_unplaced_device(monkeypatch, tmp_path):
+    for sub in ("cells", "layout"):
+        shutil.copytree(os.path.join(ROOT, sub), tmp_path / sub)
+    pd = tmp_path / "cells/almond_pd.spice"
+    extra = "XMCX pd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1\n.ends almond_pd"
+    pd.write_text(pd.read_text().replace(".ends almond_pd", extra))
+    gds = tmp_path / "build/gds/almond_drive.gds"
+    gds.parent.mkdir(parents=True)
+    gds.write_text("stale")
+    monkeypatch.setattr(almond_drive, "ROOT", str(tmp_path))
+    monkeypatch.setattr(almond_drive, "OUT", str(gds.parent))
+    with pytest.raises(SystemExit, match="generated but not placed: XMCX$"):
+        almond_drive.main()
+    assert not gds.exists()

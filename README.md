@@ -99,7 +99,9 @@ build/gds/almond_drive.gds. It reads each device's size from cells/, has the
 kit's Magic generators draw each distinct device once (layout/devices.tcl), and
 places and wires them by coordinate. Each row of devices has a channel of
 metal-4 tracks above it, one a net, that the terminals reach on metal 3, and
-nets that span rows join on metal-5 trunks.
+nets that span rows join on metal-5 trunks. Nets that stay within one row share
+a track where they do not overlap. The script stops if a device of cells/ is
+left unplaced.
 
 | Group | Drawing |
 |---|---|
@@ -109,6 +111,7 @@ nets that span rows join on metal-5 trunks.
 | nulling resistors | XRP and XRN side by side between two dummies |
 | class-AB PMOS | each in its own n-well on its source |
 | ncasc capacitor | one four-finger nfet_01v8 in the row of the bias generator's NMOS |
+| power-down block | its 20 devices in a line in the same row, between the class-AB sinks and the Miller network |
 | every device | its own guard ring, n-tap on the well's net or p-tap on vss |
 
 ![layout](doc/plots/layout.png)
@@ -120,12 +123,12 @@ extracted layout.
 |---|---|
 | DRC, KLayout and Magic decks | no errors |
 | LVS | matched |
-| core area | 92,866 um2 (348.7 um x 266.3 um) |
-| phase margin, follower | 70.7 deg at tt, 65.0 deg at ff_hot (worst), at least 55 |
+| core area | 91,768 um2 (348.7 um x 263.2 um) |
+| phase margin, follower | 70.6 deg at tt, 64.9 deg at ff_hot (worst), at least 55 |
 | planted missing via on XRP | caught by LVS |
 
 The extracted wiring capacitance is far above the estimates in
-cells/almond_drive_wires.spice, 310 fF against 15 fF on gp and 1.5 pF against
+cells/almond_drive_wires.spice, 330 fF against 15 fF on gp and 1.5 pF against
 30 fF on pbias, because Magic also counts the coupling inside each
 multi-finger device. make pex prints the whole table. The schematic
 configurations keep the estimates.

@@ -43,6 +43,6 @@ XMCAN vbnab halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 * FP's drain switch. FP leaks about 2 uA at ff_hot with gp at vdd and gn at vss,
 * so its path opens in power-down. 7 mV at 72 uA, where FP is saturated.
-XMSF fpd run gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMSF fpd run gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends almond_pd

@@ -61,7 +61,8 @@ def read_cells():
             pos = [t for t in tok if "=" not in t]
             par = dict(t.lower().split("=") for t in tok if "=" in t)
             devices[tok[0].upper()] = {"nets": [nets.get(n, n) for n in pos[1:-1]],
-                                       "model": pos[-1], **{k: float(v) for k, v in par.items()}}
+                                       "model": pos[-1], "block": inst[-1],
+                                       **{k: float(v) for k, v in par.items()}}
     return devices
 
 
@@ -424,9 +425,7 @@ def main():
     # the two capacitor arrays side by side
     res, mim = cell["res"], cell["mim"]
     small_n = ("XMN1", "XMN2", "XMN3", "XMN5", "XMNB", "XMNA", "XMCN", "XMPS", "XMND1", "XMND2")
-    power_down = ("XMCI", "XMRS", "XMPU1", "XMPU2", "XMPU3", "XMPU4", "XMNR1", "XMNR2", "XMPR1",
-                  "XMPR2", "XMNH", "XMPH", "XMCPB", "XMCPC", "XMCGP", "XMCAP", "XMCNC", "XMCNB",
-                  "XMCGN", "XMCAN")
+    power_down = tuple(n for n, d in dev.items() if d["block"] == "almond_pd")
     right_n, right_p = ("XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO"), ("XMRP", "XMFP", "XMPO")
 
     def miller():

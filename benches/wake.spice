@@ -21,6 +21,8 @@ save out pd vdd#branch
 * from the edge at 2 us to out within 0.5 mV of its final value for good. The
 * figure is printed only if out has moved less than 0.1 mV in the last 2 us.
 tran 10n 14u 0 10n
+set wr_singlescale
+set wr_vecnames
 wrdata wake.data v(out) v(pd)
 meas tran final find v(out) at=14u
 meas tran before find v(out) at=12u

@@ -5,7 +5,7 @@
 It reads the report.json and spec/values.csv of signoff run on signoff/almond.toml
 (every row on the extracted core) and signoff/almond_schematic.toml (device-level
 rows on the schematic), the core's area from signoff run on signoff/almond_core.toml,
-the model bench's run folders of the almond run, the THD sweep of make thd-sweep,
+the model bench's and the wake bench's run folders of the almond run, the THD sweep of make thd-sweep,
 the offset histogram of make mc, the layout picture and signoff/pending. A missing
 or garbled input exits with status 1 and names the command that makes it. A missing
 THD sweep is the exception: the datasheet is written, says so, and the exit is 1.
@@ -30,6 +30,9 @@ PLOT_SIZE = (5, 3.5)
 PLOT_DPI = 100
 STEP_BEFORE, STEP_AFTER = 20e-9, 300e-9
 THD_FIELDS = ["corner", "vpp", "freq_hz", "thd_dbc", "status"]
+PD_ROWS = ["pd_current", "pd_leak", "wake_up", "noref_current", "noref_wake"]
+MODEL_WAKE = ["model_wake_us", "wake_us", "model_wake_error_pct"]
+WAKE_STOP = 14e-6  # tran stop of benches/wake.spice
 
 PINS = [
     ("vdd", "supply", "positive supply"),
@@ -38,6 +41,7 @@ PINS = [
     ("inp", "input", "non-inverting input"),
     ("inn", "input", "inverting input"),
     ("out", "output", "class-AB output"),
+    ("pd", "input", "power-down, CMOS level on vdd and vss, high turns the amplifier off"),
 ]
 
 MODEL_COLUMNS = [
@@ -271,6 +275,79 @@ def openloop(folder, maker):
     return f, h
 
 
+def pd_rows(run):
+    """The power-down rows with their worst figures, marked as the specification table marks them."""
+    config = run["config"]
+    lines = []
+    for name in PD_ROWS:
+        row = next((r for r in config["rows"] if r["name"] == name), None)
+        if row is None:
+            raise DatasheetError(f"row {name} is not in {config['path']}, and the power-down section needs it")
+        status = row_status(run["report"], name)
+        entries = [v for v in run["values"] if v["row"] == name]
+        if entries:
+            w = worst(row, entries)
+            text = f"{number(w['value'])} ({', '.join(filter(None, [w['corner'], w['condition']]))})"
+            kinds = {v["kind"] for v in entries}
+        else:
+            text = ""
+            kinds = {"extracted" if config["drawn"] else "schematic"}
+        lines.append([name, row.get("about", ""), limit_text(row), text, row.get("unit", ""), status,
+                      source_text(row, kinds, config)])
+    return lines
+
+
+def wake_record(run):
+    """out and pd of the wake bench's first run at tt, and the time at which pd falls."""
+    path = run["folder"] / "spec" / "wake" / "tt" / "wake.data"
+    maker = f"signoff run {run['config']['path']}"
+    try:
+        data = read_columns(path, 3, maker)
+    except DatasheetError:
+        if numbers_first(path):
+            raise DatasheetError(f"{path}: no header of vector names. The wake bench must set wr_singlescale "
+                                 f"and wr_vecnames before its wrdata, as the step bench does") from None
+        raise
+    t, pd = data[:, 0], data[:, 2]
+    if t[-1] < WAKE_STOP * (1 - 1e-6):
+        raise DatasheetError(f"{path}: ends at {t[-1] * 1e6:.4g} us, before the wake bench's stop at "
+                             f"{WAKE_STOP * 1e6:g} us: run {maker} again")
+    mid = (pd.max() + pd.min()) / 2
+    high = pd > mid
+    k = np.flatnonzero(high[1:] != high[:-1])
+    if pd.max() - pd.min() < 0.5 or len(k) != 1 or not high[0] or high[-1]:
+        raise DatasheetError(f"{path}: pd is not one falling edge")
+    i = k[0]
+    edge = t[i] + (mid - pd[i]) * (t[i + 1] - t[i]) / (pd[i + 1] - pd[i])
+    return path, data, edge
+
+
+def numbers_first(path):
+    try:
+        words = Path(path).read_text().split(maxsplit=1)
+        float(words[0])
+    except (OSError, IndexError, ValueError):
+        return False
+    return True
+
+
+def model_wake(fits, maker):
+    """The model bench's wake-up times of the model and of the transistors at tt."""
+    fit = fits.get("tt")
+    if fit is None or "failed" in fit:
+        said = f" ({fit['failed']})" if fit else ""
+        raise DatasheetError(f"the model bench wrote no fit at tt{said}, so the model's wake-up time is "
+                             f"missing: run {maker}")
+    path = fit["folder"] / "fit.json"
+    figures = fit["figures"]
+    missing = [k for k in MODEL_WAKE
+               if not isinstance(figures.get(k), (int, float)) or not math.isfinite(figures[k])]
+    if missing:
+        raise DatasheetError(f"{path}: no figure {', '.join(missing)}. The model bench must time the model's "
+                             f"wake-up against the transistors' before the datasheet can be written: run {maker}")
+    return {k: float(figures[k]) for k in MODEL_WAKE} | {"folder": fit["folder"]}
+
+
 def style(ax):
     ax.tick_params(labelsize=7)
     ax.grid(True, which="both", lw=0.3, color="0.85")
@@ -300,6 +377,27 @@ def plot_openloop(curves, path, config_path):
     gain.legend(fontsize=7)
     for ax in (gain, phase):
         style(ax)
+    save(fig, path)
+    plt.close(fig)
+
+
+def plot_wake(data, edge, settled, path, kind, config_path):
+    """out after pd falls, with the edge and, where the row has it, the wake_up time marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=PLOT_SIZE)
+    ax.plot(data[:, 0] * 1e6, data[:, 1], lw=1, color="black", label=f"out, {kind}")
+    ax.axvline(edge * 1e6, color="tab:blue", ls="--", lw=0.8, label="pd falls")
+    if settled is not None:
+        ax.axvline((edge + settled) * 1e6, color="tab:red", ls=":", lw=1,
+                   label="within 0.5 mV for good (wake_up)")
+    ax.set_xlabel("time (us)", fontsize=8)
+    ax.set_ylabel("out (V)", fontsize=8)
+    ax.set_title(f"wake-up at tt, {kind}, wake bench of {config_path}", fontsize=8)
+    ax.legend(fontsize=7)
+    style(ax)
     save(fig, path)
     plt.close(fig)
 
@@ -480,8 +578,17 @@ def write(args):
     tr_step = read_columns(tr_path, 3, maker)
     model_step = read_columns(fits["tt"]["folder"] / "model_step" / "step.data", 3, maker)
     times = edges(tr_path, tr_step)
+    pd_table = pd_rows(main)
+    wake_path, wake_data, pd_edge = wake_record(main)
+    model = model_wake(fits, maker)
+    model_kind = "extracted" if main["config"]["drawn"] else "schematic"
+    wake_tt = [v for v in main["values"] if v["row"] == "wake_up" and v["corner"] == "tt"]
+    settled = wake_tt[0]["value"] * 1e-6 if len(wake_tt) == 1 else None
+    wake_kind = wake_tt[0]["kind"] if len(wake_tt) == 1 else model_kind
+    wake_png = plots / "wake.png"
     plot_openloop(curves, openloop_png, main["config"]["path"])
     plot_step(tr_step, model_step, times, step_png, "tt", main["config"]["path"])
+    plot_wake(wake_data, pd_edge, settled, wake_png, wake_kind, main["config"]["path"])
 
     out = Path(args.out)
     lines = [
@@ -519,6 +626,36 @@ def write(args):
     lines += [
         f"The core is {area:,.0f} um2, signoff's figure {AREA} of the extracted layout in "
         f"`signoff run {core['config']['path']}` (verdict {core['report']['verdict']}).",
+        "",
+        "## Power-down",
+        "",
+        "The pd pin is a CMOS input on vdd and vss. While it is high, every branch of the core is off, "
+        "both output devices are off so that out is high-impedance and can be driven from elsewhere, and "
+        "the supply current is leakage only. When pd falls, the bias generator restarts from the "
+        "reference. While no reference flows into ibias, the core holds itself in power-down even with pd "
+        "low, so that it draws no more than its quiescent current, and it wakes by itself when the "
+        "reference arrives. The hold senses the reference without clamping ibias, so the arriving current "
+        "is not swallowed.",
+        "",
+        f"The power-down rows of `signoff run {main['config']['path']}`. Worst is the figure farthest on "
+        f"the failing side of its limit over the corners, with its corner in brackets. The status is "
+        f"signoff's own.",
+        "",
+    ]
+    lines += table(["Row", "Condition", "Limit", "Worst", "Unit", "Status", "Figure from"], pd_table)
+    lines += [
+        f"In the model bench of `signoff run {main['config']['path']}` at tt ({model['folder']}), the model "
+        f"wakes up in {model['model_wake_us']:.3g} us against {model['wake_us']:.3g} us for the {model_kind} "
+        f"transistors, an error of {model['model_wake_error_pct']:.3g}%.",
+        "",
+        "### Wake-up",
+        "",
+        f"The {wake_kind} transistors' out in the wake bench at tt, from {wake_path.parent} of "
+        f"`signoff run {main['config']['path']}`. pd falls at {pd_edge * 1e6:.3g} us with the reference on"
+        + (f", and out is within 0.5 mV of its final value for good {settled * 1e6:.3g} us later "
+           f"(row wake_up)." if settled is not None else "."),
+        "",
+        f"![wake-up after pd falls]({link(out, wake_png)})",
         "",
         "## Behavioural model",
         "",

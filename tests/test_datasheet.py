@@ -157,3 +157,104 @@ def test_garbled_inputs_fail(project):
     report.write_text(report.read_text().replace("almond_drive.area_um2", "other"))
     with pytest.raises(SystemExit, match="no figure almond_drive.area_um2"):
         make(project)
+
+
+def test_pd_pin(project):
+    assert row(make(project), "pd") == ("| pd | input | power-down, CMOS level on vdd and vss, "
+                                        "high turns the amplifier off |")
+
+
+def test_power_down_section(project):
+    text = make(project)
+    section = text.split("## Power-down\n", 1)[1].split("\n## ", 1)[0]
+    assert "holds itself in power-down even with pd low" in section
+    assert ("| wake_up | pd falling to out within 0.5 mV of its final value for good, reference on | at most 5 | "
+            "3.12 (ss_hot) | us | met | extracted, almond.toml |") in section
+    assert "| pd_current | current into vdd with pd high," in section
+    assert "| at most 1 | 0.41 (ss_hot) | uA | met | extracted, almond.toml |" in section
+    assert "| pd_leak | current into out with pd high," in section
+    assert "| at most 600 | 2.9 (ss_hot) | uA | met | extracted, almond.toml |" in section
+    assert "| at most 5 | 3.48 (ss_hot) | us | met | extracted, almond.toml |" in section
+    assert ("at tt (run/spec/model/tt), the model wakes up in 2.31 us against 2.46 us for the extracted "
+            "transistors, an error of -6.1%.") in section
+    assert ("The extracted transistors' out in the wake bench at tt, from run/spec/wake/tt of "
+            "`signoff run almond.toml`. pd falls at 2 us with the reference on, and out is within 0.5 mV "
+            "of its final value for good 2.46 us later (row wake_up).") in section
+    assert "![wake-up after pd falls](plots/wake.png)" in section
+    png = (project / "doc" / "plots" / "wake.png").read_bytes()
+    assert png.startswith(PNG[:8])
+    assert int.from_bytes(png[16:20], "big") == 500 and int.from_bytes(png[20:24], "big") == 350
+
+
+def test_pd_row_missing_from_the_report_fails(project):
+    path = project / "run" / "report.json"
+    data = json.loads(path.read_text())
+    data["checks"]["spec"]["items"] = [i for i in data["checks"]["spec"]["items"] if i["name"] != "pd_leak"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(SystemExit, match="has no item for row pd_leak"):
+        make(project)
+    assert not (project / "doc" / "datasheet.md").exists()
+
+
+def test_pd_row_missing_from_the_configuration_fails(project):
+    config = project / "almond.toml"
+    blocks = config.read_text().split("\n[[spec]]\n")
+    config.write_text("\n[[spec]]\n".join(b for b in blocks if not b.startswith('name = "noref_wake"')))
+    values = project / "run" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("noref_wake,")))
+    with pytest.raises(SystemExit, match="row noref_wake is not in almond.toml"):
+        make(project)
+    assert not (project / "doc" / "datasheet.md").exists()
+
+
+WAKE = Path("run/spec/wake/tt/wake.data")
+
+
+def test_missing_wake_data_fails(project):
+    (project / WAKE).unlink()
+    with pytest.raises(SystemExit, match="wake.data is missing: run signoff run almond.toml"):
+        make(project)
+    assert not (project / "doc" / "datasheet.md").exists()
+
+
+@pytest.mark.parametrize("cut, says", [
+    (lambda lines: lines[:6] + [lines[6].rsplit(" ", 1)[0]], r"wake.data:7: 2 fields, expected 3"),
+    (lambda lines: lines[:9], "ends at 4 us, before the wake bench's stop at 14 us"),
+    (lambda lines: lines[:1], "no data rows"),
+    (lambda lines: [], "empty file or no header"),
+])
+def test_truncated_wake_data_fails(project, cut, says):
+    path = project / WAKE
+    path.write_text("".join(line + "\n" for line in cut(path.read_text().splitlines())))
+    with pytest.raises(SystemExit, match=says):
+        make(project)
+    assert not (project / "doc" / "datasheet.md").exists()
+
+
+def test_wake_data_without_names_fails(project):
+    path = project / WAKE
+    rows = [line.split() for line in path.read_text().splitlines()[1:]]
+    path.write_text("".join(f" {t} {out} {t} {pd}\n" for t, out, pd in rows))
+    with pytest.raises(SystemExit, match="no header of vector names. The wake bench must set wr_singlescale"):
+        make(project)
+
+
+def test_wake_data_without_the_pd_edge_fails(project):
+    path = project / WAKE
+    lines = path.read_text().splitlines()
+    held = [line.rsplit(" ", 1)[0] + " 1.80000000e+00" for line in lines[1:]]
+    path.write_text("\n".join(lines[:1] + held) + "\n")
+    with pytest.raises(SystemExit, match="pd is not one falling edge"):
+        make(project)
+
+
+@pytest.mark.parametrize("figure", ["model_wake_us", "model_wake_error_pct"])
+def test_model_without_its_wake_up_fails(project, figure):
+    path = project / "run" / "spec" / "model" / "tt" / "fit.json"
+    fit = json.loads(path.read_text())
+    del fit["figures"][figure]
+    path.write_text(json.dumps(fit))
+    with pytest.raises(SystemExit, match=f"no figure {figure}. The model bench must time the model's wake-up"):
+        make(project)
+    assert not (project / "doc" / "datasheet.md").exists()

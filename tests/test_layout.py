@@ -69,9 +69,9 @@ def test_layout_png_needs_python_exe():
 def test_layout_fails_on_unplaced_device(monkeypatch, tmp_path):
     for sub in ("cells", "layout"):
         shutil.copytree(os.path.join(ROOT, sub), tmp_path / sub)
-    pd = tmp_path / "cells/almond_pd.spice"
-    extra = "XMCX pd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1\n.ends almond_pd"
-    pd.write_text(pd.read_text().replace(".ends almond_pd", extra))
+    bias = tmp_path / "cells/almond_bias.spice"
+    extra = "XMCX nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1\n.ends almond_bias"
+    bias.write_text(bias.read_text().replace(".ends almond_bias", extra))
     gds = tmp_path / "build/gds/almond_drive.gds"
     gds.parent.mkdir(parents=True)
     gds.write_text("stale")

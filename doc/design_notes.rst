@@ -584,3 +584,111 @@ model_settle and model_slew now hold at every corner. The model's THD is the
 same to 0.01 dB with either limit. model_thd at ff_hot reads 5.91 dB against
 6 dB, up from 5.6 dB before XMCN with the old model as well, so the change came
 from the transistors.
+
+Power-down
+----------
+
+almond_pd holds the power-down switches of the plan, a NOR and an inverter that
+make run and halt from pd and the no-reference hold, and a switch in series with
+the drain of the floating PMOS FP. pd alone drives the reference clamp. run and
+halt drive every other clamp, so the core also holds itself off while no
+reference flows. The hold is a copy of MN1 at one fifth of its width against
+four 8 um pull-ups in series. Swept as a DC run of the reference on the
+schematic with pd low, the hold lets go at 1.9 uA at tt and between 1.1 uA
+(ss_hot) and 3.2 uA (ff_cold) over the corners.
+
+The clamps on gp and gn were first drawn at L = 0.15 um. Their leakage at
+ff_hot lowered the loaded open-loop gain there from 89.12 dB to 88.82 dB
+(openloop bench on the schematic, before and after). At L = 0.5 um it reads
+89.12 dB again.
+
+The pd bench first read a supply current that swung by about 20 uA from one
+time step to the next once every node was clamped, while every node voltage
+stood still. This is trapezoidal ringing in the branch current of the supply,
+so the pd deck integrates by Gear.
+
+The pd_current row missed at ff_hot. With every clamp in place, the supply
+current 1 us after pd rises read 2.13 uA on the schematic at ff_hot and under
+0.3 uA at the other corners. Two lvt devices leak with no gate drive and the
+whole supply across them. FP, with gp clamped to vdd and gn to vss, leaks
+1.87 uA (an ngspice .op of the device alone at ff, 1.62 V, 85 C), and the output
+PMOS leaks 0.33 uA into the load. We made four attempts, each run as the pd
+bench at the five corners on the schematic.
+
+1. The clamps alone, as planned. 2.13 uA at ff_hot.
+2. FP, its replica RP and the diode PD2 at L = 1 um with twice the width, so
+   the loop keeps its ratio. 0.81 uA at ff_hot, but PD2's larger source-gate
+   voltage leaves the class-AB sink XMPS 12.6 mV of saturation margin at
+   sf, 1.62 V, -40 C, against 56.6 mV before and the 50 mV row (oppoint bench
+   at that crossing). Not kept.
+3. FP and RP at L = 1 um and 4.7 times the width, for FP's source-gate voltage
+   of before at sf_cold, with PD2 as it was. The margin holds at 56.6 mV, but
+   the current reads 1.29 uA at ff_hot. At a fixed source-gate voltage the
+   leakage falls only by the longer channel's smaller drain-induced barrier
+   lowering. Not kept.
+4. An nfet_01v8 switch of 20/0.15 um, XMSF, between FP's drain and gn, gated
+   by run. It drops 7 mV at FP's 72 uA, where FP is saturated, and opens FP's
+   path in power-down. 0.44 uA at ff_hot. Kept.
+
+With XMSF, the loaded gain, THD and gain_swing read as before to 0.01 dB at
+every corner on the schematic, and the follower's phase margin fell by
+0.3 degrees, from 64.96 to 64.68 degrees at ff_hot and from 59.27 to 58.95
+degrees at ss, 1.62 V, -40 C with the passives low.
+
+Entering power-down, the top sources' drain nodes (to and tm) are left between
+two devices that are off. pcasc rises faster than they can follow, and its
+gate charge lifts them about 0.5 V above vdd at ff_hot (pd bench on the
+schematic, nodes saved). The charge flows back into vdd over tens of us through
+the top sources' drain junctions, so it lowers the supply current that the pd
+bench reads rather than raising it.
+
+Wake-up
+-------
+
+When pd falls, the reference charges ibias in about 40 ns, the hold lets go,
+and XMN2 pulls pbias down from vdd at 10 uA. In the wake bench on the extracted
+core at ss_cold (``signoff sim signoff/almond.toml wake``), pbias takes until
+about 6.1 us to come within 10 mV of its level (the edge is at 2 us), and ncasc
+starts to rise only once pbias is down, at about 5 us, since XMP4 charges XMCN.
+out then settles at 6.38 us, 4.38 us after the edge, against the 5 us row.
+While the output stage comes up, out first falls from the network's level
+(0.12 V) to near 0 V, since gn rises before gp falls, and then settles at
+mid-supply. A start-up current on pbias is the lever if the row gets tighter,
+and we have not built one.
+
+Power-up with pd high and low
+-----------------------------
+
+We ran the power bench on the extracted core at tt and ss_cold, once as it
+stands (pd low) and once with pd tied to vdd, in plain ngspice on the decks
+that ``signoff sim`` wrote, with out saved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd
+     - During the ramp
+     - After the ramp
+   * - tt
+     - low
+     - out rises to 0.80 V
+     - out below 0.1 V from 2.90 to 3.45 us, up to 1.13 V at 3.49 us, then
+       0.90 V (startup 2.64 us)
+   * - tt
+     - high
+     - out up to 0.38 V at 0.65 us
+     - out at the network's level, 0.094 V
+   * - ss_cold
+     - low
+     - out rises to 0.68 V
+     - out below 0.1 V from 3.46 to 4.04 us, then 0.81 V (startup 3.20 us)
+   * - ss_cold
+     - high
+     - out up to 0.28 V at 0.94 us
+     - out at the network's level, 0.117 V
+
+With pd high, the output stage conducts for a moment during the ramp before
+the inverters have enough supply to close the clamps. With pd low, the dip of
+about 0.55 us while XMCN charges is the one of the start-up section. The older
+figure of 160 ns there predates the longer top sources and XMCN.

@@ -173,7 +173,8 @@ Third review
 
 The first case below was found in the step bench's waveforms on the extracted
 core, and the second in the model bench's. The power-down and noise cases came
-from a reading of the plan for that work and are covered when it is built.
+from a reading of the plan for that work. The power-down cases are covered by
+the power-down mode, and the noise case is covered when its work is built.
 
 .. list-table::
    :header-rows: 1
@@ -210,26 +211,42 @@ from a reading of the plan for that work and are covered when it is built.
      - In power-down the floating pair's gates are left to their diodes, so
        both output devices turn on.
      - blocks the power-down rows
-     - Not built yet. The power-down mode is listed in signoff/pending.
-     - Not built yet.
+     - almond_pd clamps vbpab to vdd and vbnab to vss, and almond_classab
+       brings them out. A switch in FP's drain also opens FP's leakage path
+       in power-down, since FP alone leaked 1.87 uA at ff_hot (design notes).
+     - pd bench, read in transients 1 us and 10 us after pd rises and 10 us
+       after a supply ramp with pd high. pd_current reads 0.21 uA at tt and
+       0.47 uA at ff_hot on the extracted core, against 1 uA. The planted fault
+       no_pair_clamps leaves the two clamps out, and the row then reads 25 uA
+       at tt and 76 uA at ss_cold on the schematic.
    * - T2
      - A no-reference hold that closes the ibias clamp never lets go.
      - blocks noref_wake
-     - Not built yet.
-     - Not built yet.
+     - pd alone drives the ibias clamp. The hold senses the reference with a
+       copy of MN1 at one fifth of its width against a pull-up and drives
+       every other clamp. It lets go at 1.1 to 3.2 uA of reference.
+     - Wake bench, second run. noref_wake reads 3.78 us at tt and 4.38 us at
+       ss_cold on the extracted core, against 5 us, and noref_current at most
+       0.32 uA (ff_hot) against 600 uA.
    * - T3
      - A seventh port on almond_drive breaks every deck that builds its own
        network or stand-in.
      - blocks several rows
-     - Not built yet.
-     - Not built yet.
+     - pd is tied to vss in benches/standard.spice and in the follower,
+       offset, noise and tail decks, the THD floor's stand-in takes a seventh
+       port, and the model bench writes pd into its transistor decks and the
+       model's wrapper. The estimated wire loads carry the new nets.
+     - Every row of CI runs, and make thd-floor reads below -95 dBc.
    * - T4
      - Wake-up counted from charge leaves about 1 us of the 5 us row at
        ss_cold.
      - costs wake_up margin
-     - No pcasc capacitor, and XMCN at the least size that meets 10 mV. The
-       rest comes with the power-down mode.
-     - Not built yet. The wake bench comes with the power-down mode.
+     - No pcasc capacitor, and XMCN at the least size that meets 10 mV. No
+       start-up current on pbias was needed.
+     - Wake bench. wake_up reads 3.77 us at tt and 4.38 us at ss_cold on the
+       extracted core, against 5 us. At the eight crossings of
+       sweeps/crossings.toml on the schematic the slowest is sf, 1.62 V,
+       -40 C, at 4.15 us.
    * - T5
      - The noise bench's own breakdown leaves about 32.5 nV/rtHz with every
        flicker term removed, and the (2/3)gm estimate puts the mirror 2.7

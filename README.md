@@ -6,7 +6,9 @@ common-source push-pull output through a Monticelli floating class-AB control,
 and two Miller capacitors with nulling resistors set the dominant pole. It gives
 more than 80 dB of loaded open-loop gain and 8 MHz of unity-gain bandwidth, and
 swings to within 0.2 V of either rail into 5 pF in parallel with 20 kOhm. The
-input common mode is always 0.6 V.
+input common mode is always 0.6 V. A power-down pin, pd, turns every branch off
+and leaves out high-impedance, and the core holds itself off while no reference
+flows into ibias.
 
 ```
   ibias                   pbias pcasc ncasc nbias
@@ -28,6 +30,10 @@ input common mode is always 0.6 V.
                               │  almond_miller   ├──────────────┘
                               │ Rz + Cc per side │
                               └──────────────────┘
+                              ┌──────────────────┐
+  pd ─────────────────────────┤    almond_pd     ├── clamps on ibias, the bias
+                              │ hold and clamps  │   lines, gp, gn, vbpab, vbnab
+                              └──────────────────┘   and FP's drain switch
 ```
 
 ## Blocks
@@ -36,10 +42,11 @@ input common mode is always 0.6 V.
 |---|---|---|
 | almond_bias | wide-swing cascode bias from the 10 uA reference, with a MOS capacitor that holds ncasc still while the output slews | vdd vss ibias pbias pcasc ncasc nbias |
 | almond_fold | input pair, tail, top sources, cascodes and NMOS mirror | vdd vss inp inn pbias pcasc ncasc gp gn tl ml |
-| almond_classab | floating class-AB pair, its replica and both translinear loops | vdd vss gp gn tl ml pbias nbias |
+| almond_classab | floating class-AB pair, its replica and both translinear loops, with the floating pair's gates and FP's drain brought out for the power-down switches | vdd vss gp gn tl ml pbias nbias vbpab vbnab fpd |
 | almond_output | common-source output pair | vdd vss gp gn out |
 | almond_miller | two 1.8 pF MIM capacitors with 1.6 kOhm nulling resistors | gp gn out vss |
-| almond_drive | top cell, the one the layout is compared with; almond_drive_wires.spice adds estimated wire loads for schematic runs | vdd vss ibias inp inn out |
+| almond_pd | the pd logic, the no-reference hold, the clamps and the switch in FP's drain | vdd vss pd ibias pbias pcasc ncasc nbias gp gn vbpab vbnab fpd |
+| almond_drive | top cell, the one the layout is compared with; almond_drive_wires.spice adds estimated wire loads for schematic runs | vdd vss ibias inp inn out pd |
 
 Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 size beside the device.
@@ -171,7 +178,7 @@ Both commands create a Python venv in .venv from requirements.txt first.
 
 | File | Netlist | What it judges |
 |---|---|---|
-| signoff/almond.toml | extracted core, and the model fitted to it | every row of the specification at its corners, gain_swing, ncasc_kick, model_ugb, model_slew and model_thd, the narrow bias diode fault and the Miller fault on the transistors and on the model |
+| signoff/almond.toml | extracted core, and the model fitted to it | every row of the specification at its corners, gain_swing, ncasc_kick, the five power-down rows, model_ugb, model_slew, model_thd and model_wake, the narrow bias diode fault, the Miller fault on the transistors and on the model, and the missing pair clamps fault |
 | signoff/almond_schematic.toml | schematic with wire loads | rows of our own that read devices by name, which the extracted netlist renumbers |
 | signoff/almond_core.toml | extracted core | DRC in both decks, LVS, the follower's phase margin, and the missing via fault |
 | sweeps/schematic.toml | schematic with wire loads | the rows of signoff/almond.toml, for the schematic column of make corners |
@@ -183,7 +190,9 @@ CI runs the three files in signoff/. make corners runs the two in sweeps/.
 
 The benches are plain ngspice decks in benches/. Most use benches/standard.spice,
 the inverting gain of -1 from two 20 kOhm res_high_po resistors, driven through
-1 kOhm and loaded with 5 pF in parallel with 20 kOhm. THD, slew and settling are
+1 kOhm and loaded with 5 pF in parallel with 20 kOhm, with pd tied to vss. The pd
+and wake benches use the same network (benches/network.spice) and draw the
+reference from its own supply. THD, slew and settling are
 measured by almond/measure.py from wrdata files, as the benches' post scripts.
 
 | Bench | Figures |
@@ -200,6 +209,8 @@ measured by almond/measure.py from wrdata files, as the benches' post scripts.
 | swing | gain_swing_db, the loaded gain with out 0.2 V from either rail, and both ends |
 | model | almond/model_bench.py, a command bench. It fits the model to the cell and prints settle_error_pct, slew_error_pct, thd_error_db, the model's ugb_mhz and gain_db, both slews of the model and of the transistors, and the fitted parameters |
 | tail | tail_error_pct |
+| pd | pd_current_ua, the supply current with pd high 10 us after a supply ramp and 1 us and 10 us after pd rises, reference on and off, the largest; pd_leak_ua, the current into out forced to 0.2 V and to vdd - 0.2 V |
+| wake | wake_up_us from pd falling, noref_current_ua with pd low and no reference, noref_wake_us from the reference arriving, each wake to out within 0.5 mV of its final value |
 
 doc/design_notes.rst keeps the failures met during the design and
 doc/design_review.rst the review of the plan with the run that covers each case.

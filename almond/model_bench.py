@@ -15,7 +15,9 @@ benches/standard.spice:
   stage's static transfer and the output limits;
 - a 0.5 V step up and down, for the slew limits, the knee, the tail node's
   capacitance and the settling time;
-- the thd bench.
+- the thd bench;
+- the first run of the wake bench, pd falling with the reference on, for the
+  wake-up time constant and the leakage with pd high.
 
 It fits the parameters of model/almond_drive.va (compiled into
 build/model/almond_drive.osdi by make model), runs the model in the same step,
@@ -34,6 +36,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 from almond import measure
 from almond.model_fit import (FitError, bounded_step, fit_miller, fit_small_signal, fit_stage, load, secant,
@@ -54,6 +57,12 @@ RL, CL, RSRC = 20e3, 5e-12, 1e3
 KNEE_START, KNEE_BOUNDS, KNEE_SLOPE, KNEE_SLOPES = 2.5, (2.0, 32.0), -0.15, (-3.0, -0.02)
 TAIL_BOUNDS_PF, TAIL_SLOPE, TAIL_SLOPES = (0.0, 10.0), 0.17, (0.01, 2.0)
 SLOPE_TOL = 0.01
+# The model's wake-up time is about 0.74 tau_wake at tt: ln 2 for the state to
+# reach its threshold, then the loop's own settling. The fit steps on log time
+# against log tau_wake and stops within 1 %.
+WAKE_PER_TAU, WAKE_BOUNDS, WAKE_SLOPES, WAKE_TOL = 0.74, (np.log(10e-9), np.log(100e-6)), (0.3, 3.0), 0.01
+# as benches/wake.spice
+WAKE_EDGE, WAKE_BAND, WAKE_STILL, WAKE_END = 2e-6, 0.5e-3, 0.1e-3, 14e-6
 # The step is the step bench's, with each level held 4 us, so that an amplifier
 # ten times slower than this one still settles inside its half of the record.
 STEP = """
@@ -152,6 +161,27 @@ print gain
 end
 .endc
 .end
+"""
+# The first run of benches/wake.spice: the standard network at rest, the reference
+# on its own supply so that vdd's current is the core's alone, and pd falling at
+# 2 us with a 5 ns edge. The network comes from wake_network().
+WAKE = """
+vdd vdd 0 {vdd}
+vsrc src 0 {vin_dc}
+.control
+save out vdd#branch
+tran 10n 14u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.data v(out) vdd#branch
+.endc
+.end
+"""
+WAKE_SOURCES = """
+vref vref 0 {vdd}
+iref vref ibias 10u
+vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
+xdut vdd 0 ibias inp inn out pd almond_drive
 """
 # The inductor holds the DC point of the closed loop and opens the loop above a
 # few hertz; the 1 uF capacitor then drives inn from vdrv. A larger one leaves
@@ -264,22 +294,27 @@ def network(inn="inn"):
     return text.replace(DUT, DUT.replace(" inn ", f" {inn} "))
 
 
-def transistor_deck(header, netlist, body, inn="inn"):
-    return (f"* almond-drive model bench, transistors\n.include {header}\n.include {netlist}\n"
-            f"{network(inn)}\n{body}")
+def wake_network():
+    """The standard network of the wake bench, with the reference on its own supply and pd driven."""
+    return NETWORK.read_text() + WAKE_SOURCES
+
+
+def transistor_deck(header, netlist, body, inn="inn", circuit=None):
+    circuit = network(inn) if circuit is None else circuit
+    return f"* almond-drive model bench, transistors\n.include {header}\n.include {netlist}\n{circuit}\n{body}"
 
 
 def model_card(p):
     words = " ".join(f"{k}={v:.10g}" for k, v in p.items())
     return (".subckt almond_drive vdd vss ibias inp inn out pd\n"
-            "nmodel vdd vss ibias inp inn out almond_fit\n.ends\n"
+            "nmodel vdd vss ibias inp inn out pd almond_fit\n.ends\n"
             f".model almond_fit almond_drive {words}\n")
 
 
-def model_deck(header, params, body):
+def model_deck(header, params, body, circuit=None):
     control = f".control\npre_osdi {OSDI}\n.endc\n"
-    return (f"* almond-drive model bench, model\n{control}.include {header}\n{model_card(params)}"
-            f"{network()}\n{body}")
+    circuit = network() if circuit is None else circuit
+    return f"* almond-drive model bench, model\n{control}.include {header}\n{model_card(params)}{circuit}\n{body}"
 
 
 def stage_deck(header, netlist, vq):
@@ -326,6 +361,40 @@ def thd_figure(folder):
         return measure.thd(t, out, 10e3)["thd_dbc"]
     except measure.MeasureError as e:
         raise BenchError(f"{folder.name}: {e}") from None
+
+
+def wake_figures(t, out, ivdd):
+    """Wake-up time in us and the supply current with pd high in uA, from the wake run's record.
+
+    As benches/wake.spice, the time runs from pd's edge to the last moment out
+    lies more than 0.5 mV from its value at the end of the record, and out
+    must have moved less than 0.1 mV over the last 2 us. The current is vdd's
+    mean over the microsecond before the edge.
+    """
+    if t.size < 10 or t[0] > WAKE_EDGE / 2 or t[-1] < WAKE_END * (1 - 1e-9):
+        raise BenchError(f"wake: the record runs from {t[0]:.3g} s to {t[-1]:.3g} s, "
+                         f"not from 0 to {WAKE_END:.3g} s")
+    final = out[-1]
+    moved = abs(final - np.interp(t[-1] - 2e-6, t, out))
+    if moved >= WAKE_STILL:
+        raise BenchError(f"wake: out still moves by {1e3 * moved:.3g} mV over the last 2 us")
+    outside = np.abs(out - final) - WAKE_BAND
+    late = np.flatnonzero((outside > 0) & (t > WAKE_EDGE))
+    if not late.size:
+        raise BenchError("wake: out never leaves its final band after the edge")
+    k = late[-1]
+    settled = t[k] + (t[k + 1] - t[k]) * outside[k] / (outside[k] - outside[k + 1])
+    off = (t >= WAKE_EDGE / 2) & (t <= WAKE_EDGE)
+    if off.sum() < 2:
+        raise BenchError("wake: no points in the microsecond before the edge")
+    i_off = -trapezoid(ivdd[off], t[off]) / (t[off][-1] - t[off][0])
+    return 1e6 * (settled - WAKE_EDGE), 1e6 * i_off
+
+
+def wake_run(folder, name, text):
+    d, _ = run(folder, name, text)
+    t, out, ivdd = wrdata(d / "wake.data", 3).T
+    return d, wake_figures(t, out, ivdd)
 
 
 def fit(folder, header, netlist, vdd, cap):
@@ -391,6 +460,11 @@ def fit(folder, header, netlist, vdd, cap):
     tr.update(step_figures(d))
     d, _ = run(folder, "tr_thd", transistor_deck(header, netlist, thd_body()))
     tr["thd_dbc"] = thd_figure(d)
+    _, (tr["wake_us"], pd_ua) = wake_run(folder, "tr_wake", transistor_deck(header, netlist, WAKE,
+                                                                          circuit=wake_network()))
+    # A pA or so either side of zero is the solver's tolerance.
+    if pd_ua < -1e-6:
+        raise BenchError(f"tr_wake: vdd takes back {-pd_ua:.3g} uA with pd high")
 
     params = {
         "cin_p": cin_p, "cin_n": cin_n, "cin_d": cin_d,
@@ -403,6 +477,7 @@ def fit(folder, header, netlist, vdd, cap):
         "ymin": yrange[0], "ymax": yrange[1],
         "vout_lo": vout_lo, "vout_hi": vout_hi,
         "iq": max(isup - 10e-6 - float(coef[0] + qcoef[0]), 0.0),
+        "tau_wake": tr["wake_us"] * 1e-6 / WAKE_PER_TAU, "i_off": max(pd_ua * 1e-6, 0.0),
     }
     return params, tr, {"feedback_ohm": rf, "polynomial_from_v": fitted[0], "polynomial_to_v": fitted[1]}
 
@@ -543,6 +618,34 @@ def tune_slopes(folder, header, params, tr, rounds=8):
                      f"see {folder}")
 
 
+def tune_wake(folder, header, params, want, rounds=8):
+    """Fit tau_wake so that the model's wake-up time is the transistors' want, in us.
+
+    Secant steps on log time against log tau_wake, from the first guess that
+    fit() sets, until the time is within WAKE_TOL in log or tau_wake is held at
+    a bound, which model_wake_error_pct then shows. Returns the model's wake-up
+    time in us, from the last run, kept as model_wake, and how the fit ended.
+    """
+    tried = []
+    for k in range(rounds):
+        d, (got, _) = wake_run(folder, f"model_wake_{k}", model_deck(header, params, WAKE, circuit=wake_network()))
+        tried.append((np.log(params["tau_wake"]), np.log(got)))
+        try:
+            x = bounded_step(tried, np.log(want), WAKE_BOUNDS, WAKE_TOL, 1.0, WAKE_SLOPES)
+        except FitError as e:
+            raise BenchError(f"tau_wake: {e}") from None
+        if x is None:
+            final = folder / "model_wake"
+            if final.exists():
+                shutil.rmtree(final)
+            d.rename(final)
+            fitted = abs(tried[-1][1] - np.log(want)) <= WAKE_TOL
+            return got, "fitted" if fitted else f"held at tau_wake = {params['tau_wake']:.3g}"
+        params["tau_wake"] = float(np.exp(x))
+    raise BenchError(f"the model's wake-up time did not reach the transistors' {want:.4g} us in {rounds} runs; "
+                     f"see {folder}")
+
+
 def main():
     try:
         folder = Path(env("SIGNOFF_DIR"))
@@ -560,6 +663,7 @@ def main():
         ugb, phase = unity(f, h)
         d, _ = run(folder, "model_thd", model_deck(header, params, thd_body()))
         thd_model = thd_figure(d)
+        wake_model, wake_fit = tune_wake(folder, header, params, tr["wake_us"])
     except (BenchError, FitError) as e:
         sys.exit(f"model_bench: {e}")
 
@@ -594,10 +698,15 @@ def main():
         "i_fall_ua": params["i_fall"] * 1e6,
         "n": params["n"],
         "c_tail_pf": params["c_tail"] * 1e12,
+        "model_wake_error_pct": 100 * abs(wake_model - tr["wake_us"]) / tr["wake_us"],
+        "model_wake_us": wake_model,
+        "wake_tr_us": tr["wake_us"],
+        "tau_wake_us": params["tau_wake"] * 1e6,
+        "i_off_na": params["i_off"] * 1e9,
     }
     (folder / "fit.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "params": params,
-         "figures": figures, "slope_fit": fitted, **info}, indent=1) + "\n")
+         "figures": figures, "slope_fit": fitted, "wake_fit": wake_fit, **info}, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:#.6g}")
 

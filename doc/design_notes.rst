@@ -584,3 +584,92 @@ model_settle and model_slew now hold at every corner. The model's THD is the
 same to 0.01 dB with either limit. model_thd at ff_hot reads 5.91 dB against
 6 dB, up from 5.6 dB before XMCN with the old model as well, so the change came
 from the transistors.
+
+Model wake-up
+-------------
+
+The model's seventh port pd turns the model off above mid-supply, through a
+tanh of V(pd) less V(vdd)/2 over 25 mV, and a state V(s) brings it back after
+pd falls. The table's figures are the model bench's on the schematic
+(``signoff sim sweeps/schematic.toml model`` at the five corners). The
+waveforms in the text come from the wake bench's first run at tt, on the
+transistors and on the model with the parameters fitted there.
+
+The transistors show what the model has to follow. For about 2 us after pd
+falls, out stays at its rest level of 93 mV while pbias falls from vdd. Then the
+supply current rises from 20 uA to 430 uA in about 1.2 us. Out first dips to
+0 V, because gn comes up before gp leaves vdd, and it settles 3.48 us after the
+edge. We tried a first-order state that scales the branches' current directly.
+It reaches the same 3.48 us with a time constant of 9 us. But out then reaches
+0.9 V 1.3 us after the edge, and the supply current is still 23% short 12 us
+after it. So the state gates
+the branches through a smooth step at half its range (s_on = 0.5, 20 mV wide).
+This step stands for pbias falling a threshold below vdd before any branch
+conducts. The share k scales the first stage's current, the output stage's
+current and its clipping, and the quiescent current. In power-down, vdd carries
+only the transistors' leakage i_off, read in the microsecond before the edge.
+With pd low, k is exactly 1 in double precision. At tt, ss_hot, ff_cold and
+ss_cold every earlier model figure reads as before to the sixth digit. At
+ff_hot the earlier model's step fit had stopped on a timestep failure, as the
+next section describes.
+
+The bench fits tau_wake by secant steps on log time. The first guess is the
+transistors' time over 0.74, and each fit took one or two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up, transistors / model
+     - tau_wake
+     - model_wake_error_pct
+     - i_off
+   * - tt
+     - 3.481 / 3.468 us
+     - 4.70 us
+     - 0.36
+     - 8.1 nA
+   * - ss_hot
+     - 3.296 / 3.297 us
+     - 4.40 us
+     - 0.04
+     - 37 nA
+   * - ff_cold
+     - 3.766 / 3.736 us
+     - 5.09 us
+     - 0.81
+     - 0.60 nA
+   * - ss_cold
+     - 4.050 / 4.018 us
+     - 5.47 us
+     - 0.79
+     - 0.04 nA
+   * - ff_hot
+     - 3.212 / 3.230 us
+     - 4.34 us
+     - 0.55
+     - 2.05 uA
+
+At tt the fitted model keeps out at rest until about 3 us after the edge, and
+its supply reaches 418 uA at 3.5 us, against the transistors' 432 uA. The
+model draws nothing during the restart itself, where the transistors' bias
+generator draws about 20 uA, and it has no dip.
+
+Step fit at ff_hot
+------------------
+
+On the schematic at ff_hot, the step fit of the model before pd (the
+parameters i_rise = 86.52 uA, i_fall = 73.45 uA, n = 2 and c_tail = 1.76 pF) stops
+with "timestep too small" at the input edge. The same deck runs with the
+model that has pd. We drew 40 random sets near those parameters (i_rise 70 to
+110 uA, i_fall 60 to 80 uA, n 2 to 3, c_tail 0 to 4 pF). The model without pd
+fails one of them, and the model with pd fails one other and stalls on a
+third, with steps of 1e-16 s from the start. Both models run all 40 under
+Gear integration. In the stalled run, the implicit node that OpenVAF makes
+for ddt(V(g, out)) in the Miller capacitance's rise term alternates in sign
+from step to step, the ringing of trapezoidal integration. Without that term,
+the stalled set and the failing set both run. So the fault is the earlier
+one, and the extra node only moves where it falls. Either cure moves the
+model's figures: Gear integration in the model decks, or the rise written as
+the charge of a capacitance that depends on out. So we leave it to its own
+change.

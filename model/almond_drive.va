@@ -5,10 +5,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module almond_drive(vdd, vss, ibias, inp, inn, out);
-    inout vdd, vss, ibias, inp, inn, out;
-    electrical vdd, vss, ibias, inp, inn, out;
-    electrical x, y2, g, w;
+module almond_drive(vdd, vss, ibias, inp, inn, out, pd);
+    inout vdd, vss, ibias, inp, inn, out, pd;
+    electrical vdd, vss, ibias, inp, inn, out, pd;
+    electrical x, y2, g, w, s;
 
     // input capacitances
     parameter real cin_p = 0.2e-12 from [0:inf);
@@ -83,11 +83,19 @@ module almond_drive(vdd, vss, ibias, inp, inn, out);
     // the reference input sinks its 10 uA at about 0.6 V
     parameter real r_ibias = 60e3 from (0:inf);
 
+    // power-down: the bias generator's restart as a first-order state with time
+    // constant tau_wake, and the supply's leakage i_off with pd high
+    parameter real tau_wake = 1e-6 from (0:inf);
+    parameter real i_off = 0 from [0:inf);
+
     // fixed scales of the model, not fitted
     parameter real r_x = 10e3 from (0:inf);
     parameter real v_tail = 50e-3 from (0:inf);
     parameter real v_soft = 10e-3 from (0:inf);
     parameter real g_clip = 0.1 from (0:inf);
+    parameter real v_pd = 25e-3 from (0:inf);
+    parameter real s_on = 0.5 from (0:1);
+    parameter real w_on = 20e-3 from (0:inf);
 
     analog function real softplus;
         input z;
@@ -114,9 +122,17 @@ module almond_drive(vdd, vss, ibias, inp, inn, out);
         dpoly = a1 + x*(2*a2 + x*(3*a3 + x*(4*a4 + x*(5*a5 + x*(6*a6 + x*7*a7)))));
     endfunction
 
-    real vd, vt, i_tail, i1, u, i_edge, iout, z, y, rise;
+    real vd, vt, i_tail, i1, u, i_edge, iout, z, y, rise, on, k;
 
     analog begin
+        // V(s) relaxes over tau_wake toward on, which is 1 with pd low and 0 with
+        // pd high. The branches carry the share k of their current, which turns on
+        // once V(s) passes s_on, as the transistors' do once pbias has fallen a
+        // threshold below vdd. With pd low both are 1 to the last bit.
+        on = 0.5 - 0.5*tanh((V(pd, vss) - V(vdd, vss)/2)/v_pd);
+        I(s, vss) <+ (V(s, vss) - on)/r_x + ddt(tau_wake*V(s, vss)/r_x);
+        k = 0.5 + 0.5*tanh((V(s, vss) - s_on)/w_on);
+
         I(inp, vss) <+ ddt(cin_p*V(inp, vss));
         I(inn, vss) <+ ddt(cin_n*V(inn, vss));
         I(inp, inn) <+ ddt(cin_d*V(inp, inn));
@@ -138,7 +154,7 @@ module almond_drive(vdd, vss, ibias, inp, inn, out);
         end
 
         // V(x) is r_x times the first stage's current after the second pole
-        I(x, vss) <+ V(x, vss)/r_x - i1;
+        I(x, vss) <+ V(x, vss)/r_x - k*i1;
         I(x, vss) <+ ddt(V(x, vss)/(`M_TWO_PI*fp2*r_x));
 
         // V(y2) is the same after the doublet's pole; its zero is the ddt term below
@@ -175,13 +191,13 @@ module almond_drive(vdd, vss, ibias, inp, inn, out);
                    + (z + 1)*dpoly(-1, q1, q2, q3, q4, q5, q6, q7);
         else
             iout = iout + poly(z, q0, q1, q2, q3, q4, q5, q6, q7);
-        I(vdd, out) <+ iout;
+        I(vdd, out) <+ k*iout;
 
         // smooth clipping at the output limits
-        I(out, vss) <+ g_clip*v_soft*(softplus((V(out, vss) - vout_hi)/v_soft)
-                                      - softplus((vout_lo - V(out, vss))/v_soft));
+        I(out, vss) <+ k*g_clip*v_soft*(softplus((V(out, vss) - vout_hi)/v_soft)
+                                        - softplus((vout_lo - V(out, vss))/v_soft));
 
-        I(vdd, vss) <+ iq;
+        I(vdd, vss) <+ k*iq + (1 - k)*i_off;
         I(ibias, vss) <+ V(ibias, vss)/r_ibias;
     end
 endmodule

@@ -662,6 +662,37 @@ Power-up with pd high and low
 We ran the power bench on the extracted core at tt and ss_cold, once as it
 stands (pd low) and once with pd tied to vdd, in plain ngspice on the decks
 that ``signoff sim`` wrote, with out saved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd
+     - During the ramp
+     - After the ramp
+   * - tt
+     - low
+     - out rises to 0.80 V
+     - out below 0.1 V from 2.90 to 3.45 us, up to 1.13 V at 3.49 us, then
+       0.90 V (startup 2.64 us)
+   * - tt
+     - high
+     - out up to 0.38 V at 0.65 us
+     - out at the network's level, 0.094 V
+   * - ss_cold
+     - low
+     - out rises to 0.68 V
+     - out below 0.1 V from 3.46 to 4.04 us, then 0.81 V (startup 3.20 us)
+   * - ss_cold
+     - high
+     - out up to 0.28 V at 0.94 us
+     - out at the network's level, 0.117 V
+
+With pd high, the output stage conducts for a moment during the ramp before
+the inverters have enough supply to close the clamps. With pd low, the dip of
+about 0.55 us while XMCN charges is the one of the start-up section. The older
+figure of 160 ns there predates the longer top sources and XMCN.
+
 Model wake-up
 -------------
 
@@ -697,33 +728,6 @@ transistors' time over 0.74, and each fit took one or two runs.
    :header-rows: 1
 
    * - Corner
-<<<<<<< HEAD
-     - pd
-     - During the ramp
-     - After the ramp
-   * - tt
-     - low
-     - out rises to 0.80 V
-     - out below 0.1 V from 2.90 to 3.45 us, up to 1.13 V at 3.49 us, then
-       0.90 V (startup 2.64 us)
-   * - tt
-     - high
-     - out up to 0.38 V at 0.65 us
-     - out at the network's level, 0.094 V
-   * - ss_cold
-     - low
-     - out rises to 0.68 V
-     - out below 0.1 V from 3.46 to 4.04 us, then 0.81 V (startup 3.20 us)
-   * - ss_cold
-     - high
-     - out up to 0.28 V at 0.94 us
-     - out at the network's level, 0.117 V
-
-With pd high, the output stage conducts for a moment during the ramp before
-the inverters have enough supply to close the clamps. With pd low, the dip of
-about 0.55 us while XMCN charges is the one of the start-up section. The older
-figure of 160 ns there predates the longer top sources and XMCN.
-=======
      - Wake-up, transistors / model
      - tau_wake
      - model_wake_error_pct
@@ -777,4 +781,3 @@ one, and the extra node only moves where it falls. Either cure moves the
 model's figures: Gear integration in the model decks, or the rise written as
 the charge of a capacitance that depends on out. So we leave it to its own
 change.
->>>>>>> pd-model

@@ -31,7 +31,7 @@ PLOT_DPI = 100
 STEP_BEFORE, STEP_AFTER = 20e-9, 300e-9
 THD_FIELDS = ["corner", "vpp", "freq_hz", "thd_dbc", "status"]
 PD_ROWS = ["pd_current", "pd_leak", "wake_up", "noref_current", "noref_wake"]
-MODEL_WAKE = ["model_wake_us", "wake_us", "model_wake_error_pct"]
+MODEL_WAKE = ["model_wake_us", "wake_tr_us", "model_wake_error_pct"]
 WAKE_STOP = 14e-6  # tran stop of benches/wake.spice
 
 PINS = [
@@ -645,7 +645,7 @@ def write(args):
     lines += table(["Row", "Condition", "Limit", "Worst", "Unit", "Status", "Figure from"], pd_table)
     lines += [
         f"In the model bench of `signoff run {main['config']['path']}` at tt ({model['folder']}), the model "
-        f"wakes up in {model['model_wake_us']:.3g} us against {model['wake_us']:.3g} us for the {model_kind} "
+        f"wakes up in {model['model_wake_us']:.3g} us against {model['wake_tr_us']:.3g} us for the {model_kind} "
         f"transistors, an error of {model['model_wake_error_pct']:.3g}%.",
         "",
         "### Wake-up",

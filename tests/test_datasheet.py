@@ -176,7 +176,7 @@ def test_power_down_section(project):
     assert "| at most 600 | 2.9 (ss_hot) | uA | met | extracted, almond.toml |" in section
     assert "| at most 5 | 3.48 (ss_hot) | us | met | extracted, almond.toml |" in section
     assert ("at tt (run/spec/model/tt), the model wakes up in 2.31 us against 2.46 us for the extracted "
-            "transistors, an error of -6.1%.") in section
+            "transistors, an error of 6.1%.") in section
     assert ("The extracted transistors' out in the wake bench at tt, from run/spec/wake/tt of "
             "`signoff run almond.toml`. pd falls at 2 us with the reference on, and out is within 0.5 mV "
             "of its final value for good 2.46 us later (row wake_up).") in section
@@ -249,7 +249,7 @@ def test_wake_data_without_the_pd_edge_fails(project):
         make(project)
 
 
-@pytest.mark.parametrize("figure", ["model_wake_us", "model_wake_error_pct"])
+@pytest.mark.parametrize("figure", ["model_wake_us", "wake_tr_us", "model_wake_error_pct"])
 def test_model_without_its_wake_up_fails(project, figure):
     path = project / "run" / "spec" / "model" / "tt" / "fit.json"
     fit = json.loads(path.read_text())

@@ -8,7 +8,7 @@
 module almond_drive(vdd, vss, ibias, inp, inn, out, pd);
     inout vdd, vss, ibias, inp, inn, out, pd;
     electrical vdd, vss, ibias, inp, inn, out, pd;
-    electrical x, y2, g, w, s;
+    electrical x, y2, g, w, s, r;
 
     // input capacitances
     parameter real cin_p = 0.2e-12 from [0:inf);
@@ -96,6 +96,7 @@ module almond_drive(vdd, vss, ibias, inp, inn, out, pd);
     parameter real v_pd = 25e-3 from (0:inf);
     parameter real s_on = 0.5 from (0:1);
     parameter real w_on = 20e-3 from (0:inf);
+    parameter real tau_r = 0.1e-9 from (0:inf);
 
     analog function real softplus;
         input z;
@@ -168,7 +169,11 @@ module almond_drive(vdd, vss, ibias, inp, inn, out, pd);
         y = min(max(V(out, vss) - vq, ymin), ymax);
         rise = exp(mh0 + max(y, 0)*(mh1 + max(y, 0)*mh2)) + exp(ml0 + min(y, 0)*(ml1 + min(y, 0)*ml2))
                - exp(mh0) - exp(ml0);
-        I(g, out) <+ ddt(cc*V(g, out)) + cc*rise*ddt(V(g, out));
+        // The rise term takes the slope of V(g, out) from V(r), which follows it
+        // within tau_r. Written as rise times ddt(V(g, out)), it needs an implicit
+        // node that rings under trapezoidal integration until the step collapses.
+        I(r, vss) <+ (V(r, vss) - V(g, out))/r_x + ddt(tau_r*V(r, vss)/r_x);
+        I(g, out) <+ ddt(cc*V(g, out)) + cc*rise*(V(g, out) - V(r, vss))/tau_r;
         // keeps the gate node between the rails in overload
         I(g, vss) <+ g_clip*v_soft*(softplus((V(g, vss) - V(vdd, vss))/v_soft)
                                     - softplus(-V(g, vss)/v_soft));

@@ -779,5 +779,19 @@ from step to step, the ringing of trapezoidal integration. Without that term,
 the stalled set and the failing set both run. So the fault is the earlier
 one, and the extra node only moves where it falls. Either cure moves the
 model's figures: Gear integration in the model decks, or the rise written as
-the charge of a capacitance that depends on out. So we leave it to its own
-change.
+the charge of a capacitance that depends on out.
+
+With the power-down block drawn, ``make corners`` then stopped on the same
+failure on the extracted core, at tt and at ss_cold, 1.62 V, and on the
+schematic at tt, where the record of the model's step held two equal times.
+Gear integration in the model's decks let every corner run but tt at 1.62 V,
+which failed 3 ps into its step run with the same node. So the rise term now
+takes its slope from an internal node r that follows V(g, out) through a time
+constant of 0.1 ns, a first-order lag that no integration method needs to
+differentiate. 0.1 ns is 20 times faster than the model's fastest pole. Run as
+the model bench on the extracted core at the five corners and at 1.62 V
+(``signoff sim signoff/almond.toml model``), every run completes. model_settle
+reads 1.21% at tt and 3.36% at ff_hot, where it read 12.55% before the power-down
+work. So most of the model's overshoot at ff_hot, noted in the section on the
+model's slews, was this ringing. model_thd reads 5.97 dB at ff_hot against
+6 dB, and model_slew 0.85% at ss_hot.

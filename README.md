@@ -65,21 +65,27 @@ the worst of the five corners, the same corner on both netlists.
 | loaded open-loop gain | at least 80 dB | 95.9 dB | 95.6 dB | 89.1 dB | 88.8 dB | ff_hot |
 | loaded gain, out 0.2 V from either rail | at least 80 dB | 90.6 dB | 90.3 dB | 81.6 dB | 81.2 dB | ff_hot |
 | unity-gain bandwidth | at least 8 MHz | 16.0 MHz | 14.6 MHz | 13.1 MHz | 12.0 MHz | ss_hot |
-| phase margin, follower | at least 55 deg | 71.2 deg | 70.7 deg | 65.0 deg | 65.0 deg | ff_hot |
-| THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -100.2 dBc | -99.3 dBc | -94.9 dBc | -93.8 dBc | ff_hot |
+| phase margin, follower | at least 55 deg | 71.0 deg | 70.3 deg | 64.7 deg | 64.6 deg | ff_hot |
+| THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -100.3 dBc | -99.3 dBc | -94.9 dBc | -93.8 dBc | ff_hot |
 | slew rate, rising | at least 10 V/us | 18.5 V/us | 17.9 V/us | 15.9 V/us | 15.2 V/us | ss_hot |
 | slew rate, falling | at least 10 V/us | 14.7 V/us | 13.7 V/us | 12.6 V/us | 11.7 V/us | ss_hot |
-| offset sigma, 30 samples | at most 2 mV | 1.62 mV | 1.36 mV | | | tt only |
+| offset sigma, 30 samples | at most 2 mV | 1.62 mV | 1.35 mV | | | tt only |
 | quiescent power | at most 1.1 mW | 0.83 mW | 0.83 mW | | | tt only |
-| 0.1% settling, 0.5 V step | at most 1000 ns | 96 ns | 100 ns | 124 ns | 130 ns | ss_hot |
-| start-up | at most 10 us | 2.50 us | 2.62 us | 3.04 us | 3.21 us | ss_cold |
+| 0.1% settling, 0.5 V step | at most 1000 ns | 95 ns | 99 ns | 124 ns | 129 ns | ss_hot |
+| start-up | at most 10 us | 2.52 us | 2.64 us | 3.04 us | 3.20 us | ss_cold |
 | input noise at 100 kHz (stretch) | at most 25 nV/rtHz | 49.4 nV/rtHz | 51.3 nV/rtHz | 54.4 nV/rtHz | 56.7 nV/rtHz | ff_hot, missed |
-| THD at typical (stretch) | at most -80 dBc | -100.2 dBc | -99.3 dBc | | | tt only |
+| THD at typical (stretch) | at most -80 dBc | -100.3 dBc | -99.3 dBc | | | tt only |
 | ncasc kick in the 0.5 V step (ours) | at most 10 mV | 9.3 mV | 8.9 mV | 9.9 mV | 9.4 mV | ss_hot |
-| model against extracted, 0.1% settling time | at most 15% | | 1.4% | | 12.6% | ff_hot |
-| model against extracted, slew (ours) | at most 10% | | 0.6% | | 1.0% | ss_hot |
-| model against extracted, THD at 1.62 V (ours) | at most 6 dB | | 5.3 dB | | 5.9 dB | ff_hot |
+| model against extracted, 0.1% settling time | at most 15% | | 1.2% | | 7.8% | ff_cold |
+| model against extracted, slew (ours) | at most 10% | | 0.6% | | 0.9% | ss_hot |
+| model against extracted, THD at 1.62 V (ours) | at most 6 dB | | 5.35 dB | | 5.97 dB | ff_hot |
 | model's unity-gain bandwidth (ours) | at least 8 MHz | | 14.6 MHz | | | tt only |
+| supply current with pd high (ours) | at most 1 uA | 0.18 uA | 0.21 uA | 0.44 uA | 0.47 uA | ff_hot |
+| current into out with pd high (ours) | at most 1 uA | 0.0012 uA | 0.0012 uA | 0.31 uA | 0.31 uA | ff_hot |
+| wake-up from pd falling (ours) | at most 5 us | 3.50 us | 3.77 us | 4.08 us | 4.38 us | ss_cold |
+| supply current with pd low and no reference (ours) | at most 600 uA | 0.0014 uA | 0.0016 uA | 0.31 uA | 0.32 uA | ff_hot |
+| wake-up from the reference arriving (ours) | at most 5 us | 3.50 us | 3.78 us | 4.08 us | 4.38 us | ss_cold |
+| model against extracted, wake-up (ours) | at most 20% | | 0.4% | | | tt only |
 
 The model rows compare model/almond_drive.va, fitted at each corner by the
 model bench, with the extracted transistors in the same decks, and come from
@@ -89,14 +95,19 @@ doc/datasheet.md, made by `make datasheet`, collects every figure with its
 netlist and run.
 
 The 200-sample mismatch run of make mc gives an offset sigma of 1.35 mV at tt
-on the extracted core. That run predates the ncasc capacitor XMCN. XMCN takes a
-mismatch draw of its own, so each seed now draws other values for the devices
-after it, and the 30-sample figures moved from 1.29 and 1.55 mV to 1.62 and
-1.36 mV. The device-level rows of signoff/almond_schematic.toml
+on the extracted core. That run predates the ncasc capacitor XMCN and the
+power-down block. XMCN takes a mismatch draw of its own, so each seed now draws
+other values for the devices after it, and the 30-sample figures moved from
+1.29 and 1.55 mV to 1.62 and 1.36 mV. The power-down devices come after the
+amplifier's in the netlist, and the 30-sample figures read 1.62 and 1.35 mV
+with them. The device-level rows of signoff/almond_schematic.toml
 (saturation margins, output quiescent current, replica drain, tail current and
 the output devices at the THD peaks) hold at every corner on the schematic. At
 the eight crossings outside CI every row holds. The closest is the loaded gain
-with out 0.2 V from the rail at fs, 1.62 V, 85 C, 80.1 dB on the schematic.
+with out 0.2 V from the rail at fs, 1.62 V, 85 C, 80.1 dB on the schematic. The
+slowest wake-up there is 4.15 us at sf, 1.62 V, -40 C. On the schematic the
+model settles 16.9% apart from the transistors at ff_hot, against the 15% that
+the specification asks of it on the extracted core (signoff/pending).
 doc/corners.rst and doc/mc.rst hold every figure of those runs.
 
 ## Layout

@@ -653,7 +653,8 @@ starts to rise only once pbias is down, at about 5 us, since XMP4 charges XMCN.
 out then settles at 6.38 us, 4.38 us after the edge, against the 5 us row.
 While the output stage comes up, out first falls from the network's level
 (0.12 V) to near 0 V, since gn rises before gp falls, and then settles at
-mid-supply. A start-up current on pbias is the lever if the row gets tighter,
+mid-supply. At tt it overshoots to 1.18 V on the way (the datasheet's wake-up
+plot, from ``make corners``). A start-up current on pbias is the lever if the row gets tighter,
 and we have not built one.
 
 Power-up with pd high and low

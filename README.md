@@ -129,7 +129,7 @@ left unplaced.
 | nulling resistors | XRP and XRN side by side between two dummies |
 | class-AB PMOS | each in its own n-well on its source |
 | ncasc capacitor | one four-finger nfet_01v8 in the row of the bias generator's NMOS |
-| power-down block | its 20 devices in a line in the same row, between the class-AB sinks and the Miller network |
+| power-down block | its 21 devices in a line in the same row, between the class-AB sinks and the Miller network |
 | every device | its own guard ring, n-tap on the well's net or p-tap on vss |
 
 ![layout](doc/plots/layout.png)
@@ -141,12 +141,12 @@ extracted layout.
 |---|---|
 | DRC, KLayout and Magic decks | no errors |
 | LVS | matched |
-| core area | 91,768 um2 (348.7 um x 263.2 um) |
-| phase margin, follower | 70.6 deg at tt, 64.9 deg at ff_hot (worst), at least 55 |
+| core area | 92,674 um2 (348.7 um x 265.8 um) |
+| phase margin, follower | 70.3 deg at tt, 64.6 deg at ff_hot (worst), at least 55 |
 | planted missing via on XRP | caught by LVS |
 
 The extracted wiring capacitance is far above the estimates in
-cells/almond_drive_wires.spice, 330 fF against 15 fF on gp and 1.5 pF against
+cells/almond_drive_wires.spice, 327 fF against 15 fF on gp and 1.5 pF against
 30 fF on pbias, because Magic also counts the coupling inside each
 multi-finger device. make pex prints the whole table. The schematic
 configurations keep the estimates.

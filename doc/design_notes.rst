@@ -699,10 +699,9 @@ Model wake-up
 
 The model's seventh port pd turns the model off above mid-supply, through a
 tanh of V(pd) less V(vdd)/2 over 25 mV, and a state V(s) brings it back after
-pd falls. The table's figures are the model bench's on the schematic
-(``signoff sim sweeps/schematic.toml model`` at the five corners). The
-waveforms in the text come from the wake bench's first run at tt, on the
-transistors and on the model with the parameters fitted there.
+pd falls. The waveforms in the text come from the wake bench's first run at tt
+on the schematic, on the transistors and on the model with the parameters
+fitted there, before the switch in FP's drain was added.
 
 The transistors show what the model has to follow. For about 2 us after pd
 falls, out stays at its rest level of 93 mV while pbias falls from vdd. Then the
@@ -734,30 +733,35 @@ transistors' time over 0.74, and each fit took one or two runs.
      - model_wake_error_pct
      - i_off
    * - tt
-     - 3.481 / 3.468 us
-     - 4.70 us
-     - 0.36
-     - 8.1 nA
-   * - ss_hot
-     - 3.296 / 3.297 us
-     - 4.40 us
+     - 3.503 / 3.505 us
+     - 4.73 us
      - 0.04
-     - 37 nA
+     - 1.4 nA
+   * - ss_hot
+     - 3.315 / 3.316 us
+     - 4.43 us
+     - 0.04
+     - 7.0 nA
    * - ff_cold
-     - 3.766 / 3.736 us
-     - 5.09 us
-     - 0.81
-     - 0.60 nA
+     - 3.790 / 3.760 us
+     - 5.12 us
+     - 0.80
+     - 0.36 nA
    * - ss_cold
-     - 4.050 / 4.018 us
-     - 5.47 us
-     - 0.79
+     - 4.078 / 4.043 us
+     - 5.51 us
+     - 0.84
      - 0.04 nA
    * - ff_hot
-     - 3.212 / 3.230 us
-     - 4.34 us
-     - 0.55
-     - 2.05 uA
+     - 3.224 / 3.242 us
+     - 4.36 us
+     - 0.57
+     - 0.31 uA
+
+The table is from the schematic run of ``make corners`` (sweeps/schematic.toml),
+with the switch in FP's drain and the model's rise term of the next section.
+On the extracted core at tt the model wakes in 3.79 us against the transistors'
+3.77 us (model_wake 0.42%, signoff/almond.toml in the same run).
 
 At tt the fitted model keeps out at rest until about 3 us after the edge, and
 its supply reaches 418 uA at 3.5 us, against the transistors' 432 uA. The

@@ -217,8 +217,8 @@ the power-down mode, and the noise case is covered when its work is built.
      - pd bench, read in transients 1 us and 10 us after pd rises and 10 us
        after a supply ramp with pd high. pd_current reads 0.21 uA at tt and
        0.47 uA at ff_hot on the extracted core, against 1 uA. The planted fault
-       no_pair_clamps leaves the two clamps out, and the row then reads 25 uA
-       at tt and 76 uA at ss_cold on the schematic.
+       no_pair_clamps leaves the two clamps out, and the row then reads 13.7
+       to 154 uA over the corners on the extracted core (make corners).
    * - T2
      - A no-reference hold that closes the ibias clamp never lets go.
      - blocks noref_wake

@@ -301,13 +301,7 @@ def wake_record(run):
     """out and pd of the wake bench's first run at tt, and the time at which pd falls."""
     path = run["folder"] / "spec" / "wake" / "tt" / "wake.data"
     maker = f"signoff run {run['config']['path']}"
-    try:
-        data = read_columns(path, 3, maker)
-    except DatasheetError:
-        if numbers_first(path):
-            raise DatasheetError(f"{path}: no header of vector names. The wake bench must set wr_singlescale "
-                                 f"and wr_vecnames before its wrdata, as the step bench does") from None
-        raise
+    data = read_columns(path, 3, maker)
     t, pd = data[:, 0], data[:, 2]
     if t[-1] < WAKE_STOP * (1 - 1e-6):
         raise DatasheetError(f"{path}: ends at {t[-1] * 1e6:.4g} us, before the wake bench's stop at "
@@ -320,15 +314,6 @@ def wake_record(run):
     i = k[0]
     edge = t[i] + (mid - pd[i]) * (t[i + 1] - t[i]) / (pd[i + 1] - pd[i])
     return path, data, edge
-
-
-def numbers_first(path):
-    try:
-        words = Path(path).read_text().split(maxsplit=1)
-        float(words[0])
-    except (OSError, IndexError, ValueError):
-        return False
-    return True
 
 
 def model_wake(fits, maker):

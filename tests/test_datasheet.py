@@ -236,7 +236,7 @@ def test_wake_data_without_names_fails(project):
     path = project / WAKE
     rows = [line.split() for line in path.read_text().splitlines()[1:]]
     path.write_text("".join(f" {t} {out} {t} {pd}\n" for t, out, pd in rows))
-    with pytest.raises(SystemExit, match="no header of vector names. The wake bench must set wr_singlescale"):
+    with pytest.raises(SystemExit, match="expected time and 2 vectors"):
         make(project)
 
 

@@ -19,7 +19,9 @@ XMPB pcasc pcasc pa vdd sky130_fd_pr__pfet_01v8 w=146 l=3.5 nf=10 ad=21.17 as=25
 XMP4 p4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=3.5 nf=10 ad=19.72 as=23.66 pd=138.9 ps=166.7
 XMP4C ncasc pcasc p4 vdd sky130_fd_pr__pfet_01v8 w=146 l=3.5 nf=10 ad=21.17 as=25.4 pd=148.9 ps=178.7
 XMNB ncasc ncasc na vss sky130_fd_pr__nfet_01v8 w=13.9 l=2 nf=2 ad=2.015 as=4.031 pd=14.48 ps=28.96
-XMNA na ncasc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNA na ncasc ra vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the mirror's degeneration drop at a tenth of its current, so ncasc rises with it
+XRNA ra vss vss sky130_fd_pr__res_high_po w=1.41 l=21
 * ncasc decoupling, 4.5 pF in inversion. The NMOS cascodes' gates kick ncasc by up to
 * 42 mV while the output slews, and the diode alone takes 100 ns to bring it back.
 * 600 um2 holds the kick to 9.4 mV at ss_hot and no more, since XMP4 charges it at start-up.

@@ -28,7 +28,17 @@ XMNCO gn ncasc fo vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd
 XMNCM ml ncasc fm vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * mirror, 102 uA, 400 um2, moderate inversion to stay saturated at 0.2 V
-XMBO fo ml vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-XMBM fm ml vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+XMBO fo ml bo vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+XMBM fm ml bm vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+
+* mirror degeneration, four 5.73 um elements in parallel a side, about 500 Ohm
+XRBO1 bo vss vss sky130_fd_pr__res_high_po w=5.73 l=34
+XRBO2 bo vss vss sky130_fd_pr__res_high_po w=5.73 l=34
+XRBO3 bo vss vss sky130_fd_pr__res_high_po w=5.73 l=34
+XRBO4 bo vss vss sky130_fd_pr__res_high_po w=5.73 l=34
+XRBM1 bm vss vss sky130_fd_pr__res_high_po w=5.73 l=34
+XRBM2 bm vss vss sky130_fd_pr__res_high_po w=5.73 l=34
+XRBM3 bm vss vss sky130_fd_pr__res_high_po w=5.73 l=34
+XRBM4 bm vss vss sky130_fd_pr__res_high_po w=5.73 l=34
 
 .ends almond_fold

@@ -7,10 +7,11 @@
 * 0.18 V while the tail's larger Vds adds 3% through channel-length modulation.
 XMTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=792 l=3.5 nf=80 ad=114.8 as=117.7 pd=815.2 ps=835.6
 
-* input pair, 200 um2 each for offset, gm/ID near 13 at 30 uA.
+* input pair, 306 um2 each for offset, gm/ID near 13 at 30 uA. W/L stays at 100, so gm1
+* and the GBW keep their values while the pair's share of the offset falls by a fifth.
 * The n-well sits on the common source, so the pair has no body effect.
-XM1 fo inp tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
-XM2 fm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=1.4 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
+XM1 fo inp tail tail sky130_fd_pr__pfet_01v8_lvt w=175 l=1.75 nf=14 ad=25.38 as=29 pd=179.1 ps=204.6
+XM2 fm inn tail tail sky130_fd_pr__pfet_01v8_lvt w=175 l=1.75 nf=14 ad=25.38 as=29 pd=179.1 ps=204.6
 
 * top sources, 72 uA, 3430 um2 for offset. Wide for a low saturation voltage,
 * since only 0.15 V to 0.20 V is left across them over the corners. L = 3.5 um

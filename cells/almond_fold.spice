@@ -32,7 +32,10 @@ XMNCM ml ncasc fm vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd
 XMBO fo ml bo vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 XMBM fm ml bm vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* mirror degeneration, four 5.73 um elements in parallel a side, about 500 Ohm
+* mirror degeneration, about 500 Ohm a side, gm R near 0.8. It cuts the mirror's noise
+* and offset by 1 + gm R and lowers the mirror pole by as much. More drop raises ml and
+* starves the replica XMRP, so tl - gp leaves its 50 mV at sf, 1.62 V, -40 C.
+* Four 5.73 um elements a side, wide for the heads' mismatch, drawn interleaved.
 XRBO1 bo vss vss sky130_fd_pr__res_high_po w=5.73 l=34
 XRBO2 bo vss vss sky130_fd_pr__res_high_po w=5.73 l=34
 XRBO3 bo vss vss sky130_fd_pr__res_high_po w=5.73 l=34

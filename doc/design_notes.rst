@@ -310,6 +310,117 @@ run at a gm/ID near 17 to stay saturated at 0.2 V, so their gm is 4.4 times gm1.
 The plan's estimate of 21 nV/rtHz counted a mirror gm of 3.3 times gm1 and no
 flicker noise. The row stays printed as missed.
 
+First stage redesign for offset and noise
+-----------------------------------------
+
+The first cut read an offset sigma of 1.56 mV over 200 samples on the extracted
+core against 2 mV, and 49.4 nV/rtHz of noise at tt on the schematic. The NMOS
+mirror XMBO and XMBM gave the largest share of both. Degeneration cuts its
+offset and noise by 1 + gm R and lowers the mirror pole by as much, so the
+follower's phase margin chose gm R first. Each attempt below was run on the
+schematic with wire loads at the five corners (sweeps/schematic.toml and
+signoff/almond_schematic.toml) and at the eight crossings (sweeps/crossings.toml),
+with ``signoff sim`` bench by bench. Noise is at 100 kHz, source included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Noise, tt
+     - Noise, ff_hot
+     - Least follower margin
+     - Outcome
+   * - first cut
+     - 49.4 nV/rtHz
+     - 54.4 nV/rtHz
+     - 58.9 deg (ss, res and cap low, -40 C)
+     - offset 1.46 mV over 200 samples
+   * - 1, about 500 Ohm a side, gm R near 0.8
+     - 29.7 nV/rtHz
+     - 35.7 nV/rtHz
+     - 55.5 deg (same crossing)
+     - offset 1.22 mV over 200 samples, kept
+   * - 2, mirror area doubled at the same W/L
+     - 26.9 nV/rtHz
+     - 32.4 nV/rtHz
+     - 52.0 deg (same crossing)
+     - pm missed at ss with res and cap low, hot and cold
+   * - 3, about 750 Ohm a side, gm R near 1.2
+     - 26.4 nV/rtHz
+     - 32.0 nV/rtHz
+     - 58.8 deg (same crossing)
+     - sat_margin 48.2 mV and tl_gp 50.3 mV at ss_cold, tl_gp 53.8 mV at sf_cold
+
+Attempts 2 and 3 were run with the larger pair and the longer nulling resistors
+of the next two sections. Degeneration also shifts the bias of the replica.
+The mirror's gate ml rises with the drop across the resistors, and the replica
+PMOS XMRP, whose drain is ml, runs out of room. In attempt 3 it set the least
+saturation margin, and tl rose above gp with it. Between attempts 1 and 3, at
+about 625 Ohm a side, tl_gp still read 51.8 mV at sf, 1.62 V, -40 C. At 500 Ohm it
+reads 49.9 mV there, so attempt 1 is the most degeneration that the class-AB
+control allows as it stands. XRNA in the bias generator drops the same voltage at
+a tenth of the current, so ncasc rises with the mirror's sources and the NMOS
+cascodes keep their room.
+
+A doubled mirror halves its flicker noise but doubles the capacitance on ml, and
+the margin fell by 8 degrees. We kept attempt 1. At tt its noise is the mirror's
+two devices at 15.6 nV/rtHz each (flicker and channel noise about equal), the top
+sources at 9.5 each, the pair at 6.5 each, the eight degeneration resistors at
+3.8 each and the 1 kOhm source at 4.1, referred to the input. The kit's
+res_high_po makes noise in .noise. It is a subcircuit of a body and a head
+resistor, and the per-device listing of ``noise ... 1`` gives a thermal term
+for each and a flicker term of zero. Noise stays in signoff/pending.
+
+Offset's second lever
+---------------------
+
+With the mirror degenerated, the pair's own threshold mismatch was the largest
+share of the offset. Of the two levers in the plan we took the larger pair,
+175/1.75 um against 108/1.08 um, 306 um2 each. W/L stays at 100, so gm1, the GBW
+and the slew rates keep their values. Less top-source current against the tail
+would have cut the top sources' share, but the falling slew already reads
+11.7 V/us on the extracted core against 10 V/us. The 200-sample offset on the
+schematic fell from 1.22 mV to 1.06 mV. The pair's extra gate capacitance puts
+an input pole in the loop, which the settle rows read at every corner in
+``make corners``.
+
+Phase margin with the degenerated mirror
+----------------------------------------
+
+With the degeneration and the larger pair, the follower read 53.0 degrees at ss,
+1.62 V, -40 C with res and cap low, against the 55 degree row and the 58 degrees
+that the plan asks of this redesign. The mirror pole fell by 1 + gm R and the
+pair added its gate capacitance, while the nulling resistors still had their
+1.6 kOhm. We lengthened XRP and XRN again, each run as the follower bench at the
+crossings and the step bench at the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nulling resistor length
+     - Least follower margin, crossings
+     - Slowest 0.1% settling
+   * - 5.5 um
+     - 53.0 deg
+     - not run
+   * - 7 um
+     - 55.5 deg
+     - not run
+   * - 8.5 um
+     - 57.9 deg
+     - not run
+   * - 10 um
+     - 60.2 deg
+     - 119 ns (ss_hot)
+   * - 12 um
+     - 62.8 deg
+     - 133 ns (ss_hot)
+
+We kept 10 um, about 2.6 kOhm. At the five corners the least margin is then
+65.3 degrees at ff_hot. The slowest 0.1% settling is 119 ns at ss_hot against
+the 1 us row, slew stays at 13.8 V/us or more, the ncasc kick at 9.4 mV or less,
+and THD is unchanged at -95.1 dBc at ff_hot.
+
 Start-up
 --------
 

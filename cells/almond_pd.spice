@@ -45,4 +45,23 @@ XMCAN vbnab halt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 * so its path opens in power-down. 7 mV at 72 uA, where FP is saturated.
 XMSF fpd run gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* start-up boost. Waking up, XMN2 and XMN3 alone pull pbias and pcasc down from vdd
+* against about 100 pF of gate, 4.3 us at ss_cold. Two 20 uA copies of the reference
+* help them while a 1/50 copy of the pbias branch carries less than a 1/200 copy of
+* the reference. Once it carries more, bx rises and bon turns the copies off, with
+* pbias still a little above its level, so XMN2 ends the fall alone.
+XMBP bp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.72 l=3.5 nf=1 ad=0.79 as=0.79 pd=6.02 ps=6.02
+XMBPC bx pcasc bp vdd sky130_fd_pr__pfet_01v8 w=2.92 l=3.5 nf=1 ad=0.85 as=0.85 pd=6.42 ps=6.42
+* 50 nA, the boost's only current at rest
+XMBN bx ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* off in power-down and in the no-reference hold, where ibias carries nothing
+XMBU bx run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBIP bon bx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBIN bon bx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* both pulled, since pbias comes down alone to below its level and waits on pcasc
+XMBSB pbias bon bsb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBCB bsb ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMBSC pcasc bon bsc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBCC bsc ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
 .ends almond_pd

@@ -765,8 +765,37 @@ out then settles at 6.38 us, 4.38 us after the edge, against the 5 us row.
 While the output stage comes up, out first falls from the network's level
 (0.12 V) to near 0 V, since gn rises before gp falls, and then settles at
 mid-supply. At tt it overshoots to 1.18 V on the way (the datasheet's wake-up
-plot, from ``make corners``). A start-up current on pbias is the lever if the row gets tighter,
-and we have not built one.
+plot, from ``make corners``). A start-up current on pbias is the lever if the row
+gets tighter. The next section builds it.
+
+Start-up boost
+--------------
+
+The redesigned first stage took wake_up at ss_cold from 4.08 us to 4.28 us on
+the schematic, and the extracted core read 0.3 us more than the schematic
+before it. The plan asks 4.5 us or less there. With pbias, pcasc, ncasc and the
+output gates saved in the wake deck at ss_cold, pbias fell at about 0.4 V/us and
+reached 0.5 V at 5.0 us, pcasc reached 0.6 V at 4.0 us, and ncasc rose only
+after both.
+
+1. A sink of 30 uA on pbias alone, released by a copy of the pbias branch. pbias
+   reached 0.5 V at 3.0 us, but with pcasc still at 1.26 V no bias branch could
+   conduct, and XMN2 took pbias on down to 0.26 V. The supply then surged to
+   1.1 mA, and wake_up read 4.46 us, worse than without the boost.
+2. Two 20 uA copies of the reference, one on pbias and one on pcasc, switched
+   by an inverter from bx. bx is a 1/50 copy of the cascoded pbias branch
+   against a 1/200 copy of the reference, so it rises only once both lines are
+   down. Kept. pbias reaches 0.5 V at 3.0 us and out settles 2.33 us after the
+   edge at ss_cold.
+
+Run as the wake bench on the schematic at the five corners and the eight
+crossings, wake_up reads 1.94 us to 2.33 us (ss_cold) and noref_wake the same.
+An operating point of each of those decks with pd low shows bx within 25 mV of
+vdd, the switches off with 17 pA or less through them, and 44 to 77 nA in the
+bx leg, the boost's only current at rest. In power-down and in the
+no-reference hold ibias carries nothing and run pulls bx to vdd, so the copies
+are off. pd_current reads 0.44 uA at ff_hot and the power bench's startup
+1.45 us at ss_cold, both on the schematic.
 
 Power-up with pd high and low
 -----------------------------

@@ -100,8 +100,9 @@ thd-sweep: $(VENV)/ready layout build/model/almond_drive.osdi
 		--csv doc/thd_sweep.csv --png doc/plots/thd_sweep.png
 
 # doc/datasheet.md and its plots from the last signoff runs of the three configurations
-# in signoff/, the model bench's records and the THD map of make thd-sweep. While the
-# map is missing, the datasheet says so and the target fails.
+# in signoff/, the model bench's records, the wake bench's records at every corner of
+# make corners and the THD map of make thd-sweep. While the map is missing, the
+# datasheet says so and the target fails.
 datasheet: $(VENV)/ready
 	python -m almond.datasheet
 

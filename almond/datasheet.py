@@ -5,8 +5,9 @@
 It reads the report.json and spec/values.csv of signoff run on signoff/almond.toml
 (every row on the extracted core) and signoff/almond_schematic.toml (device-level
 rows on the schematic), the core's area from signoff run on signoff/almond_core.toml,
-the model bench's and the wake bench's run folders of the almond run, the THD sweep of make thd-sweep,
-the offset histogram of make mc, the layout picture and signoff/pending. A missing
+the model bench's and the wake bench's run folders of the almond run, the wake bench's
+records at every corner of make corners (build/corners/almond), the THD sweep of make
+thd-sweep, the offset histogram of make mc, the layout picture and signoff/pending. A missing
 or garbled input exits with status 1 and names the command that makes it. A missing
 THD sweep is the exception: the datasheet is written, says so, and the exit is 1.
 """
@@ -33,6 +34,9 @@ THD_FIELDS = ["corner", "vpp", "freq_hz", "thd_dbc", "status"]
 PD_ROWS = ["pd_current", "pd_leak", "wake_up", "noref_current", "noref_wake"]
 MODEL_WAKE = ["model_wake_us", "wake_tr_us", "model_wake_error_pct"]
 WAKE_STOP = 14e-6  # tran stop of benches/wake.spice
+WAKE_VECTORS = ["time", "v(out)", "v(pd)", "v(xdut.gn)", "v(xdut.gp)"]
+RAIL = 0.05  # out this close to a rail is held there
+GATE_MOVE = 0.1
 
 PINS = [
     ("vdd", "supply", "positive supply"),
@@ -91,10 +95,10 @@ def netlist_kind(config, netlist, path, n):
     raise DatasheetError(f"{path}:{n}: netlist {netlist!r} is neither the schematic nor an extraction")
 
 
-def read_run(config_path, folder):
+def read_run(config_path, folder, maker=None):
     """report.json and the values of one signoff run, each value with its netlist."""
     config = read_config(config_path)
-    maker = f"signoff run {config_path}"
+    maker = maker or f"signoff run {config_path}"
     folder = Path(folder)
     path = folder / "spec" / "values.csv"
     for need in (folder / "report.json", path):
@@ -297,11 +301,14 @@ def pd_rows(run):
     return lines
 
 
-def wake_record(run):
-    """out and pd of the wake bench's first run at tt, and the time at which pd falls."""
-    path = run["folder"] / "spec" / "wake" / "tt" / "wake.data"
-    maker = f"signoff run {run['config']['path']}"
-    data = read_columns(path, 3, maker)
+def read_wake(path, maker):
+    """One record of the wake bench's first run, and the time at which pd falls in it."""
+    data = read_columns(path, len(WAKE_VECTORS), maker)
+    with open(path) as f:
+        names = f.readline().split()
+    if names != WAKE_VECTORS:
+        raise DatasheetError(f"{path}: vectors {' '.join(names[1:])}, expected {' '.join(WAKE_VECTORS[1:])}: "
+                             f"run {maker} again")
     t, pd = data[:, 0], data[:, 2]
     if t[-1] < WAKE_STOP * (1 - 1e-6):
         raise DatasheetError(f"{path}: ends at {t[-1] * 1e6:.4g} us, before the wake bench's stop at "
@@ -313,7 +320,122 @@ def wake_record(run):
         raise DatasheetError(f"{path}: pd is not one falling edge")
     i = k[0]
     edge = t[i] + (mid - pd[i]) * (t[i + 1] - t[i]) / (pd[i + 1] - pd[i])
+    return data, edge
+
+
+def wake_record(run):
+    """The wake bench's record at tt in the sign-off run, for the plot."""
+    path = run["folder"] / "spec" / "wake" / "tt" / "wake.data"
+    data, edge = read_wake(path, f"signoff run {run['config']['path']}")
     return path, data, edge
+
+
+def last_crossing(t, v, level):
+    """Time of the last crossing of level, or None if v never crosses it."""
+    side = v > level
+    k = np.flatnonzero(side[1:] != side[:-1])
+    if not len(k):
+        return None
+    i = k[-1]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def time_below(t, v, level):
+    """Time that the piecewise-linear v spends below level."""
+    a, b, dt = v[:-1] - level, v[1:] - level, np.diff(t)
+    inside = np.where((a < 0) & (b < 0), dt, 0.0)
+    down = (a >= 0) & (b < 0)
+    up = (a < 0) & (b >= 0)
+    inside[down] = dt[down] * b[down] / (b[down] - a[down])
+    inside[up] = dt[up] * a[up] / (a[up] - b[up])
+    return float(inside.sum())
+
+
+def wake_excursion(corner, path, data, edge):
+    """out's range after pd falls, its time at each rail, and when each output gate comes up."""
+    keep = data[:, 0] >= edge
+    t, out, pd, gn, gp = data[keep].T
+    vdd = data[0, 2]
+    figures = {"corner": corner, "path": path, "edge": edge, "vdd": vdd, "low": float(out.min()),
+               "high": float(out.max()), "final": float(out[-1]),
+               "at_vss": time_below(t, out, RAIL), "at_vdd": time_below(t, -out, RAIL - vdd)}
+    for name, gate in (("gn", gn), ("gp", gp)):
+        if abs(gate[-1] - gate[0]) < GATE_MOVE:
+            raise DatasheetError(f"{path}: {name} moves less than {GATE_MOVE * 1e3:g} mV after pd falls")
+        figures[name] = last_crossing(t, gate, (gate[0] + gate[-1]) / 2) - edge
+    return figures
+
+
+def wake_corners(run):
+    """The wake excursion at every corner of a make corners run."""
+    names = [c["name"] for c in run["config"]["corners"]]
+    base = run["folder"] / "spec" / "wake"
+    if not base.is_dir():
+        raise DatasheetError(f"{base} is missing: run make corners")
+    stray = sorted(p.name for p in base.iterdir() if p.is_dir() and p.name not in names)
+    if stray:
+        raise DatasheetError(f"{base}: {', '.join(stray)} is not a corner of {run['config']['path']}: "
+                             f"run make corners again")
+    records = []
+    for name in names:
+        path = base / name / "wake.data"
+        records.append(wake_excursion(name, path, *read_wake(path, "make corners")))
+    return records
+
+
+def wake_worst(records):
+    """The corner at which out is held longest at a rail."""
+    return max(records, key=lambda r: r["at_vss"] + r["at_vdd"])
+
+
+GATE_DEVICE = {"gn": "output NMOS", "gp": "output PMOS"}
+
+
+def volts(value):
+    return f"{round(value, 2) + 0.0:.2f}"
+
+
+def micro(seconds):
+    return f"{round(seconds * 1e6, 2) + 0.0:.2f}"
+
+
+def excursion_lines(run, records):
+    """The wake-up excursion of out at every corner of a make corners run, and why at the worst."""
+    wake = [v for v in run["values"] if v["row"] == "wake_up"]
+    kinds = {v["kind"] for v in wake} or {"extracted" if run["config"]["drawn"] else "schematic"}
+    if len(kinds) != 1:
+        raise DatasheetError(f"row wake_up of {run['config']['path']} mixes the {' and '.join(sorted(kinds))} netlists")
+    kind = kinds.pop()
+    folder = records[0]["path"].parent.parent
+    lines = [
+        "### Excursion during wake-up",
+        "",
+        f"out does not move straight to its final level while the core wakes up. The {kind} transistors' records in the wake bench of "
+        f"`signoff run {run['config']['path']}` at every corner of make corners ({folder}) give out from pd "
+        f"falling to the end of the run. At vss and at vdd is the time that out spends within "
+        f"{RAIL * 1e3:g} mV of that rail. gn and gp are the times after pd falls at which each output gate "
+        f"last passes half-way from its power-down level to its final one.",
+        "",
+    ]
+    body = [[r["corner"]] + [volts(r[k]) for k in ("low", "high", "final")] +
+            [micro(r[k]) for k in ("at_vss", "at_vdd", "gn", "gp")] for r in records]
+    lines += table(["Corner", "Lowest (V)", "Highest (V)", "Final (V)", "At vss (us)", "At vdd (us)",
+                    "gn (us)", "gp (us)"], body)
+    w = wake_worst(records)
+    if w["at_vss"] + w["at_vdd"] == 0:
+        lines += [f"out comes within {RAIL * 1e3:g} mV of neither rail at any corner. It stays between "
+                  f"{volts(min(r['low'] for r in records))} V and {volts(max(r['high'] for r in records))} V.", ""]
+        return lines
+    rail = "vss" if w["at_vss"] >= w["at_vdd"] else "vdd"
+    first, second = ("gn", "gp") if w["gn"] < w["gp"] else ("gp", "gn")
+    text = (f"The worst corner, where out is held at a rail longest, is {w['corner']}. There out is held at {rail} "
+            f"for {micro(w['at_' + rail])} us and swings from {volts(w['low'])} V to {volts(w['high'])} V before it settles at "
+            f"{volts(w['final'])} V. {first} comes up {micro(abs(w['gp'] - w['gn']))} us before {second}")
+    if (first, rail) in (("gn", "vss"), ("gp", "vdd")):
+        text += (f", so the {GATE_DEVICE[first]} turns on while the {GATE_DEVICE[second]} is still off and "
+                 f"holds out at {rail}")
+    lines += [text + ". A load that must not see this should stay off out until the wake_up time has passed.", ""]
+    return lines
 
 
 def model_wake(fits, maker):
@@ -367,19 +489,21 @@ def plot_openloop(curves, path, config_path):
 
 
 def plot_wake(data, edge, settled, path, kind, config_path):
-    """out after pd falls, with the edge and, where the row has it, the wake_up time marked."""
+    """out, gn and gp after pd falls, with the edge and, where the row has it, the wake_up time marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(figsize=PLOT_SIZE)
     ax.plot(data[:, 0] * 1e6, data[:, 1], lw=1, color="black", label=f"out, {kind}")
+    ax.plot(data[:, 0] * 1e6, data[:, 3], lw=0.6, color="tab:green", label="gn")
+    ax.plot(data[:, 0] * 1e6, data[:, 4], lw=0.6, color="tab:orange", label="gp")
     ax.axvline(edge * 1e6, color="tab:blue", ls="--", lw=0.8, label="pd falls")
     if settled is not None:
         ax.axvline((edge + settled) * 1e6, color="tab:red", ls=":", lw=1,
                    label="within 0.5 mV for good (wake_up)")
     ax.set_xlabel("time (us)", fontsize=8)
-    ax.set_ylabel("out (V)", fontsize=8)
+    ax.set_ylabel("voltage (V)", fontsize=8)
     ax.set_title(f"wake-up at tt, {kind}, wake bench of {config_path}", fontsize=8)
     ax.legend(fontsize=7)
     style(ax)
@@ -565,6 +689,8 @@ def write(args):
     times = edges(tr_path, tr_step)
     pd_table = pd_rows(main)
     wake_path, wake_data, pd_edge = wake_record(main)
+    corners = read_run(*args.corners, maker="make corners")
+    excursions = wake_corners(corners)
     model = model_wake(fits, maker)
     model_kind = "extracted" if main["config"]["drawn"] else "schematic"
     wake_tt = [v for v in main["values"] if v["row"] == "wake_up" and v["corner"] == "tt"]
@@ -622,6 +748,12 @@ def write(args):
         "reference arrives. The hold senses the reference without clamping ibias, so the arriving current "
         "is not swallowed.",
         "",
+        "The reference keeps flowing into ibias in power-down. The ibias clamp, which only pd drives, sinks "
+        "it to vss, so it still costs its 10 uA from the reference's own supply. The pd_current row reads "
+        "vdd alone and does not count it. Turning the reference off in power-down saves those 10 uA. If pd "
+        "falls before the reference is back, the hold keeps the core off and brings it back by itself when "
+        "the reference returns (row noref_wake).",
+        "",
         f"The power-down rows of `signoff run {main['config']['path']}`. Worst is the figure farthest on "
         f"the failing side of its limit over the corners, with its corner in brackets. The status is "
         f"signoff's own.",
@@ -642,6 +774,9 @@ def write(args):
         "",
         f"![wake-up after pd falls]({link(out, wake_png)})",
         "",
+    ]
+    lines += excursion_lines(corners, excursions)
+    lines += [
         "## Behavioural model",
         "",
         f"The model bench of `signoff run {main['config']['path']}` fits the model to the extracted "
@@ -749,6 +884,8 @@ def main(argv=None):
                    default=["signoff/almond_schematic.toml", "build/signoff/almond_schematic"])
     p.add_argument("--core", nargs=2, metavar=("CONFIG", "FOLDER"),
                    default=["signoff/almond_core.toml", "build/signoff/almond_core"])
+    p.add_argument("--corners", nargs=2, metavar=("CONFIG", "FOLDER"),
+                   default=["signoff/almond.toml", "build/corners/almond"])
     p.add_argument("--thd-csv", default="doc/thd_sweep.csv")
     p.add_argument("--thd-png", default="doc/plots/thd_sweep.png")
     p.add_argument("--offset-png", default="doc/plots/offset_hist.png")

@@ -16,14 +16,15 @@ vpd pd 0 pwl(0 {vdd*refon} 2u {vdd*refon} 2.005u 0)
 xdut vdd 0 ibias inp inn out pd almond_drive
 
 .control
-save out pd vdd#branch
+save out pd xdut.gn xdut.gp vdd#branch
 
 * from the edge at 2 us to out within 0.5 mV of its final value for good. The
 * figure is printed only if out has moved less than 0.1 mV in the last 2 us.
 tran 10n 14u 0 10n
+* the wake-up record of every corner, for the datasheet
 set wr_singlescale
 set wr_vecnames
-wrdata wake.data v(out) v(pd)
+wrdata wake.data v(out) v(pd) v(xdut.gn) v(xdut.gp)
 meas tran final find v(out) at=14u
 meas tran before find v(out) at=12u
 let outside = abs(v(out) - final) - 0.5m

@@ -14,7 +14,7 @@ PNG = b"\x89PNG\r\n\x1a\n" + bytes(16)
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     """The typed-in runs, configurations and pictures laid out as in the project."""
-    for name in ("run", "schematic", "core"):
+    for name in ("run", "schematic", "core", "corners"):
         shutil.copytree(CASES / f"datasheet_{name}", tmp_path / name)
     for path in (CASES / "datasheet").iterdir():
         shutil.copy(path, tmp_path / path.name)
@@ -28,7 +28,8 @@ def project(tmp_path, monkeypatch):
 
 
 ARGS = ["--run", "almond.toml", "run", "--schematic", "schematic.toml", "schematic",
-        "--core", "core.toml", "core", "--pending", "pending", "--readme", "README.md"]
+        "--core", "core.toml", "core", "--corners", "almond.toml", "corners", "--pending", "pending",
+        "--readme", "README.md"]
 
 
 def make(project):
@@ -219,7 +220,7 @@ def test_missing_wake_data_fails(project):
 
 
 @pytest.mark.parametrize("cut, says", [
-    (lambda lines: lines[:6] + [lines[6].rsplit(" ", 1)[0]], r"wake.data:7: 2 fields, expected 3"),
+    (lambda lines: lines[:6] + [lines[6].rsplit(" ", 1)[0]], r"wake.data:7: 4 fields, expected 5"),
     (lambda lines: lines[:9], "ends at 4 us, before the wake bench's stop at 14 us"),
     (lambda lines: lines[:1], "no data rows"),
     (lambda lines: [], "empty file or no header"),
@@ -235,15 +236,16 @@ def test_truncated_wake_data_fails(project, cut, says):
 def test_wake_data_without_names_fails(project):
     path = project / WAKE
     rows = [line.split() for line in path.read_text().splitlines()[1:]]
-    path.write_text("".join(f" {t} {out} {t} {pd}\n" for t, out, pd in rows))
-    with pytest.raises(SystemExit, match="expected time and 2 vectors"):
+    path.write_text("".join(f" {t} {out} {t} {pd} {gn} {gp}\n" for t, out, pd, gn, gp in rows))
+    with pytest.raises(SystemExit, match="expected time and 4 vectors"):
         make(project)
 
 
 def test_wake_data_without_the_pd_edge_fails(project):
     path = project / WAKE
     lines = path.read_text().splitlines()
-    held = [line.rsplit(" ", 1)[0] + " 1.80000000e+00" for line in lines[1:]]
+    fields = [line.split() for line in lines[1:]]
+    held = [" ".join(f[:2] + ["1.80000000e+00"] + f[3:]) for f in fields]
     path.write_text("\n".join(lines[:1] + held) + "\n")
     with pytest.raises(SystemExit, match="pd is not one falling edge"):
         make(project)
@@ -258,3 +260,132 @@ def test_model_without_its_wake_up_fails(project, figure):
     with pytest.raises(SystemExit, match=f"no figure {figure}. The model bench must time the model's wake-up"):
         make(project)
     assert not (project / "doc" / "datasheet.md").exists()
+
+
+def test_wake_data_with_the_gates_swapped_fails(project):
+    path = project / WAKE
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("v(xdut.gn)", "v(xdut.gq)").replace("v(xdut.gp)", "v(xdut.gn)")
+                               .replace("v(xdut.gq)", "v(xdut.gp)")] + lines[1:]) + "\n")
+    with pytest.raises(SystemExit, match=r"vectors v\(out\) v\(pd\) v\(xdut.gp\) v\(xdut.gn\), expected"):
+        make(project)
+
+
+def excursion(text):
+    return text.split("### Excursion during wake-up\n", 1)[1].split("\n## ", 1)[0]
+
+
+def test_reference_in_power_down(project):
+    section = make(project).split("## Power-down\n", 1)[1].split("\n## ", 1)[0]
+    assert "The reference keeps flowing into ibias in power-down." in section
+    assert "sinks it to vss, so it still costs its 10 uA" in section
+    assert "Turning the reference off in power-down saves those 10 uA." in section
+    assert "the hold keeps the core off and brings it back by itself when the reference returns" in section
+
+
+def test_wake_excursion_known_answer(project):
+    # Both records are piecewise linear, so every figure has an exact answer.
+    run = datasheet.read_run("almond.toml", "corners")
+    tt, ss_hot = datasheet.wake_corners(run)
+    assert tt["edge"] == pytest.approx(2e-6)
+    assert tt["at_vss"] == pytest.approx(0.46e-6)
+    assert tt["at_vdd"] == 0
+    assert (tt["gn"], tt["gp"]) == (pytest.approx(2.05e-6), pytest.approx(2.55e-6))
+    assert (tt["low"], tt["high"], tt["final"]) == (0, 1.4, 0.9)
+    assert ss_hot["at_vss"] == pytest.approx(0.16e-6)
+    assert ss_hot["at_vdd"] == pytest.approx((4.5e-6 - (4.3e-6 + 0.1e-6 * 1.07 / 1.1)) + 0.1e-6 * 0.03 / 0.8)
+    assert (ss_hot["gn"], ss_hot["gp"]) == (pytest.approx(2.05e-6), pytest.approx(2.24e-6))
+
+
+def test_wake_excursion_in_the_datasheet(project):
+    text = excursion(make(project))
+    assert "at every corner of make corners (corners/spec/wake)" in text
+    assert "The extracted transistors' records" in text
+    assert "| tt | 0.00 | 1.40 | 0.90 | 0.46 | 0.00 | 2.05 | 2.55 |" in text
+    assert "| ss_hot | 0.00 | 1.60 | 0.80 | 0.16 | 0.11 | 2.05 | 2.24 |" in text
+    assert ("The worst corner, where out is held at a rail longest, is tt. There out is held at vss for 0.46 us "
+            "and swings from 0.00 V to 1.40 V before it settles at 0.90 V. gn comes up 0.50 us before gp, so the "
+            "output NMOS turns on while the output PMOS is still off and holds out at vss.") in text
+
+
+def test_wake_excursion_worst_in_the_other_order(project):
+    wake = project / "corners" / "spec" / "wake"
+    (wake / "tt" / "wake.data").rename(wake / "swap")
+    (wake / "ss_hot" / "wake.data").rename(wake / "tt" / "wake.data")
+    (wake / "swap").rename(wake / "ss_hot" / "wake.data")
+    text = excursion(make(project))
+    assert "| tt | 0.00 | 1.60 | 0.80 | 0.16 | 0.11 | 2.05 | 2.24 |" in text
+    assert "longest, is ss_hot. There out is held at vss for 0.46 us" in text
+
+
+def record(corner, at_vss, at_vdd, gn, gp):
+    return {"corner": corner, "path": Path("c/spec/wake") / corner / "wake.data", "low": 0.01, "high": 1.77,
+            "final": 0.9, "at_vss": at_vss, "at_vdd": at_vdd, "gn": gn, "gp": gp}
+
+
+RUN = {"config": {"path": "almond.toml", "drawn": True}, "values": []}
+
+
+def test_wake_excursion_toward_vdd():
+    text = " ".join(datasheet.excursion_lines(RUN, [record("tt", 0.1e-6, 0, 1e-6, 2e-6),
+                                                     record("ss_hot", 0, 0.3e-6, 3e-6, 2e-6)]))
+    assert ("longest, is ss_hot. There out is held at vdd for 0.30 us and swings from 0.01 V to 1.77 V "
+            "before it settles at 0.90 V. gp comes up 1.00 us before gn, so the output PMOS turns on "
+            "while the output NMOS is still off and holds out at vdd.") in text
+
+
+def test_wake_excursion_claims_no_cause_against_the_order():
+    text = " ".join(datasheet.excursion_lines(RUN, [record("tt", 0, 0.3e-6, 1e-6, 2e-6)]))
+    assert "held at vdd for 0.30 us" in text
+    assert "V. gn comes up 1.00 us before gp. A load" in text
+
+
+def test_wake_excursion_at_no_rail():
+    text = " ".join(datasheet.excursion_lines(RUN, [record("tt", 0, 0, 1e-6, 2e-6)]))
+    assert "out comes within 50 mV of neither rail at any corner. It stays between 0.01 V and 1.77 V." in text
+    assert "worst corner" not in text
+
+
+def test_missing_corner_record_fails(project):
+    (project / "corners" / "spec" / "wake" / "ss_hot" / "wake.data").unlink()
+    with pytest.raises(SystemExit, match="ss_hot/wake.data is missing: run make corners"):
+        make(project)
+    assert not (project / "doc" / "datasheet.md").exists()
+
+
+def test_missing_corners_run_fails(project):
+    shutil.rmtree(project / "corners")
+    with pytest.raises(SystemExit, match="corners/report.json is missing: run make corners"):
+        make(project)
+
+
+def test_corner_record_of_another_configuration_fails(project):
+    wake = project / "corners" / "spec" / "wake"
+    shutil.copytree(wake / "tt", wake / "ff_cold")
+    with pytest.raises(SystemExit, match="ff_cold is not a corner of almond.toml: run make corners again"):
+        make(project)
+
+
+def test_corner_record_of_the_old_bench_fails(project):
+    path = project / "corners" / "spec" / "wake" / "ss_hot" / "wake.data"
+    path.write_text("".join(" ".join(line.split()[:3]) + "\n" for line in path.read_text().splitlines()))
+    with pytest.raises(SystemExit, match="ss_hot/wake.data: header 'time v\\(out\\) v\\(pd\\)', "
+                                         "expected time and 4 vectors"):
+        make(project)
+
+
+def test_corner_record_with_a_still_gate_fails(project):
+    path = project / "corners" / "spec" / "wake" / "tt" / "wake.data"
+    lines = path.read_text().splitlines()
+    still = [" ".join(line.split()[:3] + ["0.00000000e+00", line.split()[4]]) for line in lines[1:]]
+    path.write_text("\n".join(lines[:1] + still) + "\n")
+    with pytest.raises(SystemExit, match="tt/wake.data: gn moves less than 100 mV after pd falls"):
+        make(project)
+
+
+def test_truncated_corner_record_fails(project):
+    path = project / "corners" / "spec" / "wake" / "ss_hot" / "wake.data"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()[:10]))
+    with pytest.raises(SystemExit, match="ends at 4.3 us, before the wake bench's stop at 14 us: "
+                                         "run make corners again"):
+        make(project)

@@ -50,6 +50,10 @@ def table(header, body, widths=None):
     return lines + [""]
 
 
+def pending_text(reason):
+    return f" Pending: {reason.rstrip('.')}." if reason else ""
+
+
 def section(config_path, folder, config, report, values):
     names = [c["name"] for c in config["corners"]]
     rows = {r["name"]: r for r in config["rows"]}
@@ -93,14 +97,17 @@ def section(config_path, folder, config, report, values):
     lines += ["Figures", "~~~~~~~", ""]
     lines += table(["Row", "Limit"] + names + ["Status"], body)
 
-    failed = [i for i in report["checks"]["spec"]["items"] if i["status"] != "pass"]
+    items = report["checks"]["spec"]["items"]
+    failed = [i for i in items if i["status"] != "pass"]
+    pending = {i["name"]: i["pending"] for i in items if i.get("pending")}
     lines += ["Failures", "~~~~~~~~", ""]
     if misses or failed:
         for name, corner, value, unit, row in misses:
-            lines.append(f"- {row['name']} at {corner}: {value:.4g} {unit} against {limit_text(row)} {unit}.")
+            lines.append(f"- {row['name']} at {corner}: {value:.4g} {unit} against {limit_text(row)} {unit}."
+                         + pending_text(pending.get(name)))
         for item in failed:
             if not any(m[0] == item["name"] for m in misses):
-                lines.append(f"- {item['name']}: {item['text']}.")
+                lines.append(f"- {item['name']}: {item['text']}." + pending_text(item.get("pending")))
     else:
         lines.append("None. Every row holds at every corner of this run.")
     lines.append("")

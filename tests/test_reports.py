@@ -72,6 +72,27 @@ def test_corners_fails_on_garbled_values(tmp_path):
         corners(tmp_path, folder)
 
 
+def test_corners_writes_an_open_run_with_the_pending_reason(tmp_path):
+    text = corners(tmp_path, CASES / "corners_run_open")
+    assert "configuration corners_config-schematic, verdict OPEN" in " ".join(text.split())
+    tl_gp = text[text.index("   * - tl_gp"):]
+    assert tl_gp.split("\n")[4].strip() == "- missed, pending"
+    assert ("- tl_gp at ss_cold: -60 mV against -50 to 50 mV. Pending: the replica's drain sits low when "
+            "slow and cold; its NMOS is being resized.") in text
+
+
+def test_corners_prints_a_pending_row_that_gave_no_value(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "corners_run_open", folder)
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["items"][1].update(status="error", text="1 of 2 runs gave no value")
+    (folder / "report.json").write_text(json.dumps(report))
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if "-60" not in line))
+    text = corners(tmp_path, folder)
+    assert "- tl_gp: 1 of 2 runs gave no value. Pending: the replica's drain sits low" in text
+
+
 def mc(tmp_path, samples):
     out, hist = tmp_path / "mc.rst", tmp_path / "hist.png"
     argv = ["--run", str(CASES / "mc_run"), "offset", "tt", str(samples), "--out", str(out),

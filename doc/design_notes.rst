@@ -657,6 +657,17 @@ mid-supply. At tt it overshoots to 1.18 V on the way (the datasheet's wake-up
 plot, from ``make corners``). A start-up current on pbias is the lever if the row gets tighter,
 and we have not built one.
 
+The wake bench now saves gn and gp beside out, and the datasheet reads out's
+excursion from its records at every corner of ``make corners``. After the first
+stage's redesign (input pair at 306 um2, nulling resistors at 2.6 kOhm), the
+bench on the schematic with wire loads at the five corners (``signoff run
+sweeps/schematic.toml``, at 39963af) holds out within 50 mV of vss for 0.81 to
+0.90 us at every corner, longest at ss_hot. gn passes half-way to its level
+1.0 us before gp does at ss_hot (0.9 to 2.4 us at the other corners). Once gp
+comes down, out overshoots to 1.48 V at ss_hot, 1.73 V at tt and 1.95 V at
+ff_cold, where the supply is 1.98 V, before it settles. No row reads the
+overshoot, and we have not traced it.
+
 Power-up with pd high and low
 -----------------------------
 
@@ -800,3 +811,16 @@ reads 1.21% at tt and 3.36% at ff_hot, where it read 12.55% before the power-dow
 work. So most of the model's overshoot at ff_hot, noted in the section on the
 model's slews, was this ringing. model_thd reads 5.97 dB at ff_hot against
 6 dB, and model_slew 0.85% at ss_hot.
+
+Pending rows of the schematic run
+---------------------------------
+
+``make corners`` exited 1 after writing its report, because the schematic run
+(sweeps/schematic.toml) missed model_settle at ff_hot by 16.9% and its pending
+row was keyed schematic_model_settle, a key that signoff does not read. That
+run took the name almond, so a row keyed almond would have excused the
+extracted run as well. The configuration now runs as almond's variant
+almond-schematic, whose pending rows hold on that run alone. After the first
+stage's redesign the run (``signoff run sweeps/schematic.toml``, at 39963af)
+reads model_settle at 1.2% to 4.2% over the five corners, and signoff failed it
+only on the pending row under which nothing failed any more. The row is gone.

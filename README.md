@@ -106,8 +106,10 @@ the output devices at the THD peaks) hold at every corner on the schematic. At
 the eight crossings outside CI every row holds. The closest is the loaded gain
 with out 0.2 V from the rail at fs, 1.62 V, 85 C, 80.1 dB on the schematic. The
 slowest wake-up there is 4.15 us at sf, 1.62 V, -40 C. On the schematic the
-model settles 16.9% apart from the transistors at ff_hot, against the 15% that
-the specification asks of it on the extracted core (signoff/pending).
+model settled 16.9% apart from the transistors at ff_hot in that run, against
+the 15% that the specification asks of it on the extracted core. After the first
+stage's redesign, a run of sweeps/schematic.toml on the schematic reads 1.2% to
+4.2% at the five corners (doc/design_notes.rst).
 doc/corners.rst and doc/mc.rst hold every figure of those runs.
 
 ## Layout
@@ -179,7 +181,7 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
 | make mc | make layout, then 200 mismatch samples of the offset bench at tt and 30 of follower (both extracted) and oppoint (schematic) at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
 | make thd-sweep | make layout, then the thd row at the five corners and the model bench at tt and the thd row's worst corner at 1.62 V, then the fitted model's THD from 0.1 to 1.4 Vpp and 1 kHz to 1 MHz, written to doc/thd_sweep.csv and doc/plots/thd_sweep.png. It fails while a run or a point fails, after writing the record |
-| make datasheet | doc/datasheet.md and its plots from the last signoff run of each configuration in signoff/, the model bench's records and the THD map of make thd-sweep. It fails while that map is missing |
+| make datasheet | doc/datasheet.md and its plots from the last signoff run of each configuration in signoff/, the model bench's records, the wake bench's records at every corner of make corners and the THD map of make thd-sweep. It fails while that map is missing |
 | make model | build/model/almond_drive.osdi from model/almond_drive.va with OpenVAF, then the model bench at tt |
 | make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice. It stops while PDK_ROOT does not hold sky130A |
 | make layout-png | doc/plots/layout.png from that GDS, with the KLayout module of the Python that PYTHON_EXE names. It stops while PYTHON_EXE is unset |

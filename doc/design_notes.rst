@@ -768,6 +768,17 @@ mid-supply. At tt it overshoots to 1.18 V on the way (the datasheet's wake-up
 plot, from ``make corners``). A start-up current on pbias is the lever if the row
 gets tighter. The next section builds it.
 
+The wake bench now saves gn and gp beside out, and the datasheet reads out's
+excursion from its records at every corner of ``make corners``. After the first
+stage's redesign (input pair at 306 um2, nulling resistors at 2.6 kOhm), the
+bench on the schematic with wire loads at the five corners (``signoff run
+sweeps/schematic.toml``, at 39963af) holds out within 50 mV of vss for 0.81 to
+0.90 us at every corner, longest at ss_hot. gn passes half-way to its level
+1.0 us before gp does at ss_hot (0.9 to 2.4 us at the other corners). Once gp
+comes down, out overshoots to 1.48 V at ss_hot, 1.73 V at tt and 1.95 V at
+ff_cold, where the supply is 1.98 V, before it settles. No row reads the
+overshoot, and we have not traced it.
+
 Start-up boost
 --------------
 
@@ -796,17 +807,6 @@ bx leg, the boost's only current at rest. In power-down and in the
 no-reference hold ibias carries nothing and run pulls bx to vdd, so the copies
 are off. pd_current reads 0.44 uA at ff_hot and the power bench's startup
 1.45 us at ss_cold, both on the schematic.
-
-The wake bench now saves gn and gp beside out, and the datasheet reads out's
-excursion from its records at every corner of ``make corners``. After the first
-stage's redesign (input pair at 306 um2, nulling resistors at 2.6 kOhm), the
-bench on the schematic with wire loads at the five corners (``signoff run
-sweeps/schematic.toml``, at 39963af) holds out within 50 mV of vss for 0.81 to
-0.90 us at every corner, longest at ss_hot. gn passes half-way to its level
-1.0 us before gp does at ss_hot (0.9 to 2.4 us at the other corners). Once gp
-comes down, out overshoots to 1.48 V at ss_hot, 1.73 V at tt and 1.95 V at
-ff_cold, where the supply is 1.98 V, before it settles. No row reads the
-overshoot, and we have not traced it.
 
 Power-up with pd high and low
 -----------------------------

@@ -12,7 +12,7 @@ SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: typ test check thd-floor gmid size corners mc thd-sweep datasheet layout layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: typ test check thd-floor gmid size corners mc thd-sweep datasheet layout layout-digest layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
 
 typ: $(BENCHES) $(SCHEMATIC_BENCHES)
 
@@ -106,9 +106,15 @@ datasheet: $(VENV)/ready
 	python -m almond.datasheet
 
 # The drawn core. The Tcl file draws each distinct device with the kit's generators,
-# at the sizes in cells/, and the script places and wires them.
+# at the sizes in cells/, and the script places and wires them. It also writes
+# build/gds/almond_drive.digest, which signoff's rebuilt check compares with the
+# committed layout/almond_drive.digest; make layout-digest renews that one after a
+# change to the drawing.
 layout: $(VENV)/ready
 	python layout/almond_drive.py
+
+layout-digest: layout
+	cp build/gds/almond_drive.digest layout/almond_drive.digest
 
 # KLayout's Python module comes with the kit's Python, which PYTHON_EXE names.
 layout-png: layout

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 
+import gdstk
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -33,6 +34,50 @@ def test_pair_rows_hold_both_devices():
     g = generator(keys[cells["pair"]])
     active = g["nf"] - 2                    # less the two dummies
     assert 4 * active * g["w"] == pytest.approx(dev["XM1"]["w"] + dev["XM2"]["w"])
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The core drawn from a copy of cells/ and layout/: its GDS and digest."""
+    tmp = tmp_path_factory.mktemp("core")
+    for sub in ("cells", "layout"):
+        shutil.copytree(os.path.join(ROOT, sub), tmp / sub)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(almond_drive, "ROOT", str(tmp))
+        mp.setattr(almond_drive, "OUT", str(tmp / "build/gds"))
+        almond_drive.main()
+    return tmp / "build/gds/almond_drive.gds", tmp / "build/gds/almond_drive.digest"
+
+
+def test_every_vertex_on_the_grid(built):
+    lib = gdstk.read_gds(str(built[0]), unit=1e-9)
+    points = [xy for c in lib.cells for p in c.polygons for xy in p.points]
+    points += [r.origin for c in lib.cells for r in c.references]
+    points += [lb.origin for c in lib.cells for lb in c.labels]
+    assert len(points) > 100000
+    off = [(x, y) for x, y in points if x != round(x) or y != round(y) or round(x) % 5 or round(y) % 5]
+    assert not off, f"{len(off)} points off the 5 nm grid, e.g. {off[:3]}"
+
+
+def test_digest_sees_a_5nm_move_and_not_the_order(built, tmp_path):
+    lib = gdstk.read_gds(str(built[0]))
+    top = lib["almond_drive"]
+    moved = tmp_path / "moved.gds"
+    shapes = top.polygons
+    top.remove(*shapes)
+    top.add(*reversed(shapes))
+    lib.write_gds(str(tmp_path / "reordered.gds"))
+    assert almond_drive.digest(str(tmp_path / "reordered.gds")) == almond_drive.digest(str(built[0]))
+    shapes[0].translate(0.005, 0)
+    lib.write_gds(str(moved))
+    before, after = dict((n, h) for n, _, h in almond_drive.digest(str(built[0]))), \
+        dict((n, h) for n, _, h in almond_drive.digest(str(moved)))
+    assert [n for n in before if before[n] != after[n]] == ["almond_drive", "all"]
+
+
+def test_digest_file_is_the_built_geometry(built):
+    lines = [line.split() for line in built[1].read_text().splitlines() if not line.startswith("#")]
+    assert [(n, int(k), h) for n, k, h in lines] == almond_drive.digest(str(built[0]))
 
 
 def test_wiring_capacitance_sums_both_ends():

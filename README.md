@@ -44,7 +44,7 @@ flows into ibias.
 | almond_fold | input pair, tail, top sources, cascodes and NMOS mirror | vdd vss inp inn pbias pcasc ncasc gp gn tl ml |
 | almond_classab | floating class-AB pair, its replica and both translinear loops, with the floating pair's gates and FP's drain brought out for the power-down switches | vdd vss gp gn tl ml pbias nbias vbpab vbnab fpd |
 | almond_output | common-source output pair | vdd vss gp gn out |
-| almond_miller | two 1.8 pF MIM capacitors with 1.6 kOhm nulling resistors | gp gn out vss |
+| almond_miller | two 1.8 pF MIM capacitors with 2.6 kOhm nulling resistors | gp gn out vss |
 | almond_pd | the pd logic, the no-reference hold, the clamps and the switch in FP's drain | vdd vss pd ibias pbias pcasc ncasc nbias gp gn vbpab vbnab fpd |
 | almond_drive | top cell, the one the layout is compared with; almond_drive_wires.spice adds estimated wire loads for schematic runs | vdd vss ibias inp inn out pd |
 
@@ -119,17 +119,24 @@ places and wires them by coordinate. Each row of devices has a channel of
 metal-4 tracks above it, one a net, that the terminals reach on metal 3, and
 nets that span rows join on metal-5 trunks. Nets that stay within one row share
 a track where they do not overlap. The script stops if a device of cells/ is
-left unplaced.
+left unplaced. Every coordinate is an integer number of nanometres on the 5 nm
+grid, so that every Python draws the same core, and the script writes a digest
+of the drawn geometry that signoff's rebuilt check compares with the committed
+layout/almond_drive.digest.
 
 | Group | Drawing |
 |---|---|
-| input pair | four rows of 5 um fingers in a common-centroid pattern, a dummy at each row end, one n-well on the tail |
-| top sources, mirror | interdigitated two-finger units in shared diffusion, a dummy at each end |
+| input pair | four rows of 6.25 um fingers in a common-centroid pattern, a dummy at each row end, one n-well on the tail |
+| top sources | interdigitated two-finger units in shared diffusion, a dummy at each end |
+| mirror | four quarters in a line, XMBO XMBM XMBM XMBO, each five two-finger units in its own diffusion, since the degeneration parts the two sources, with a dummy at each end on its quarter's source |
+| mirror degeneration | XRBO1 to XRBO4 and XRBM1 to XRBM4 side by side under the mirror in the order O M M O O M M O, a dummy at each end |
+| ncasc bias resistor | XRNA between two dummies, beside XMNA |
 | Miller capacitors | two arrays of four 15 x 15 um units side by side |
 | nulling resistors | XRP and XRN side by side between two dummies |
 | class-AB PMOS | each in its own n-well on its source |
 | ncasc capacitor | one four-finger nfet_01v8 in the row of the bias generator's NMOS |
-| power-down block | its 21 devices in a line in the same row, between the class-AB sinks and the Miller network |
+| reference sink and its copies | in the mirror's row, between the mirror and the NMOS cascodes |
+| power-down block | its 21 devices in a line in the bottom row, between the class-AB sinks and the Miller network |
 | every device | its own guard ring, n-tap on the well's net or p-tap on vss |
 
 ![layout](doc/plots/layout.png)
@@ -181,7 +188,8 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make thd-sweep | make layout, then the thd row at the five corners and the model bench at tt and the thd row's worst corner at 1.62 V, then the fitted model's THD from 0.1 to 1.4 Vpp and 1 kHz to 1 MHz, written to doc/thd_sweep.csv and doc/plots/thd_sweep.png. It fails while a run or a point fails, after writing the record |
 | make datasheet | doc/datasheet.md and its plots from the last signoff run of each configuration in signoff/, the model bench's records and the THD map of make thd-sweep. It fails while that map is missing |
 | make model | build/model/almond_drive.osdi from model/almond_drive.va with OpenVAF, then the model bench at tt |
-| make layout | build/gds/almond_drive.gds from the script, the Tcl file and cells/*.spice. It stops while PDK_ROOT does not hold sky130A |
+| make layout | build/gds/almond_drive.gds and its digest build/gds/almond_drive.digest from the script, the Tcl file and cells/*.spice. It stops while PDK_ROOT does not hold sky130A |
+| make layout-digest | make layout, then copies the digest to layout/almond_drive.digest, to be committed with a change to the drawing |
 | make layout-png | doc/plots/layout.png from that GDS, with the KLayout module of the Python that PYTHON_EXE names. It stops while PYTHON_EXE is unset |
 | make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |
 

@@ -392,6 +392,44 @@ edge, moving the small NMOS beside the Miller network and stacking each bias
 PMOS source under its cascode brought the core to 48,500 um2 and gp from 199 fF
 to 185 fF, with the margin at ff_hot unchanged.
 
+Layout under three Pythons
+--------------------------
+
+layout/almond_drive.py added widths with sum(), and from Python 3.12 on sum()
+of floats is compensated, so one position rounded to the other 10 nm step and
+Python 3.11 and 3.13 drew different wiring. Both passed DRC and LVS, but Magic
+then listed the devices in another order and each mismatch seed fell on other
+devices. The script now holds every coordinate in integer nanometres and snaps
+with integer arithmetic, and make layout writes a digest of the drawn geometry
+that signoff's rebuilt check compares with the committed one. Built from one
+checkout of 2a1b672, the old script's digests differ between 3.11.7 and 3.13.5.
+The new script gives one digest under 3.11.7, 3.12.1 and 3.13.5, each with two
+hash seeds.
+
+Layout of the degenerated mirror
+--------------------------------
+
+The mirror's degeneration gives XMBO and XMBM their own sources, bo and bm, so
+the two can no longer share one diffusion with alternate units. The mirror is
+now four quarters, XMBO XMBM XMBM XMBO, each in its own diffusion with a dummy
+finger at either end. The first cut tied each dummy's gate to the ring, as
+before, and its outer stripe to the quarter's source. LVS found 24 nfet_01v8
+against 22, since netgen drops a dummy only when all its terminals are on one
+net, and a dummy with its gate on vss and both sides on bo is a device. The
+dummies' gates now sit on their outer stripes, and LVS matches.
+
+Drawn in the bottom row beside the small NMOS, the 63 um resistor array widened
+the core to 377 um and 106,500 um2. The reference sink and its three copies,
+which are as tall as the mirror, moved into the mirror's row, and the core came
+to 348.7 um x 285.7 um, 99,600 um2, against 348.7 um x 265.8 um before the
+redesign. The 19.9 um of added height is the resistor array, 4.5 um taller than
+the Miller arrays, two more tracks above the bottom row, six above the mirror's,
+and 5 um of taller pair. On the extracted core
+(``signoff run signoff/almond_core.toml``) DRC and LVS pass, the missing-via
+fault is caught by LVS, and the follower keeps 64.6 degrees at ff_hot. The
+offset over 30 samples at tt reads 1.01 mV
+(``signoff sim signoff/almond.toml offset --corner tt --samples 30``, extracted).
+
 Behavioural model
 -----------------
 

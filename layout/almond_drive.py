@@ -557,7 +557,11 @@ def main():
     # capacitor arrays side by side
     res, mim = cell["nulling"], cell["mim"]
     small_n = ("XMNA", "XMNB", "XMCN", "XMPS", "XMND1", "XMND2")
-    power_down = tuple(n for n, d in dev.items() if d["block"] == "almond_pd")
+    boost_p = ("XMBP", "XMBPC")         # in the bias PMOS row, a copy of its first branch
+    boost_n = tuple(n for n, d in dev.items() if d["block"] == "almond_pd"
+                    and n.startswith("XMB") and n not in boost_p)
+    power_down = tuple(n for n, d in dev.items() if d["block"] == "almond_pd"
+                       and n not in boost_p + boost_n)
     sinks = ("XMN1", "XMN2", "XMN3", "XMN5")        # in row 1, between the mirror and right_n
     right_n, right_p = ("XMNCM", "XMNCO", "XMRN", "XMFN", "XMNO"), ("XMRP", "XMFP", "XMPO")
     degen = sorted(n for n in dev if n.startswith(("XRBO", "XRBM")))
@@ -619,7 +623,9 @@ def main():
             L.item(x, [(mirror, quarter_wiring(len(mirror.stripes), src, dn, "ml", "vss"))],
                    names=[] if name in L.drawn else [name])
             x = L.edge + GAP
-        plain(*sinks, x=x)
+        x = plain(*sinks, *boost_n, x=x)
+        if x > L.right - width(*right_n):
+            fail("the NMOS row's left group runs into its right group")
         plain(*right_n, x=L.right - width(*right_n))
     L.row(nmos)
 
@@ -655,7 +661,7 @@ def main():
 
     def bias_pmos():    # each source under its cascode
         x = 0
-        for names in (("XMP1", "XMP1C"), ("XMPA", "XMPB"), ("XMP4", "XMP4C"), ("XMP5", "XMP5C"), ("XMNS",)):
+        for names in (("XMP1", "XMP1C"), ("XMPA", "XMPB"), ("XMP4", "XMP4C"), ("XMP5", "XMP5C"), ("XMNS",), boost_p):
             x = column(x, names)
     L.row(bias_pmos)
 

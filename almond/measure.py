@@ -1,7 +1,8 @@
-"""THD, slew and 0.1 % settling of the amplifier from ngspice wrdata files.
+"""THD, slew, 0.1 % settling and noise contributors of the amplifier from ngspice wrdata files.
 
     python3 -m almond.measure thd FILE [--freq HZ]
     python3 -m almond.measure step FILE
+    python3 -m almond.measure noise FILE
 
 Figures go to stdout as ``name = number``. Any failure prints
 ``measure: ...`` to stderr and exits with status 1.
@@ -132,6 +133,68 @@ def step(t, vin, vout):
             "settle_ns": max(settle)}
 
 
+def read_listing(path):
+    """Vectors of a one-point wr_singlescale, wr_vecnames file by name, first of each name."""
+    with open(path) as f:
+        lines = [(n, line.split()) for n, line in enumerate(f.read().splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    (_, names), rows = lines[0], lines[1:]
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: {len(rows)} data rows, expected one frequency")
+    n, fields = rows[0]
+    if len(fields) != len(names):
+        raise MeasureError(f"{path}:{n}: {len(fields)} fields under {len(names)} names")
+    try:
+        values = [float(x) for x in fields]
+    except ValueError:
+        raise MeasureError(f"{path}:{n}: non-numeric field") from None
+    if not all(np.isfinite(values)):
+        raise MeasureError(f"{path}:{n}: NaN or inf")
+    listing = {}
+    for name, value in zip(names, values):
+        listing.setdefault(name, value)
+    return listing
+
+
+def noise_contributors(listing):
+    """Each instance's noise referred to the input, largest first, from a .noise listing.
+
+    ngspice lists every noise source of a device under the device's own total,
+    as NAME.id or NAME_thermal, so only names with no listed parent are summed.
+    A kit device is a subcircuit, so its instance is the path between the
+    element letter and the element inside it (m.xdut.xfold.xm1.msky130_...
+    is xdut.xfold.xm1, r.xdut.xfold.xrbo1.rbody is xdut.xfold.xrbo1).
+    """
+    for name in ("inoise_spectrum", "onoise_spectrum"):
+        if not listing.get(name, 0) > 0:
+            raise MeasureError(f"no positive {name} in the listing")
+    gain = listing["onoise_spectrum"] / listing["inoise_spectrum"]
+    parts = {k: v for k, v in listing.items()
+             if k.startswith(("onoise.", "onoise_")) and k not in ("onoise_spectrum", "onoise_total")}
+    if not parts:
+        raise MeasureError("no per-device noise in the listing (noise needs its points per summary)")
+    if min(parts.values()) < 0:
+        raise MeasureError(f"negative noise of {min(parts, key=parts.get)}")
+
+    def listed_under(name):
+        return any(c in "._" and name[:i] in parts for i, c in enumerate(name))
+
+    power = {}
+    for name, v in parts.items():
+        if listed_under(name):
+            continue
+        path = name[len("onoise") + 1:].split(".")
+        instance = ".".join(path[1:-1]) if len(path) >= 3 else ".".join(path)
+        power[instance] = power.get(instance, 0.0) + (v / gain) ** 2
+    total = listing["inoise_spectrum"]
+    found = np.sqrt(sum(power.values()))
+    if abs(found - total) > 0.01 * total:
+        raise MeasureError(f"the devices add up to {1e9 * found:.4g} nV/rtHz, not the total {1e9 * total:.4g}")
+    ranked = sorted(((k, float(1e9 * np.sqrt(p))) for k, p in power.items()), key=lambda kv: (-kv[1], kv[0]))
+    return ranked, float(1e9 * total)
+
+
 class _Parser(argparse.ArgumentParser):
     def error(self, message):
         sys.exit(f"measure: {message}")
@@ -139,20 +202,31 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     p = _Parser(prog="python3 -m almond.measure", description=__doc__.splitlines()[0])
-    sub = p.add_subparsers(dest="what", metavar="thd|step", required=True)
+    sub = p.add_subparsers(dest="what", metavar="thd|step|noise", required=True)
     q = sub.add_parser("thd", help="THD of a sine in dBc")
     q.add_argument("file")
     q.add_argument("--freq", type=float, default=10e3, help="fundamental in Hz (10e3)")
     s = sub.add_parser("step", help="slew and 0.1 %% settling of a step up and down")
     s.add_argument("file")
+    n = sub.add_parser("noise", help="the two largest noise contributors, referred to the input")
+    n.add_argument("file")
     args = p.parse_args(argv)
     try:
+        names = {}
         if args.what == "thd":
             if not (np.isfinite(args.freq) and args.freq > 0):
                 raise MeasureError(f"bad --freq {args.freq}")
             figures = thd(*read_wrdata(args.file, 2).T, args.freq)
-        else:
+        elif args.what == "step":
             figures = step(*read_wrdata(args.file, 3).T)
+        else:
+            ranked, _ = noise_contributors(read_listing(args.file))
+            if len(ranked) < 2:
+                raise MeasureError(f"{args.file}: only {len(ranked)} noise contributor")
+            figures, names = {}, {}
+            for place, (name, nv) in zip(("first", "second"), ranked):
+                figures[f"noise_{place}_nv"] = nv
+                names[f"noise_{place}"] = name
     except MeasureError as e:
         sys.exit(f"measure: {e}")
     except OSError as e:
@@ -161,6 +235,8 @@ def main(argv=None):
         sys.exit(f"measure: {args.file}: {type(e).__name__}: {e}")
     for name, value in figures.items():
         print(f"{name} = {value:#.6g}")
+    for figure, instance in names.items():
+        print(f"{figure} is {instance}, {figures[figure + '_nv']:.2f} nV/rtHz at the input")
 
 
 if __name__ == "__main__":

@@ -17,10 +17,14 @@ rload out 0 20k
 .option sparse
 
 .control
-noise v(out) vsrc lin 1 100k 100k
+* The last 1 lists each device's noise, which the post names the two largest of.
+noise v(out) vsrc lin 1 100k 100k 1
 setplot noise1
 * The figure includes the 4 nV/rtHz of the 1 kOhm source, as the conservative estimate.
 let noise_nv = 1e9*inoise_spectrum
 print noise_nv
+set wr_singlescale
+set wr_vecnames
+wrdata noise.data all
 .endc
 .end

@@ -36,6 +36,7 @@ class Device:
     l: float
     nf: int
     where: str
+    params: tuple = ()
 
     @property
     def area(self):
@@ -109,7 +110,8 @@ def _device(cell, words, where):
     nf = params.get("nf", 1)
     if nf < 1 or nf != int(nf):
         raise CellError(f"{where}: {words[0]}: nf={nf:g} is not a whole number of fingers")
-    return Device(cell, words[0].upper(), model, params["w"], params["l"], int(nf), where)
+    return Device(cell, words[0].upper(), model, params["w"], params["l"], int(nf), where,
+                  tuple(params.items()))
 
 
 @dataclass(frozen=True)
@@ -119,15 +121,16 @@ class Corner:
     vdd: float
     temp: float
     cap: str
+    res: str = "nom"
 
 
 def read_corners(path):
-    """Corners of the locked limits file, with the MIM setting of each."""
+    """Corners of the locked limits file, with the resistor and MIM settings of each."""
     path = Path(path)
     try:
         rows = tomllib.loads(path.read_text())["corner"]
         corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]),
-                          c.get("cap", "nom")) for c in rows]
+                          c.get("cap", "nom"), c.get("res", "nom")) for c in rows]
     except OSError as e:
         raise CellError(f"cannot read {path}: {e.strerror}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as e:

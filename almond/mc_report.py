@@ -228,8 +228,9 @@ def write(runs, out, hist, hist_figure, config, bench_config=None, predicted=Non
     if predicted is not None:
         sigma = chosen[0]["values"][name].std(ddof=1)
         lines += paragraph(
-            f"make size predicts an offset sigma of {predicted:.2f} mV at tt from the gm ratios "
-            f"of the top sources and the mirror to the pair and the kit's threshold mismatch. "
+            f"make size predicts an offset sigma of {predicted:.2f} mV at tt from the kit's threshold "
+            f"mismatch of the pair, the top sources and the mirror, each times its gm over gm1 at the "
+            f"operating point and the mirror's over 1 + gm R, and the degeneration resistors' mismatch. "
             f"The {len(chosen[0]['values'][name])} samples on the {kinds[bench]} netlist read "
             f"{sigma:.2f} mV, so the prediction "
             f"lies {100 * (predicted - sigma) / sigma:+.0f}% from the run.")

@@ -421,6 +421,80 @@ We kept 10 um, about 2.6 kOhm. At the five corners the least margin is then
 the 1 us row, slew stays at 13.8 V/us or more, the ncasc kick at 9.4 mV or less,
 and THD is unchanged at -95.1 dBc at ff_hot.
 
+Budgets in make size
+--------------------
+
+make size takes the first stage's budgets from the follower at 0.6 V at rest, on
+the schematic with its wire loads, as the offset and noise benches hold it. The
+pair, the top sources and the mirror are then simulated each on its own at the
+voltages it has there, and the kit gives its channel and flicker noise at
+100 kHz. make size also runs the noise bench on the same schematic and sets each
+device against the bench's own listing. At tt the budgets and the runs read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - make size
+     - Run
+     - Run's source
+   * - offset sigma
+     - 1.09 mV
+     - 1.06 mV
+     - 200 samples, ``signoff sim sweeps/schematic.toml offset --corner tt --samples 200``, schematic
+   * - noise of each mirror device
+     - 15.5 nV/rtHz
+     - 15.6 nV/rtHz
+     - the noise bench's listing, schematic
+   * - noise, all devices
+     - 29.6 nV/rtHz
+     - 29.7 nV/rtHz
+     - noise bench, schematic
+   * - follower phase margin
+     - 69.1 deg
+     - 73.6 deg
+     - follower bench, ``signoff sim sweeps/schematic.toml follower``, schematic
+   * - supply current
+     - 449 uA from the branch ratios
+     - 459 uA (0.826 mW)
+     - power bench, schematic
+
+Dividing the mirror's share by 1 + gm R with the mirror's gm alone, 0.90 at tt,
+would put its noise 16% above the bench's. Each mirror device's source sits on
+its degeneration while its body is on vss, so gmb and gds degenerate it as
+well. With gm + gmb + gds, gm R is 1.12 at tt and the mirror agrees with the
+bench within 1% at every corner. The offset budget divides by the same factor.
+
+The phase budget counts the second pole, the nulling resistors' pole and zero,
+the mirror doublet and the folding node at fc = gm1/(2 pi Cc). It reads below
+the follower bench at every corner, so it errs on the safe side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - make size
+     - follower bench, schematic
+   * - tt
+     - 69.1 deg
+     - 73.6 deg
+   * - ss_hot
+     - 72.2 deg
+     - 77.2 deg
+   * - ff_cold
+     - 64.7 deg
+     - 68.4 deg
+   * - ss_cold
+     - 73.2 deg
+     - 76.0 deg
+   * - ff_hot
+     - 57.8 deg
+     - 65.3 deg
+
+The budget treats the two nulling resistors as one in parallel, with gp and gn
+moving together, although most of C1 sits on gp. We have not split the 7.5
+degrees that it gives away at ff_hot among its terms.
+
 Start-up
 --------
 

@@ -33,13 +33,15 @@ Plan review
      - offset row, 30 samples at tt: 1.36 mV extracted (1.62 mV schematic).
        make mc, 200 samples at tt on the extracted core: 1.35 mV. The same 200
        seeds on the schematic (``signoff sim signoff/almond.toml offset
-       --corner tt --samples 200 --schematic``) read 1.46 mV. make size, a
-       first-order model on the cells' sizes and the kit's gm/ID tables, gives
-       gm ratios of 2.77 (top sources) and 4.51 (mirror) at tt and predicts
-       1.61 mV. That is 10% above the schematic run and 20% above the extracted
-       one, outside the 15% asked for. It also misses the plan's 1.6 mV design
-       target by 0.01 mV, while the limit is 2 mV. Both stand in
-       signoff/pending (size_offset).
+       --corner tt --samples 200 --schematic``) read 1.46 mV. Those figures
+       are from the first cut. With the degenerated mirror and the larger pair
+       (design notes), 200 samples on the schematic with wire loads
+       (``signoff sim sweeps/schematic.toml offset --corner tt --samples
+       200``) read 1.06 mV. make size takes each device's gm at the follower's
+       operating point, divides the mirror's share by 1 + gm R and adds the
+       degeneration resistors' mismatch. It gives gm ratios of 2.73 (top
+       sources) and 4.47 (mirror) at tt and predicts 1.09 mV, 3% above that
+       run. The extracted 200-sample run waits for the redrawn layout.
    * - R2
      - At ss_cold, with n-wells on vdd, the PMOS class-AB loop needed 1.75 V of
        1.62 V, the sink fell into triode and the output current fell
@@ -252,5 +254,13 @@ the power-down mode, and the noise case is covered when its work is built.
        flicker term removed, and the (2/3)gm estimate puts the mirror 2.7
        times low in power.
      - costs the noise stretch row
-     - Not built yet. The noise stretch row is listed in signoff/pending.
-     - Not built yet.
+     - The mirror degenerated with res_high_po, about 500 Ohm a side (design
+       notes). make size prints each device's noise at 100 kHz from the kit's
+       noise of the device on its own at its operating point, and sets it
+       against the noise bench's own listing, which it runs on the same
+       schematic. The noise stretch row stays listed in signoff/pending.
+     - make size at tt, schematic with wire loads: each mirror device 15.5
+       nV/rtHz (9.0 channel and 12.7 flicker) against the bench's 15.6, within
+       1% at all five corners against the 20% asked. The noise bench names its
+       two largest contributors, the two mirror devices at 15.6 nV/rtHz, of
+       29.7 nV/rtHz in all.

@@ -175,7 +175,7 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make thd-floor | the THD bench on an ideal linear amplifier, which must read below -95 dBc |
 | make check | make test, make thd-floor, make layout, the model compiled with OpenVAF, then signoff run on every configuration in signoff/, then prints signoff/pending |
 | make gmid | gm/ID, gm/gds and fT tables of the four MOS types at every corner, in build/gmid |
-| make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6) |
+| make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6), and the offset, noise, phase-margin and supply budgets from the follower's operating point, with the noise set against the noise bench's own listing |
 | make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
 | make mc | make layout, then 200 mismatch samples of the offset bench at tt and 30 of follower (both extracted) and oppoint (schematic) at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
 | make thd-sweep | make layout, then the thd row at the five corners and the model bench at tt and the thd row's worst corner at 1.62 V, then the fitted model's THD from 0.1 to 1.4 Vpp and 1 kHz to 1 MHz, written to doc/thd_sweep.csv and doc/plots/thd_sweep.png. It fails while a run or a point fails, after writing the record |

@@ -444,11 +444,6 @@ def fit(folder, header, netlist, vdd, cap):
     gain = [float(x) for x in re.findall(r"^gain\s*=\s*(\S+)", text, re.M)]
     if len(vo) != len(targets) or len(gain) != len(targets):
         raise BenchError(f"tr_miller: {len(vo)} levels and {len(gain)} gains for {len(targets)} points")
-    try:
-        mh, ml, yrange = fit_miller(vo, gain, vout0)
-    except FitError as e:
-        raise BenchError(str(e)) from None
-
     _, y = run(folder, "tr_admittance", transistor_deck(header, netlist, ADMITTANCE, inn="inn_dut"))
     w = 2 * np.pi * 1e6
     iyn, iypn, iyp = need(y, ["imag(yn)", "imag(ypn)", "imag(yp)"], "input admittance")
@@ -473,12 +468,29 @@ def fit(folder, header, netlist, vdd, cap):
         "fp2": ss.fp2, "fd": ss.fd, "fz": ss.fz, "r1": ss.r1, "c1": ss.c1, "vg0": vg0, "cc": cc, "vscale": vscale,
         **{f"p{k}": float(c) for k, c in enumerate(coef)},
         "vq": vout0, "qscale": qscale, **{f"q{k}": float(c) for k, c in enumerate(qcoef)},
-        **{f"mh{k}": c for k, c in enumerate(mh)}, **{f"ml{k}": c for k, c in enumerate(ml)},
-        "ymin": yrange[0], "ymax": yrange[1],
+        "mh0": -50.0, "ml0": -50.0,
         "vout_lo": vout_lo, "vout_hi": vout_hi,
         "iq": max(isup - 10e-6 - float(coef[0] + qcoef[0]), 0.0),
         "tau_wake": tr["wake_us"] * 1e-6 / WAKE_PER_TAU, "i_off": max(pd_ua * 1e-6, 0.0),
     }
+    # The output stage's polynomial already lowers the gain near each rail, so
+    # the rise takes only what the model without it leaves out.
+    d, _ = run(folder, "model_miller", model_deck(header, params, MILLER % {"levels": levels}))
+    text = (d / "run.log").read_text()
+    vm = [float(x) for x in re.findall(r"^vo\s*=\s*(\S+)", text, re.M)]
+    gm = [float(x) for x in re.findall(r"^gain\s*=\s*(\S+)", text, re.M)]
+    if len(vm) != len(targets) or len(gm) != len(targets) or min(gm) <= 0:
+        raise BenchError(f"model_miller: {len(vm)} levels and {len(gm)} gains for {len(targets)} points")
+    order = np.argsort(vm)
+    vm, gm = np.asarray(vm)[order], np.asarray(gm)[order]
+    own = np.interp(vo, vm, gm) / np.interp(vout0, vm, gm)
+    try:
+        mh, ml, yrange = fit_miller(vo, np.asarray(gain) / own, vout0)
+    except FitError as e:
+        raise BenchError(str(e)) from None
+    params.update({f"mh{k}": c for k, c in enumerate(mh)})
+    params.update({f"ml{k}": c for k, c in enumerate(ml)})
+    params.update({"ymin": yrange[0], "ymax": yrange[1]})
     return params, tr, {"feedback_ohm": rf, "polynomial_from_v": fitted[0], "polynomial_to_v": fitted[1]}
 
 

@@ -39,8 +39,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from almond import measure
-from almond.model_fit import (FitError, bounded_step, fit_miller, fit_small_signal, fit_stage, load, secant,
-                              slew_error, unity)
+from almond.model_fit import (FitError, bounded_step, fit_miller, fit_small_signal, fit_stage, joint_step, load,
+                              secant, slew_error, unity)
 from almond.size import SizeError, mim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,10 +53,11 @@ RL, CL, RSRC = 20e3, 5e-12, 1e3
 # stays smooth at vd = 0, and beyond 32 the limit is as sharp as a clip.
 # At a given edge time a sharper knee lowers the falling edge's steepest slope,
 # by about 0.15 in log slew per unit of log n at tt, and each pF on the tail
-# node raises the rising edge's by about 0.17. Both fits stop within 1 %.
-KNEE_START, KNEE_BOUNDS, KNEE_SLOPE, KNEE_SLOPES = 2.5, (2.0, 32.0), -0.15, (-3.0, -0.02)
-TAIL_BOUNDS_PF, TAIL_SLOPE, TAIL_SLOPES = (0.0, 10.0), 0.17, (0.01, 2.0)
-SLOPE_TOL = 0.01
+# node raises the rising edge's by about 0.17. Those start the joint fit, which
+# stops within 1 % and steps at most 1 pF and 0.25 in log n at a time.
+KNEE_START, KNEE_BOUNDS, KNEE_SLOPE = 2.5, (2.0, 32.0), -0.15
+TAIL_BOUNDS_PF, TAIL_SLOPE = (0.0, 10.0), 0.17
+SLOPE_TOL, SLOPE_STEPS = 0.01, (1.0, 0.25)
 # The model's wake-up time is about 0.74 tau_wake at tt: ln 2 for the state to
 # reach its threshold, then the loop's own settling. The fit steps on log time
 # against log tau_wake and stops within 1 %.
@@ -587,44 +588,45 @@ def tune_slew(folder, header, params, tr, tag="", rounds=8):
                      f"{want['rise']:.4g} and {want['fall']:.4g} ns in {rounds} steps; see {folder}")
 
 
-def tune_slopes(folder, header, params, tr, rounds=8):
+def tune_slopes(folder, header, params, tr, rounds=12):
     """Fit the knee and the tail node's capacitance so that the model's steepest slopes are the transistors'.
 
-    Each round sets the current limits for the edge times, then takes a secant
-    step on log n against the falling edge's log slew and on c_tail against
-    the rising edge's, while either misses by more than SLOPE_TOL. The two
-    steps are taken together, since each moves the other edge only a little.
-    A parameter that its bound stops keeps that bound and its miss, which
-    slew_error_pct then shows. At most rounds times tune_slew's runs. Returns
-    the figures of the last step run, kept as model_step, and how each fit
-    ended: "fitted" or "held at ...".
+    Each round sets the current limits for the edge times, then takes one joint
+    step on c_tail and log n against the log slews of both edges, while either
+    misses by more than SLOPE_TOL. The knee acts mostly on the falling edge and
+    c_tail on the rising one, but c_tail moves the falling edge almost as much
+    as the knee does, so the two are solved together (joint_step). A parameter
+    that its bound stops keeps that bound and its miss, which slew_error_pct
+    then shows. At most rounds times tune_slew's runs. Returns the figures of
+    the last step run, kept as model_step, and how each fit ended: "fitted" or
+    "held at ...".
     """
-    fits = {
-        "n": ("slew_fall_v_us", np.log, np.exp, np.log(KNEE_BOUNDS), KNEE_SLOPE, KNEE_SLOPES),
-        "c_tail": ("slew_rise_v_us", lambda c: c * 1e12, lambda x: x * 1e-12, TAIL_BOUNDS_PF, TAIL_SLOPE,
-                   TAIL_SLOPES),
-    }
-    tried = {key: [] for key in fits}
+    keys = ("c_tail", "n")
+    to_x = (lambda c: c * 1e12, np.log)
+    from_x = (lambda x: x * 1e-12, np.exp)
+    jac0 = [[TAIL_SLOPE, 0.0], [0.0, KNEE_SLOPE]]
+    bounds = ([TAIL_BOUNDS_PF[0], np.log(KNEE_BOUNDS[0])], [TAIL_BOUNDS_PF[1], np.log(KNEE_BOUNDS[1])])
+    want = [np.log(tr["slew_rise_v_us"]), np.log(tr["slew_fall_v_us"])]
+    tried = []
     for j in range(rounds):
         d, model = tune_slew(folder, header, params, tr, tag=f"{j}_")
-        ended = {}
-        for key, (slew, to_x, from_x, bounds, first, slopes) in fits.items():
-            tried[key].append((to_x(params[key]), np.log(model[slew])))
-            try:
-                x = bounded_step(tried[key], np.log(tr[slew]), bounds, SLOPE_TOL, first, slopes)
-            except FitError as e:
-                raise BenchError(f"{key}: {e}") from None
-            if x is None:
-                miss = abs(tried[key][-1][1] - np.log(tr[slew]))
-                ended[key] = "fitted" if miss <= SLOPE_TOL else f"held at {key} = {params[key]:.3g}"
-            else:
-                params[key] = float(from_x(x))
-        if len(ended) == len(fits):
+        x = [f(params[k]) for f, k in zip(to_x, keys)]
+        tried.append((x, [np.log(model["slew_rise_v_us"]), np.log(model["slew_fall_v_us"])]))
+        try:
+            nxt = joint_step(jac0, tried, want, bounds, [SLOPE_TOL, SLOPE_TOL], SLOPE_STEPS)
+        except FitError as e:
+            raise BenchError(f"c_tail and n: {e}") from None
+        if nxt is None:
             final = folder / "model_step"
             if final.exists():
                 shutil.rmtree(final)
             d.rename(final)
+            ended = {}
+            for k, miss in zip(keys, np.subtract(want, tried[-1][1])):
+                ended[k] = "fitted" if abs(miss) <= SLOPE_TOL else f"held at {k} = {params[k]:.3g}"
             return model, ended
+        for f, k, v in zip(from_x, keys, nxt):
+            params[k] = float(f(v))
     raise BenchError(f"the model's steepest slopes did not reach the transistors' "
                      f"{tr['slew_rise_v_us']:.4g} and {tr['slew_fall_v_us']:.4g} V/us in {rounds} rounds; "
                      f"see {folder}")

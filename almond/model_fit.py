@@ -261,6 +261,54 @@ def bounded_step(tried, want, bounds, tol, first, slopes):
     return None if held else nxt
 
 
+def joint_step(jac0, tried, want, bounds, tol, max_step):
+    """The next x toward y = want for coupled fits, from the (x, y) vectors tried, or None when done.
+
+    jac0 estimates dy/dx at the start. Each later pair of points corrects it
+    along the last step (Broyden's update), and it falls back to jac0 when the
+    update turns a diagonal term against jac0's sign or leaves it singular.
+    The step solves the estimate for the miss, each component no longer than
+    max_step and kept inside bounds, a (low, high) pair of vectors. A component
+    that sits on a bound with the step beyond it is held there and the rest
+    solved without it. Done is every y of a component still free within tol
+    of want, or no component left to move.
+    """
+    try:
+        xs = np.asarray([t[0] for t in tried], dtype=float)
+        ys = np.asarray([t[1] for t in tried], dtype=float)
+        jac0 = np.asarray(jac0, dtype=float)
+        want, tol, max_step = (np.asarray(v, dtype=float) for v in (want, tol, max_step))
+        lo, hi = (np.asarray(b, dtype=float) for b in bounds)
+    except (TypeError, ValueError, IndexError):
+        raise FitError(f"joint step: bad points {tried!r}") from None
+    k = jac0.shape[0] if jac0.ndim == 2 else 0
+    shapes_ok = (k > 0 and jac0.shape == (k, k) and xs.ndim == 2 and xs.shape[1:] == (k,)
+                 and ys.shape == xs.shape and len(xs) > 0
+                 and all(v.shape == (k,) for v in (want, tol, max_step, lo, hi)))
+    if not shapes_ok or not all(np.isfinite(v).all() for v in (xs, ys, jac0, want, tol, max_step, lo, hi)) \
+            or np.any(tol <= 0) or np.any(max_step <= 0) or np.any(lo >= hi) or abs(np.linalg.det(jac0)) < 1e-300:
+        raise FitError(f"joint step: bad points {tried!r}, target {want!r}, bounds {bounds!r} or start {jac0!r}")
+    jac = jac0.copy()
+    for (xa, ya), (xb, yb) in zip(zip(xs[:-1], ys[:-1]), zip(xs[1:], ys[1:])):
+        dx, dy = xb - xa, yb - ya
+        if dx @ dx > 0:
+            jac = jac + np.outer(dy - jac @ dx, dx) / (dx @ dx)
+        if np.any(np.diag(jac) * np.diag(jac0) <= 0) or abs(np.linalg.det(jac)) < 1e-12 * abs(np.linalg.det(jac0)):
+            jac = jac0.copy()
+    x, miss = xs[-1], want - ys[-1]
+    free = np.ones(k, dtype=bool)
+    while free.any() and np.any(np.abs(miss[free]) > tol[free]):
+        step = np.zeros(k)
+        step[free] = np.linalg.solve(jac[np.ix_(free, free)], miss[free])
+        step = np.clip(step, -max_step, max_step)
+        nxt = np.clip(x + step, lo, hi)
+        held = free & (np.abs(nxt - x) < 1e-12)
+        if not held.any():
+            return nxt
+        free &= ~held
+    return None
+
+
 def slew_error(model, tr):
     """The larger of the two edges' slew differences, in percent of the transistors' slew."""
     worst = 0.0

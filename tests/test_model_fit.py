@@ -210,3 +210,65 @@ def test_slew_error_refuses_bad_input():
             mf.slew_error(bad, good)
         with pytest.raises(mf.FitError, match="slew error"):
             mf.slew_error(good, bad)
+
+
+JOINT = dict(bounds=([0.0, 0.0], [10.0, 3.0]), tol=[0.01, 0.01], max_step=[5.0, 5.0])
+
+
+def test_joint_step_solves_a_coupled_line():
+    # y = A x + b with a cross term the start estimate lacks; Broyden's update
+    # learns it along the steps, and the iteration lands within tol
+    a, b = np.array([[0.2, 1.2], [0.0, -0.4]]), np.array([1.0, 2.0])
+    want = a @ np.array([3.0, 1.0]) + b
+    tried = [([0.0, 1.5], list(a @ [0.0, 1.5] + b))]
+    for _ in range(12):
+        x = mf.joint_step([[0.17, 0.0], [0.0, -0.15]], tried, want, **JOINT)
+        if x is None:
+            break
+        tried.append((list(x), list(a @ x + b)))
+    assert x is None
+    assert np.allclose(a @ tried[-1][0] + b, want, atol=0.01)
+
+
+def test_joint_step_first_step_and_limits():
+    # one point: the start estimate, diagonal here, gives each step alone
+    x = mf.joint_step([[0.2, 0.0], [0.0, -0.5]], [([1.0, 1.0], [0.0, 0.0])], [0.1, 0.1], **JOINT)
+    assert x == pytest.approx([1.5, 0.8])
+    # a long step is cut to max_step, and a step past a bound stops on it
+    x = mf.joint_step([[0.2, 0.0], [0.0, -0.5]], [([1.0, 1.0], [0.0, 0.0])], [10.0, -10.0],
+                      bounds=([0.0, 0.0], [10.0, 3.0]), tol=[0.01, 0.01], max_step=[2.0, 5.0])
+    assert x == pytest.approx([3.0, 3.0])
+
+
+def test_joint_step_done_met_or_held():
+    jac = [[0.2, 0.0], [0.0, -0.5]]
+    assert mf.joint_step(jac, [([1.0, 1.0], [0.1, 0.105])], [0.1, 0.1], **JOINT) is None
+    # on both bounds, both steps beyond them: nothing left to move
+    assert mf.joint_step(jac, [([10.0, 0.0], [0.0, 0.0])], [5.0, 5.0], **JOINT) is None
+    # one held on its bound, the other still solved
+    x = mf.joint_step(jac, [([10.0, 1.0], [0.0, 0.0])], [5.0, 0.1], **JOINT)
+    assert x == pytest.approx([10.0, 0.8])
+
+
+def test_joint_step_falls_back_when_the_update_turns_a_sign():
+    # the second point says rise falls with c_tail, against the start: the step
+    # is taken with the start estimate
+    jac = [[0.2, 0.0], [0.0, -0.5]]
+    tried = [([1.0, 1.0], [0.0, 0.0]), ([2.0, 1.0], [-0.1, 0.0])]
+    assert mf.joint_step(jac, tried, [0.0, 0.0], **JOINT) == pytest.approx([2.5, 1.0])
+
+
+def test_joint_step_refuses_bad_input():
+    jac = [[0.2, 0.0], [0.0, -0.5]]
+    for tried in ([], [([0.0], [0.0])], [([0.0, np.nan], [0.0, 0.0])], "ab"):
+        with pytest.raises(mf.FitError, match="joint step"):
+            mf.joint_step(jac, tried, [0.0, 0.0], **JOINT)
+    with pytest.raises(mf.FitError, match="joint step"):
+        mf.joint_step([[0.0, 0.0], [0.0, 0.0]], [([0.0, 0.0], [0.0, 0.0])], [1.0, 1.0], **JOINT)
+
+
+def test_joint_step_done_when_the_rest_is_met_beside_a_held_one():
+    # n held on its lower bound with the falling edge still short, and the rising
+    # edge met: done, as the knee fit that stops on its bound
+    jac = [[0.2, 0.0], [0.0, -0.5]]
+    assert mf.joint_step(jac, [([3.0, 0.0], [0.1, 0.3])], [0.105, 0.5], **JOINT) is None

@@ -1064,6 +1064,40 @@ work. So most of the model's overshoot at ff_hot, noted in the section on the
 model's slews, was this ringing. model_thd reads 5.97 dB at ff_hot against
 6 dB, and model_slew 0.85% at ss_hot.
 
+Model THD and the slope fit after the redesign
+----------------------------------------------
+
+With the redesigned first stage and the boost, ``make corners`` read model_thd
+at 6.14 dB at ss_cold and 6.12 dB at ff_hot against 6 dB on the extracted core.
+The model's THD was 5.8 to 6.1 dB above the transistors' at four corners, as
+before the redesign (5.35 dB at tt), while the transistors' THD fell by about
+0.5 dB. We ran the fitting deck of the Miller rise (the open-loop gain at
+100 kHz with out at 25 levels) on the fitted model itself at tt, once with the
+rise and once without. Without it the model's gain already falls 8.4% at
+1.41 V against the transistors' 9.0%, since the output stage's polynomial
+loses gain as an output device nears triode. With the rise it fell 18.4%. The
+fit had taken the transistors' whole fall for the Miller capacitance, so the
+model counted the output stage's share twice.
+
+The rise is now fitted to what the model without it leaves of the
+transistors' fall, from one more run of the same deck on the model. Run as the
+model bench at the five corners on the extracted core
+(``signoff sim signoff/almond.toml model``), model_thd reads 2.2 to 5.1 dB,
+the most at ss_cold, where the transistors' gain also tilts by about 1% per
+volt through mid-supply, which the rise, growing away from rest on each side,
+does not follow.
+
+The planted fault big_miller_caps_model then failed to fit at tt. With ten
+times the Miller capacitance the knee moves the rising edge's steepest slope
+more than c_tail does (about 1.3 against 0.19 per pF, read from the fit's own
+steps), and the two one-dimensional secants chased each other for 8 rounds.
+The knee and c_tail are now one joint secant step (Broyden's update, starting
+from the two slopes the separate fits used), at most 1 pF and 0.25 in log n a
+step, for up to 12 rounds. The fault's fit then ends in 6 rounds with the
+model's unity-gain frequency at 4.35 MHz against the transistors' 4.25 MHz. At
+the five corners every model row holds, with model_settle at most 8.2% and
+model_slew at most 5.7% (ss_cold).
+
 Pending rows of the schematic run
 ---------------------------------
 

@@ -157,14 +157,57 @@ def read_listing(path):
     return listing
 
 
-def noise_contributors(listing):
+def parallel_devices(path, top="almond_drive", prefix="xdut"):
+    """The devices of a flat extracted netlist, each instance under the one it is in parallel with.
+
+    Magic extracts a multi-finger device, and a device drawn in parts, as
+    several instances. Those with one kit model and the same nets (a MOS by
+    gate, body and the pair of drain and source, a resistor by its two ends
+    and body) are one device for noise. Returns each instance's path under
+    prefix, mapped to its device's label.
+    """
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}") from None
+    lines, inside, groups = {}, False, {}
+    for n, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == top:
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            models = [i for i, w in enumerate(words) if w.startswith("sky130_fd_pr__")]
+            if len(models) != 1 or models[0] < 3:
+                raise MeasureError(f"{path}:{n}: no kit device with its nets")
+            nets, model = words[1:models[0]], words[models[0]].removeprefix("sky130_fd_pr__")
+            if len(nets) == 4:
+                key = (model, f"g {nets[1]}, d/s {'/'.join(sorted((nets[0], nets[2])))}")
+            elif len(nets) == 3 and model.startswith("res_"):
+                key = (model, " to ".join(sorted(nets[:2])))
+            else:
+                key = (model, " ".join(nets))
+            groups.setdefault(key, []).append(f"{prefix}.{words[0].lower()}")
+    if not groups:
+        raise MeasureError(f"{path}: no device in subcircuit {top}")
+    return {name: f"{model} {nets}, {len(names)} in parallel" if len(names) > 1 else f"{model} {nets}"
+            for (model, nets), names in groups.items() for name in names}
+
+
+def noise_contributors(listing, devices=None):
     """Each instance's noise referred to the input, largest first, from a .noise listing.
 
     ngspice lists every noise source of a device under the device's own total,
     as NAME.id or NAME_thermal, so only names with no listed parent are summed.
     A kit device is a subcircuit, so its instance is the path between the
     element letter and the element inside it (m.xdut.xfold.xm1.msky130_...
-    is xdut.xfold.xm1, r.xdut.xfold.xrbo1.rbody is xdut.xfold.xrbo1).
+    is xdut.xfold.xm1, r.xdut.xfold.xrbo1.rbody is xdut.xfold.xrbo1). With
+    devices from parallel_devices, the instances of one device add in power
+    under its label, and every instance under prefix must be found there.
     """
     for name in ("inoise_spectrum", "onoise_spectrum"):
         if not listing.get(name, 0) > 0:
@@ -186,6 +229,12 @@ def noise_contributors(listing):
             continue
         path = name[len("onoise") + 1:].split(".")
         instance = ".".join(path[1:-1]) if len(path) >= 3 else ".".join(path)
+        if devices is not None:
+            top = ".".join(instance.split(".")[:2])
+            if top in devices:
+                instance = devices[top]
+            elif "." in instance:
+                raise MeasureError(f"{instance} is not in the extracted netlist")
         power[instance] = power.get(instance, 0.0) + (v / gain) ** 2
     total = listing["inoise_spectrum"]
     found = np.sqrt(sum(power.values()))
@@ -210,6 +259,7 @@ def main(argv=None):
     s.add_argument("file")
     n = sub.add_parser("noise", help="the two largest noise contributors, referred to the input")
     n.add_argument("file")
+    n.add_argument("--netlist", help="flat extracted netlist, whose parallel instances count as one device")
     args = p.parse_args(argv)
     try:
         names = {}
@@ -220,7 +270,8 @@ def main(argv=None):
         elif args.what == "step":
             figures = step(*read_wrdata(args.file, 3).T)
         else:
-            ranked, _ = noise_contributors(read_listing(args.file))
+            devices = parallel_devices(args.netlist) if args.netlist else None
+            ranked, _ = noise_contributors(read_listing(args.file), devices)
             if len(ranked) < 2:
                 raise MeasureError(f"{args.file}: only {len(ranked)} noise contributor")
             figures, names = {}, {}

@@ -417,3 +417,36 @@ def test_noise_bench_keeps_its_figure():
     text = (ROOT / "benches" / "noise.spice").read_text()
     assert "let noise_nv = 1e9*inoise_spectrum\nprint noise_nv\n" in text
     assert "wrdata noise.data all" in text
+
+
+def test_noise_contributors_join_the_fingers_of_an_extracted_device():
+    case = CASES / "noise_extracted"
+    listing = measure.read_listing(case / "noise.data")
+    ranked, _ = measure.noise_contributors(listing)
+    assert ranked[0] == ("xdut.x2.x0", pytest.approx(2.5))
+    devices = measure.parallel_devices(case / "cells.spice")
+    ranked, total = measure.noise_contributors(listing, devices)
+    assert ranked[:2] == [("nfet_01v8 g ml, d/s bo/fo, 2 in parallel", pytest.approx(math.sqrt(8))),
+                          ("res_high_po_5p73 bo to vss", pytest.approx(2.5))]
+    assert total == pytest.approx(math.sqrt(15.25))
+    r = subprocess.run([sys.executable, "-m", "almond.measure", "noise", str(case / "noise.data"),
+                        "--netlist", str(case / "cells.spice")], cwd=ROOT, capture_output=True, text=True,
+                       timeout=60)
+    assert r.returncode == 0, r.stderr
+    assert "noise_first is nfet_01v8 g ml, d/s bo/fo, 2 in parallel, 2.83 nV/rtHz" in r.stdout
+
+
+def test_noise_contributors_refuse_an_instance_missing_from_the_netlist(tmp_path):
+    case = CASES / "noise_extracted"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((case / "cells.spice").read_text().replace("X2 bo vss vss", "X9 bo vss vss"))
+    with pytest.raises(measure.MeasureError, match="xdut.x2.x0 is not in the extracted netlist"):
+        measure.noise_contributors(measure.read_listing(case / "noise.data"), measure.parallel_devices(netlist))
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(measure.MeasureError, match="no device in subcircuit almond_drive"):
+        measure.parallel_devices(netlist)
+    netlist.write_text(".subckt almond_drive a b\nX0 a b\n.ends\n")
+    with pytest.raises(measure.MeasureError, match="no kit device with its nets"):
+        measure.parallel_devices(netlist)
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.parallel_devices(tmp_path / "none.spice")

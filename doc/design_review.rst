@@ -243,12 +243,12 @@ the power-down mode, and the noise case is covered when its work is built.
      - Wake-up counted from charge leaves about 1 us of the 5 us row at
        ss_cold.
      - costs wake_up margin
-     - No pcasc capacitor, and XMCN at the least size that meets 10 mV. No
-       start-up current on pbias was needed.
-     - Wake bench. wake_up reads 3.77 us at tt and 4.38 us at ss_cold on the
-       extracted core, against 5 us. At the eight crossings of
-       sweeps/crossings.toml on the schematic the slowest is sf, 1.62 V,
-       -40 C, at 4.15 us.
+     - No pcasc capacitor, and XMCN at the least size that meets 10 mV. The
+       redesigned first stage then needed the start-up boost of V3 below.
+     - Wake bench. Before the boost, wake_up read 3.77 us at tt and 4.38 us
+       at ss_cold on the extracted core, against 5 us. With it, 3.05 us and
+       3.36 us. At the eight crossings of sweeps/crossings.toml on the
+       schematic the slowest is fs, 1.62 V, -40 C, at 2.28 us.
    * - T5
      - The noise bench's own breakdown leaves about 32.5 nV/rtHz with every
        flicker term removed, and the (2/3)gm estimate puts the mirror 2.7
@@ -264,3 +264,94 @@ the power-down mode, and the noise case is covered when its work is built.
        1% at all five corners against the 20% asked. The noise bench names its
        two largest contributors, the two mirror devices at 15.6 nV/rtHz, of
        29.7 nV/rtHz in all.
+
+Fourth review
+-------------
+
+The fourth review read the plan for the first stage's redesign after CI failed
+on a fresh machine. Its cases are covered by the redesign. Figures are from
+``make corners`` and ``make mc`` at the commits that doc/corners.rst and
+doc/mc.rst name, on the extracted core unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and figure
+   * - V1
+     - The offset row read 2.046 mV over its 30 samples at tt when the
+       layout was built under Python 3.13, and 1.35 mV under 3.11. 200
+       samples read 1.56 and 1.57 mV, so a set of draws fails about once in
+       sixty.
+     - blocks CI on a fresh machine
+     - The mirror degenerated with res_high_po, about 500 Ohm a side, and the
+       input pair at 306 um2 (design notes). The design's sigma holds the
+       row, not the draws.
+     - Offset row, 30 samples at tt: 1.02 mV. make mc, 200 samples at tt:
+       0.99 mV against the 1.3 mV asked. make size predicts 1.09 mV, 10%
+       above the run.
+   * - V2
+     - layout/almond_drive.py added widths with sum(), which Python 3.12 made
+       a compensated sum, so 3.11 and 3.13 drew different cores.
+     - the drawn core depends on the interpreter
+     - Every coordinate in integer nanometres, exact pins in requirements.txt,
+       and a digest of the drawn geometry in layout/almond_drive.digest.
+     - signoff's rebuilt check in signoff/almond_core.toml compares the built
+       digest with the committed one in CI. The layout built under Python
+       3.11.7, 3.12.1 and 3.13.5 gave one digest, and the script at 2a1b672
+       gives two.
+   * - V3
+     - pbias carries about 97 pF and only XMN2's 10 uA pulls it down, so a
+       wider first stage puts wake_up near its 5 us row.
+     - blocks wake_up after the redesign
+     - A start-up boost in almond_pd. Two 20 uA copies of the reference pull
+       pbias and pcasc down until a 1/50 copy of the pbias branch carries more
+       than a 1/200 copy of the reference (design notes).
+     - Wake bench. wake_up at ss_cold: 4.28 us on the schematic without the
+       boost, 2.33 us with it, and 3.36 us on the extracted core. At the eight
+       crossings at most 2.28 us. An operating point of each corner and
+       crossing with pd low shows the boost's switches off and 44 to 77 nA in
+       its sense leg. pd_current reads at most 0.47 uA (ff_hot).
+   * - V4
+     - During wake-up out falls to vss before it rises to mid-supply, and no
+       row reads it.
+     - a DAC-output user is not told
+     - The wake bench saves gn and gp, and the datasheet's power-down section
+       gives out's excursion at every corner and its worst corner, from the
+       wake records of make corners.
+     - doc/datasheet.md, power-down section, from the wake runs of make
+       corners.
+   * - V5
+     - In power-down the reference keeps flowing into ibias and is sunk to
+       vss, and the datasheet did not say so.
+     - an integrator loses 10 uA unknowingly
+     - The datasheet says so, and that the hold brings the core back when a
+       reference turned off returns.
+     - doc/datasheet.md, power-down section. noref_wake reads 3.36 us at
+       ss_cold against 5 us.
+   * - U1
+     - Degeneration lowers the mirror pole by 1 + gm R, so the gm R that noise
+       wants costs the phase margin.
+     - blocks pm
+     - gm R chosen against the margin first, near 0.8 (attempt 1 of the
+       design notes), and the nulling resistors lengthened to 2.6 kOhm. The
+       larger pair is the second offset lever. make size prints the mirror
+       pole and the margin budget.
+     - Follower: least margin 64.5 degrees at ff_hot over the five corners,
+       and 60.2 degrees at ss, 1.62 V, -40 C with res and cap low over the
+       eight crossings (schematic). make size: mirror pole 30.4 MHz at tt,
+       1.75 times the crossing frequency, and a margin budget that reads a
+       few degrees below the bench at every corner.
+   * - U4
+     - Each uA more of tail brings 1.2 uA more in each top source, so supply
+       current rises 3.4 times as fast as the tail.
+     - fails power and pga_power if followed
+     - The redesign kept the first stage's current. make size prints the
+       current sum and the room left on the power row.
+     - make size at tt: 3.47 uA of supply for each uA of tail, 449 uA in all
+       and 469 uA with 20 uA for the PGA ladder (0.844 mW). power row:
+       0.826 mW at tt against 1.1 mW.

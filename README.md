@@ -41,11 +41,11 @@ flows into ibias.
 | Cell | Function | Ports |
 |---|---|---|
 | almond_bias | wide-swing cascode bias from the 10 uA reference, with a MOS capacitor that holds ncasc still while the output slews | vdd vss ibias pbias pcasc ncasc nbias |
-| almond_fold | input pair, tail, top sources, cascodes and NMOS mirror | vdd vss inp inn pbias pcasc ncasc gp gn tl ml |
+| almond_fold | input pair, tail, top sources, cascodes and NMOS mirror, the mirror degenerated with res_high_po | vdd vss inp inn pbias pcasc ncasc gp gn tl ml |
 | almond_classab | floating class-AB pair, its replica and both translinear loops, with the floating pair's gates and FP's drain brought out for the power-down switches | vdd vss gp gn tl ml pbias nbias vbpab vbnab fpd |
 | almond_output | common-source output pair | vdd vss gp gn out |
 | almond_miller | two 1.8 pF MIM capacitors with 2.6 kOhm nulling resistors | gp gn out vss |
-| almond_pd | the pd logic, the no-reference hold, the clamps and the switch in FP's drain | vdd vss pd ibias pbias pcasc ncasc nbias gp gn vbpab vbnab fpd |
+| almond_pd | the pd logic, the no-reference hold, the clamps, the switch in FP's drain and a start-up boost on pbias and pcasc | vdd vss pd ibias pbias pcasc ncasc nbias gp gn vbpab vbnab fpd |
 | almond_drive | top cell, the one the layout is compared with; almond_drive_wires.spice adds estimated wire loads for schematic runs | vdd vss ibias inp inn out pd |
 
 Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
@@ -62,30 +62,30 @@ the worst of the five corners, the same corner on both netlists.
 
 | Row | Limit | Typical, schematic | Typical, extracted | Worst, schematic | Worst, extracted | Worst at |
 |---|---|---|---|---|---|---|
-| loaded open-loop gain | at least 80 dB | 95.9 dB | 95.6 dB | 89.1 dB | 88.8 dB | ff_hot |
-| loaded gain, out 0.2 V from either rail | at least 80 dB | 90.6 dB | 90.3 dB | 81.6 dB | 81.2 dB | ff_hot |
-| unity-gain bandwidth | at least 8 MHz | 16.0 MHz | 14.6 MHz | 13.1 MHz | 12.0 MHz | ss_hot |
-| phase margin, follower | at least 55 deg | 71.0 deg | 70.3 deg | 64.7 deg | 64.6 deg | ff_hot |
-| THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -100.3 dBc | -99.3 dBc | -94.9 dBc | -93.8 dBc | ff_hot |
-| slew rate, rising | at least 10 V/us | 18.5 V/us | 17.9 V/us | 15.9 V/us | 15.2 V/us | ss_hot |
-| slew rate, falling | at least 10 V/us | 14.7 V/us | 13.7 V/us | 12.6 V/us | 11.7 V/us | ss_hot |
-| offset sigma, 30 samples | at most 2 mV | 1.62 mV | 1.35 mV | | | tt only |
+| loaded open-loop gain | at least 80 dB | 99.9 dB | 99.9 dB | 91.1 dB | 91.0 dB | ff_hot |
+| loaded gain, out 0.2 V from either rail | at least 80 dB | 94.5 dB | 94.4 dB | 83.1 dB | 83.0 dB | ff_hot |
+| unity-gain bandwidth | at least 8 MHz | 17.0 MHz | 15.9 MHz | 14.1 MHz | 13.2 MHz | ss_hot |
+| phase margin, follower | at least 55 deg | 73.6 deg | 72.3 deg | 65.3 deg | 64.5 deg | ff_hot |
+| THD, 10 kHz, 1.2 Vpp, 1.62 V | at most -70 dBc | -100.7 dBc | -99.8 dBc | -95.1 dBc | -94.2 dBc | ff_hot |
+| slew rate, rising | at least 10 V/us | 20.0 V/us | 19.1 V/us | 17.4 V/us | 16.5 V/us | ss_hot |
+| slew rate, falling | at least 10 V/us | 15.9 V/us | 14.7 V/us | 13.8 V/us | 12.8 V/us | ss_hot |
+| offset sigma, 30 samples | at most 2 mV | 0.87 mV | 1.02 mV | | | tt only |
 | quiescent power | at most 1.1 mW | 0.83 mW | 0.83 mW | | | tt only |
-| 0.1% settling, 0.5 V step | at most 1000 ns | 95 ns | 99 ns | 124 ns | 129 ns | ss_hot |
-| start-up | at most 10 us | 2.52 us | 2.64 us | 3.04 us | 3.20 us | ss_cold |
-| input noise at 100 kHz (stretch) | at most 25 nV/rtHz | 49.4 nV/rtHz | 51.3 nV/rtHz | 54.4 nV/rtHz | 56.7 nV/rtHz | ff_hot, missed |
-| THD at typical (stretch) | at most -80 dBc | -100.3 dBc | -99.3 dBc | | | tt only |
-| ncasc kick in the 0.5 V step (ours) | at most 10 mV | 9.3 mV | 8.9 mV | 9.9 mV | 9.4 mV | ss_hot |
-| model against extracted, 0.1% settling time | at most 15% | | 1.2% | | 7.8% | ff_cold |
-| model against extracted, slew (ours) | at most 10% | | 0.6% | | 0.9% | ss_hot |
-| model against extracted, THD at 1.62 V (ours) | at most 6 dB | | 5.35 dB | | 5.97 dB | ff_hot |
-| model's unity-gain bandwidth (ours) | at least 8 MHz | | 14.6 MHz | | | tt only |
-| supply current with pd high (ours) | at most 1 uA | 0.18 uA | 0.21 uA | 0.44 uA | 0.47 uA | ff_hot |
+| 0.1% settling, 0.5 V step | at most 1000 ns | 87 ns | 97 ns | 119 ns | 120 ns | ss_hot |
+| start-up | at most 10 us | 1.13 us | 1.07 us | 1.45 us | 1.39 us | ss_cold |
+| input noise at 100 kHz (stretch) | at most 25 nV/rtHz | 29.7 nV/rtHz | 30.0 nV/rtHz | 35.7 nV/rtHz | 36.1 nV/rtHz | ff_hot, missed |
+| THD at typical (stretch) | at most -80 dBc | -100.7 dBc | -99.8 dBc | | | tt only |
+| ncasc kick in the 0.5 V step (ours) | at most 10 mV | 8.9 mV | 8.6 mV | 9.4 mV | 9.1 mV | ff_hot |
+| model against extracted, 0.1% settling time | at most 15% | | 1.9% | | 8.2% | ss_cold |
+| model against extracted, slew (ours) | at most 10% | | 2.5% | | 5.7% | ss_cold |
+| model against extracted, THD at 1.62 V (ours) | at most 6 dB | | 3.09 dB | | 5.05 dB | ss_cold |
+| model's unity-gain bandwidth (ours) | at least 8 MHz | | 16.0 MHz | | | tt only |
+| supply current with pd high (ours) | at most 1 uA | 0.19 uA | 0.21 uA | 0.44 uA | 0.47 uA | ff_hot |
 | current into out with pd high (ours) | at most 1 uA | 0.0012 uA | 0.0012 uA | 0.31 uA | 0.31 uA | ff_hot |
-| wake-up from pd falling (ours) | at most 5 us | 3.50 us | 3.77 us | 4.08 us | 4.38 us | ss_cold |
+| wake-up from pd falling (ours) | at most 5 us | 2.06 us | 3.05 us | 2.33 us | 3.36 us | ss_cold |
 | supply current with pd low and no reference (ours) | at most 600 uA | 0.0014 uA | 0.0016 uA | 0.31 uA | 0.32 uA | ff_hot |
-| wake-up from the reference arriving (ours) | at most 5 us | 3.50 us | 3.78 us | 4.08 us | 4.38 us | ss_cold |
-| model against extracted, wake-up (ours) | at most 20% | | 0.4% | | | tt only |
+| wake-up from the reference arriving (ours) | at most 5 us | 2.05 us | 3.06 us | 2.32 us | 3.36 us | ss_cold |
+| model against extracted, wake-up (ours) | at most 20% | | 0.04% | | | tt only |
 
 The model rows compare model/almond_drive.va, fitted at each corner by the
 model bench, with the extracted transistors in the same decks, and come from
@@ -94,22 +94,21 @@ came to meet them.
 doc/datasheet.md, made by `make datasheet`, collects every figure with its
 netlist and run.
 
-The 200-sample mismatch run of make mc gives an offset sigma of 1.35 mV at tt
-on the extracted core. That run predates the ncasc capacitor XMCN and the
-power-down block. XMCN takes a mismatch draw of its own, so each seed now draws
-other values for the devices after it, and the 30-sample figures moved from
-1.29 and 1.55 mV to 1.62 and 1.36 mV. The power-down devices come after the
-amplifier's in the netlist, and the 30-sample figures read 1.62 and 1.35 mV
-with them. The device-level rows of signoff/almond_schematic.toml
-(saturation margins, output quiescent current, replica drain, tail current and
-the output devices at the THD peaks) hold at every corner on the schematic. At
-the eight crossings outside CI every row holds. The closest is the loaded gain
-with out 0.2 V from the rail at fs, 1.62 V, 85 C, 80.1 dB on the schematic. The
-slowest wake-up there is 4.15 us at sf, 1.62 V, -40 C. On the schematic the
-model settled 16.9% apart from the transistors at ff_hot in that run, against
-the 15% that the specification asks of it on the extracted core. After the first
-stage's redesign, a run of sweeps/schematic.toml on the schematic reads 1.2% to
-4.2% at the five corners (doc/design_notes.rst).
+The 200-sample mismatch run of make mc gives an offset sigma of 0.99 mV at tt
+on the extracted core, where the first cut read 1.56 mV, and make size predicts
+1.09 mV from its budget by device, 10% above the run. The mirror's
+degeneration and the larger input pair brought it down (doc/design_notes.rst).
+The noise stretch row stays open at 30.0 nV/rtHz at tt and 36.1 at ff_hot on
+the extracted core, mostly from the mirror's two devices at 15.8 nV/rtHz each,
+with three recorded attempts in the design notes (signoff/pending). The
+device-level rows of signoff/almond_schematic.toml (saturation margins, output
+quiescent current, replica drain, tail current and the output devices at the
+THD peaks) hold at every corner on the schematic. At the eight crossings
+outside CI every row holds. The least follower margin there is 60.2 degrees at
+ss, 1.62 V, -40 C with res and cap low, and the closest other rows are the
+replica drain (tl_gp 49.9 mV against 50 mV at sf, 1.62 V, -40 C) and the loaded
+gain with out 0.2 V from the rail, 81.8 dB at fs, 1.62 V, 85 C, all on the
+schematic. The slowest wake-up there is 2.28 us at fs, 1.62 V, -40 C.
 doc/corners.rst and doc/mc.rst hold every figure of those runs.
 
 ## Layout
@@ -139,6 +138,7 @@ layout/almond_drive.digest.
 | ncasc capacitor | one four-finger nfet_01v8 in the row of the bias generator's NMOS |
 | reference sink and its copies | in the mirror's row, between the mirror and the NMOS cascodes |
 | power-down block | its 21 devices in a line in the bottom row, between the class-AB sinks and the Miller network |
+| start-up boost | the copy of the pbias branch as a column at the right end of the bias PMOS row, its NMOS beside the reference sinks |
 | every device | its own guard ring, n-tap on the well's net or p-tap on vss |
 
 ![layout](doc/plots/layout.png)
@@ -150,12 +150,12 @@ extracted layout.
 |---|---|
 | DRC, KLayout and Magic decks | no errors |
 | LVS | matched |
-| core area | 92,674 um2 (348.7 um x 265.8 um) |
-| phase margin, follower | 70.3 deg at tt, 64.6 deg at ff_hot (worst), at least 55 |
+| core area | 102,335 um2 (348.7 um x 293.5 um) |
+| phase margin, follower | 72.3 deg at tt, 64.5 deg at ff_hot (worst), at least 55 |
 | planted missing via on XRP | caught by LVS |
 
 The extracted wiring capacitance is far above the estimates in
-cells/almond_drive_wires.spice, 327 fF against 15 fF on gp and 1.5 pF against
+cells/almond_drive_wires.spice, 327 fF against 15 fF on gp and 1.6 pF against
 30 fF on pbias, because Magic also counts the coupling inside each
 multi-finger device. make pex prints the whole table. The schematic
 configurations keep the estimates.

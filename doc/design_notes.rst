@@ -495,6 +495,20 @@ The budget treats the two nulling resistors as one in parallel, with gp and gn
 moving together, although most of C1 sits on gp. We have not split the 7.5
 degrees that it gives away at ff_hot among its terms.
 
+The redesign on the extracted core
+----------------------------------
+
+``make corners`` and ``make mc`` on the drawn redesign, with the boost of the
+section on the start-up boost, read an offset sigma of 1.02 mV over the
+offset row's 30 samples at tt and 0.99 mV over 200, where the first cut read
+1.36 mV and 1.56 mV. make size predicts 1.09 mV, 10% above the 200 samples.
+The follower keeps 64.5 degrees at ff_hot, the least of the five corners, and
+60.2 degrees over the crossings on the schematic. Noise reads 30.0 nV/rtHz at
+tt, 32.0 at ss_hot, 26.6 at ff_cold, 23.6 at ss_cold and 36.1 at ff_hot. The
+bench names the mirror's two devices as the largest contributors at tt, at
+15.8 nV/rtHz each. At ff_hot gain_swing reads 83.0 dB and, on the schematic,
+sat_margin 95.1 mV. Power reads 0.826 mW at tt.
+
 Start-up
 --------
 
@@ -891,6 +905,15 @@ comes down, out overshoots to 1.48 V at ss_hot, 1.73 V at tt and 1.95 V at
 ff_cold, where the supply is 1.98 V, before it settles. No row reads the
 overshoot, and we have not traced it.
 
+With the start-up boost of the next section, the wake records of ``make
+corners`` on the extracted core hold out within 50 mV of vss for 0.39 to
+0.48 us, longest at ss_hot, and out then reaches 1.53 V at ss_hot and 1.96 V at
+ff_cold before it settles (the datasheet's power-down section). In the wake
+deck at tt on the schematic with the boost, with the internal nodes saved, ml
+and tl rise to about 1.7 V while ncasc is still below 0.4 V, since the NMOS
+cascodes are off and the top sources pull the folding branches up, and out
+stays at vss until ncasc passes about 0.6 V.
+
 Start-up boost
 --------------
 
@@ -919,6 +942,14 @@ bx leg, the boost's only current at rest. In power-down and in the
 no-reference hold ibias carries nothing and run pulls bx to vdd, so the copies
 are off. pd_current reads 0.44 uA at ff_hot and the power bench's startup
 1.45 us at ss_cold, both on the schematic.
+
+With the boost drawn, ``make corners`` reads wake_up on the extracted core at
+3.05 us at tt and 3.36 us at ss_cold, about 1 us above the schematic, and
+noref_wake the same. The extracted core carries 1.6 pF of wiring on pbias and
+1.2 pF on pcasc against the estimates' 30 fF (make pex). The layout puts the
+branch copy XMBP and XMBPC at the end of the bias PMOS row and the NMOS of the
+boost beside the reference sinks, and the core grew from 99,615 um2 to
+102,335 um2. Drawn in the power-down block's line it took 120,508 um2.
 
 Power-up with pd high and low
 -----------------------------

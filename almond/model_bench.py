@@ -398,6 +398,17 @@ def wake_run(folder, name, text):
     return d, wake_figures(t, out, ivdd)
 
 
+def miller_levels(folder, name, text, n):
+    """Output level and open-loop gain at 100 kHz at each of the n levels of a MILLER deck."""
+    d, _ = run(folder, name, text)
+    log = (d / "run.log").read_text()
+    vo = [float(x) for x in re.findall(r"^vo\s*=\s*(\S+)", log, re.M)]
+    gain = [float(x) for x in re.findall(r"^gain\s*=\s*(\S+)", log, re.M)]
+    if len(vo) != n or len(gain) != n or min(gain, default=0.0) <= 0:
+        raise BenchError(f"{name}: {len(vo)} levels and {len(gain)} positive gains for {n} points")
+    return np.array(vo), np.array(gain)
+
+
 def fit(folder, header, netlist, vdd, cap):
     """Parameters of the model from the transistors, and the transistors' own figures."""
     tr = {}
@@ -439,12 +450,8 @@ def fit(folder, header, netlist, vdd, cap):
 
     targets = np.linspace(vout_lo + 0.08, vout_hi - 0.08, 25)
     levels = " ".join(f"{vin_dc - (v - vdd / 2) * 21 / 20:.6g}" for v in targets)
-    d, got = run(folder, "tr_miller", transistor_deck(header, netlist, MILLER % {"levels": levels}))
-    text = (d / "run.log").read_text()
-    vo = [float(x) for x in re.findall(r"^vo\s*=\s*(\S+)", text, re.M)]
-    gain = [float(x) for x in re.findall(r"^gain\s*=\s*(\S+)", text, re.M)]
-    if len(vo) != len(targets) or len(gain) != len(targets):
-        raise BenchError(f"tr_miller: {len(vo)} levels and {len(gain)} gains for {len(targets)} points")
+    vo, gain = miller_levels(folder, "tr_miller", transistor_deck(header, netlist, MILLER % {"levels": levels}),
+                             len(targets))
     _, y = run(folder, "tr_admittance", transistor_deck(header, netlist, ADMITTANCE, inn="inn_dut"))
     w = 2 * np.pi * 1e6
     iyn, iypn, iyp = need(y, ["imag(yn)", "imag(ypn)", "imag(yp)"], "input admittance")
@@ -476,14 +483,10 @@ def fit(folder, header, netlist, vdd, cap):
     }
     # The output stage's polynomial already lowers the gain near each rail, so
     # the rise takes only what the model without it leaves out.
-    d, _ = run(folder, "model_miller", model_deck(header, params, MILLER % {"levels": levels}))
-    text = (d / "run.log").read_text()
-    vm = [float(x) for x in re.findall(r"^vo\s*=\s*(\S+)", text, re.M)]
-    gm = [float(x) for x in re.findall(r"^gain\s*=\s*(\S+)", text, re.M)]
-    if len(vm) != len(targets) or len(gm) != len(targets) or min(gm) <= 0:
-        raise BenchError(f"model_miller: {len(vm)} levels and {len(gm)} gains for {len(targets)} points")
+    vm, gm = miller_levels(folder, "model_miller", model_deck(header, params, MILLER % {"levels": levels}),
+                           len(targets))
     order = np.argsort(vm)
-    vm, gm = np.asarray(vm)[order], np.asarray(gm)[order]
+    vm, gm = vm[order], gm[order]
     own = np.interp(vo, vm, gm) / np.interp(vout0, vm, gm)
     try:
         mh, ml, yrange = fit_miller(vo, np.asarray(gain) / own, vout0)

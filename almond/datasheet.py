@@ -5,11 +5,12 @@
 It reads the report.json and spec/values.csv of signoff run on signoff/almond.toml
 (every row on the extracted core) and signoff/almond_schematic.toml (device-level
 rows on the schematic), the core's area from signoff run on signoff/almond_core.toml,
-the model bench's and the wake bench's run folders of the almond run, the wake bench's
-records at every corner of make corners (build/corners/almond), the THD sweep of make
-thd-sweep, the offset histogram of make mc, the layout picture and signoff/pending. A missing
-or garbled input exits with status 1 and names the command that makes it. A missing
-THD sweep is the exception: the datasheet is written, says so, and the exit is 1.
+the model bench's and the wake bench's run folders of the almond run, the logs of its PGA
+benches, the wake bench's records at every corner of make corners (build/corners/almond),
+the THD sweep of make thd-sweep, the offset histogram of make mc, the layout picture,
+almond_pga's and almond_gain's cells and signoff/pending. A missing or garbled input exits
+with status 1 and names the command that makes it. A missing THD sweep and a missing PGA
+figure are the exceptions: the datasheet is written, says what is missing, and the exit is 1.
 """
 import argparse
 import csv
@@ -62,6 +63,47 @@ MODEL_COLUMNS = [
     ("THD, transistors (dBc)", "thd_tr_dbc", ".4g"),
     ("THD error (dB)", "thd_error_db", ".3g"),
 ]
+
+PGA_PINS = [
+    ("vdd", "supply", "positive supply"),
+    ("vss", "supply", "ground"),
+    ("ibias", "input", "10 uA reference current, into the pin"),
+    ("inp", "input", "non-inverting input, the signal in PGA mode"),
+    ("inn", "input", "inverting input pin, joined to the core in standalone mode only"),
+    ("out", "output", "class-AB output and the top of the ladder"),
+    ("pd", "input", "power-down as on almond_drive. High also opens the ladder's current switch"),
+    ("m2", "input", "mode code, first bit, CMOS level on vdd and vss"),
+    ("m1", "input", "mode code, second bit"),
+    ("m0", "input", "mode code, third bit"),
+    ("vbot", "input", "bottom of the ladder and the level that the gain is taken about. It carries the ladder's "
+              "current"),
+]
+PGA_GAINS = {"010": 2, "011": 4, "100": 8, "101": 16}
+STANDALONE = "set by the network on inn"
+LADDER_UNITS = 16
+PGA_ROWS = ["pga_gain_error", "pga_gain_sigma", "pga_pm", "pga_bw", "pga_settle", "pga_mode", "pga_power",
+            "pga_pd_current", "pga_pd_leak"]
+GAIN_BENCH, LOOP_BENCH, RANGE_BENCH = "pga", "pga_loop", "pga_input_range"
+# mode, its gain error and its phase margin
+PGA_FIGURES = [("follower", None, "pm_follower_deg")] + [
+    (f"gain {g}", f"gain{g}_error_pct", f"pm_gain{g}_deg") for g in PGA_GAINS.values()] + [
+    ("gain 16, vbot at its least value", "gain16_vbot_least_error_pct", None)]
+PGA_BW = "pga_bw_mhz"
+INPUT_RANGE = ["inp_low_v", "inp_high_v"] + [f"vbot_least_gain{g}_v" for g in PGA_GAINS.values()]
+
+# sky130_fd_pr__res_high_po as the kit models it at tt: a head of 345.8312 Ohm um over
+# W_eff + 0.1558 um in series with a body of 325 Ohm/sq over (L + 0.247 um)/W_eff,
+# W_eff = W - 0.001 um, the body's temperature coefficients taken about 30 C.
+RES_HEAD = 345.8312
+RES_HEAD_DW = 0.1558
+RES_SHEET = 325.0
+RES_DW = -0.001
+RES_DL = 0.247
+RES_TC = (0.514e-3, 0.122e-5, 30.0)
+# sky130_fd_pr__cap_mim_m3_1 at tt: 2 fF/um2 over (W + 0.15 um)(L + 0.15 um)
+MIM_CA = 2.0e-15
+MIM_DW = 0.15
+BENCH_RF = 20e3  # the feedback resistors of the standard network
 
 
 class DatasheetError(Exception):
@@ -657,6 +699,181 @@ def plotted_corners(run):
     return {"tt": []} | {c: names for c, names in worst_of.items() if c != "tt"}
 
 
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+NGSPICE_ERROR = re.compile(r"^\s*error\b", re.M | re.I)
+
+
+def printed_figures(folder, names):
+    """The named figures in one run's log, and why each of the others is not there."""
+    log = folder / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError:
+        return {}, {n: f"{log} is missing" for n in names}
+    if NGSPICE_ERROR.search(text):
+        return {}, {n: f"{log} holds an ngspice error" for n in names}
+    printed = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m and m.group(1) in names:
+            printed.setdefault(m.group(1), []).append(m.group(2))
+    found, why = {}, {}
+    for n in names:
+        said = printed.get(n, [])
+        if len(said) != 1:
+            why[n] = f"{log} prints it {len(said)} times" if said else f"{log} does not print it"
+            continue
+        try:
+            value = float(said[0])
+        except ValueError:
+            value = math.nan
+        if math.isfinite(value):
+            found[n] = value
+        else:
+            why[n] = f"{log} gives {said[0]!r}"
+    return found, why
+
+
+def bench_figures(run, bench, names, corners, misses, maker):
+    """What a bench printed at each corner, {name: {corner: value}}; each figure it did not give is a miss."""
+    base = run["folder"] / "spec" / bench
+    figures = {n: {} for n in names}
+    if not base.is_dir():
+        misses.append((f"bench {bench}", f"{base} is missing: run {maker}"))
+        return figures
+    for corner in corners:
+        found, why = printed_figures(base / corner, names)
+        for n, value in found.items():
+            figures[n][corner] = value
+        if len(why) == len(names) and len(set(why.values())) == 1:
+            misses.append((f"bench {bench} at {corner}", why[names[0]]))
+            continue
+        misses += [(f"{bench}.{n} at {corner}", text) for n, text in why.items()]
+    return figures
+
+
+def bench_kind(run, bench):
+    """The netlist of a bench's figures, as signoff marks the values of its rows."""
+    rows = {r["name"] for r in run["config"]["rows"] if r["figure"].split(".")[0] == bench}
+    kinds = {v["kind"] for v in run["values"] if v["row"] in rows} or {model_kind(run)}
+    if len(kinds) != 1:
+        raise DatasheetError(f"the rows of bench {bench} in {run['config']['path']} mix the "
+                             f"{' and '.join(sorted(kinds))} netlists")
+    return kinds.pop()
+
+
+def spice_cards(path):
+    """The cards of a SPICE file, each split into fields, continuations joined and comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += line[1:].split()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            cards.append(line.split())
+    return cards
+
+
+def card_value(card, key, path):
+    for field in card[1:]:
+        name, _, value = field.partition("=")
+        if name.lower() == key:
+            try:
+                return float(value)
+            except ValueError:
+                break
+    raise DatasheetError(f"{path}: {card[0]} has no number {key}")
+
+
+def read_gain_cell(path):
+    """The ladder's element size, XCF's size and the tap of each gain, from almond_gain's subcircuit.
+
+    A unit is two strings of two elements in parallel, so with all elements alike R_u is one element.
+    """
+    cards = {c[0]: c for c in spice_cards(path)}
+    numbers = range(1, LADDER_UNITS + 1)
+    names = [f"XR{k}{s}" for k in numbers for s in "ABCD"]
+    if any(n not in cards for n in names):
+        raise DatasheetError(f"{path}: the ladder is not {LADDER_UNITS} units of four elements, XR1A to "
+                             f"XR{LADDER_UNITS}D")
+    for k in numbers:
+        a, b, c, d = (cards[f"XR{k}{s}"] for s in "ABCD")
+        if a[1] != c[1] or b[2] != d[2] or a[2] != b[1] or c[2] != d[1] or a[2] == c[2]:
+            raise DatasheetError(f"{path}: unit {k} is not two strings of two elements in parallel")
+    sizes = {(cards[n][4], card_value(cards[n], "w", path), card_value(cards[n], "l", path)) for n in names}
+    if len(sizes) != 1 or next(iter(sizes))[0] != "sky130_fd_pr__res_high_po":
+        raise DatasheetError(f"{path}: the ladder's elements are not all one size of res_high_po")
+    _, w, l = sizes.pop()
+    xcf = cards.get("XCF")
+    if xcf is None or len(xcf) < 4 or xcf[3] != "sky130_fd_pr__cap_mim_m3_1" or set(xcf[1:3]) != {"ninn", "out"}:
+        raise DatasheetError(f"{path}: no MIM capacitor XCF from ninn to out")
+    gaps = [k for k in numbers[1:] if cards[f"XR{k}A"][1] != cards[f"XR{k - 1}B"][2]]
+    switch = cards.get("XMSN")
+    if (cards["XR1A"][1] != "vbot" or cards[f"XR{LADDER_UNITS}B"][2] != "out" or len(gaps) != 1 or switch is None
+            or {switch[1], switch[3]} != {cards[f"XR{gaps[0]}A"][1], cards[f"XR{gaps[0] - 1}B"][2]}):
+        raise DatasheetError(f"{path}: the ladder does not run from vbot to out through one current switch XMSN")
+    taps = {}
+    for code, gain in PGA_GAINS.items():
+        switch = cards.get(f"XMT{gain}")
+        tap = next((node for node in (switch or [])[1:4:2] if node != "ninn"), "")
+        if not re.fullmatch(r"t\d+", tap) or int(tap[1:]) * gain != LADDER_UNITS or int(tap[1:]) >= gaps[0]:
+            raise DatasheetError(f"{path}: gain {gain}'s tap switch XMT{gain} does not join ninn to the tap "
+                                 f"{units(LADDER_UNITS // gain)} above vbot, below the current switch")
+        taps[code] = tap
+    return {"w": w, "l": l, "cf": (card_value(xcf, "w", path), card_value(xcf, "l", path)), "taps": taps,
+            "switch": gaps[0]}
+
+
+def check_pga_pins(path):
+    """almond_pga's ports must be the pins of the table, in its order."""
+    ports = next((c[2:] for c in spice_cards(path) if c[0].lower() == ".subckt" and c[1:2] == ["almond_pga"]),
+                 None)
+    if ports is None:
+        raise DatasheetError(f"{path}: no subcircuit almond_pga")
+    listed = [p[0] for p in PGA_PINS]
+    if ports != listed:
+        raise DatasheetError(f"{path}: almond_pga's ports are {' '.join(ports)}, but the datasheet's pin table "
+                             f"lists {' '.join(listed)}")
+
+
+def poly_resistance(w, l, temp):
+    """One res_high_po element at tt by the kit's equation, in Ohm."""
+    w_eff = w + RES_DW
+    a, b, tnom = RES_TC
+    dt = temp - tnom
+    return RES_HEAD / (w_eff + RES_HEAD_DW) + RES_SHEET * (l + RES_DL) / w_eff * (1 + a * dt + b * dt * dt)
+
+
+def mim_capacitance(w, l):
+    return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
+
+
+def units(n):
+    return f"{n} unit{'s' if n != 1 else ''}"
+
+
+def words(items):
+    return " and ".join([", ".join(items[:-1])] + items[-1:]) if len(items) > 1 else "".join(items)
+
+
+def pending_note(pending, name):
+    """The reasons of the open items that name ends, as a clause."""
+    said = [reason for key, reason in pending if key.split(":")[-1] == name]
+    return "".join(f" (pending: {reason})" for reason in said)
+
+
+def tt_and_worst(values, corners, least):
+    """The figure at tt and the worst over the corners, the least or the largest magnitude, as table cells."""
+    tt = number(values["tt"]) if "tt" in values else "missing"
+    if any(c not in values for c in corners):
+        return [tt, "missing"]
+    corner = min(corners, key=values.get) if least else max(corners, key=lambda c: abs(values[c]))
+    return [tt, f"{number(values[corner])} ({corner})"]
+
+
 class Sheet:
     """The runs that every section reads, the plots that the sections ask for and what they find missing.
 
@@ -685,7 +902,7 @@ def write(args):
     """The datasheet and its plots, and what is missing from them, each with the command that makes it."""
     sheet = Sheet(args)
     lines = (front(sheet) + pins(sheet) + conditions(sheet) + specification(sheet) + power_down(sheet)
-             + behavioural_model(sheet) + curves(sheet) + open_items(sheet))
+             + pga(sheet) + behavioural_model(sheet) + curves(sheet) + open_items(sheet))
     for plot, plot_args in sheet.drawings:
         plot(*plot_args)
     sheet.out.parent.mkdir(parents=True, exist_ok=True)
@@ -808,6 +1025,204 @@ def wake_up(sheet):
 def excursion(sheet):
     corners = read_run(*sheet.args.corners, maker="make corners")
     return excursion_lines(corners, wake_corners(corners))
+
+
+def pga(sheet):
+    cell = read_gain_cell(sheet.args.gain_cell)
+    check_pga_pins(sheet.args.pga_cell)
+    tt = next((c for c in sheet.main["config"]["corners"] if c["name"] == "tt"), None)
+    if tt is None:
+        raise DatasheetError(f"{sheet.config} has no corner tt, at which the PGA section gives R_u")
+    cell["r_u"] = poly_resistance(cell["w"], cell["l"], tt["temp"])
+    pending = read_pending(sheet.args.pending)
+    misses = []
+    lines = (pga_modes(cell) + pga_pins() + pga_ladder(cell) + pga_gains(sheet, misses) + pga_inverting(cell)
+             + pga_input_range(sheet, pending, misses) + pga_rows(sheet, pending, misses))
+    return lines + pga_missing(sheet, misses)
+
+
+def pga_modes(cell):
+    body = [["000", "standalone", STANDALONE, "the inn pin"], ["001", "follower", "1", "out"]]
+    body += [[code, "PGA", str(gain), f"tap {cell['taps'][code]}, {units(LADDER_UNITS // gain)} above vbot"]
+             for code, gain in PGA_GAINS.items()]
+    body += [["110, 111", "standalone, as 000", STANDALONE, "the inn pin"]]
+    return [
+        "## PGA mode",
+        "",
+        f"almond_pga holds the core, almond_drive, and almond_gain, a ladder of {LADDER_UNITS} matched res_high_po "
+        f"units from out down to vbot with the switches that join one tap to the core's inverting input and the "
+        f"decoder that drives them. The mode code on m2, m1 and m0 chooses what the core's inverting input sees. "
+        f"In gain G, out = vbot + G (inp - vbot), non-inverting about vbot.",
+        "",
+    ] + table(["Code m2 m1 m0", "Mode", "Gain", "Core's inverting input joined to"], body)
+
+
+
+
+def pga_pins():
+    return ["### Pins of almond_pga", ""] + table(["Pin", "Direction", "Function"], PGA_PINS)
+
+
+def pga_ladder(cell):
+    r_u, n = cell["r_u"], LADDER_UNITS
+    cf = mim_capacitance(*cell["cf"])
+    return [
+        "### Ladder",
+        "",
+        f"A unit of the ladder is two strings of two {cell['w']:g} x {cell['l']:g} um res_high_po elements in "
+        f"parallel, so R_u is one element's resistance, {r_u / 1e3:.3g} kOhm at tt by the kit's res_high_po "
+        f"equation, and the whole ladder is {n} R_u = {n * r_u / 1e3:.3g} kOhm. In gains 2 to 16 the ladder "
+        f"draws (out - vbot)/({n} R_u) from out into vbot, {1e6 / (n * r_u):.3g} uA for each volt between them, "
+        f"and whatever drives vbot must take that current. A current switch between units {cell['switch'] - 1} "
+        f"and {cell['switch']}, above every tap, carries it, so the switch's on-resistance adds R_on/({n} R_u) "
+        f"to every gain. In standalone and follower modes and in power-down the switch is open and the ladder "
+        f"draws no current.",
+        "",
+        f"XCF, a {cf * 1e12:.3g} pF MIM capacitor from out to the core's inverting input, cancels the ladder's "
+        f"delay in the loop. In follower mode both its ends sit at out. In standalone mode the tap switch of the "
+        f"inn pin puts it between out and inn, in parallel with the feedback network outside. With a feedback "
+        f"resistor R_f it makes a closed-loop pole at 1/(2 pi R_f C), {1e-6 / (2 * math.pi * BENCH_RF * cf):.3g} MHz "
+        f"with the benches' {BENCH_RF / 1e3:g} kOhm.",
+        "",
+    ]
+
+
+def pga_gains(sheet, misses):
+    run = sheet.main
+    corners = [c["name"] for c in run["config"]["corners"]]
+    gain = bench_figures(run, GAIN_BENCH, [e for _, e, _ in PGA_FIGURES if e], corners, misses, sheet.maker)
+    loop = bench_figures(run, LOOP_BENCH, [m for _, _, m in PGA_FIGURES if m] + [PGA_BW], corners, misses,
+                         sheet.maker)
+    body = [[mode] + (tt_and_worst(gain[e], corners, False) if e else ["", ""])
+            + (tt_and_worst(loop[m], corners, True) if m else ["", ""]) for mode, e, m in PGA_FIGURES]
+    kinds = {bench_kind(run, GAIN_BENCH), bench_kind(run, LOOP_BENCH)}
+    if len(kinds) != 1:
+        raise DatasheetError(f"the benches {GAIN_BENCH} and {LOOP_BENCH} of {sheet.config} run on the "
+                             f"{' and '.join(sorted(kinds))} netlists")
+    kind = kinds.pop()
+    said = f"signoff marks these figures {kind}."
+    if kind == "schematic" and run["config"]["drawn"]:
+        said += " almond_gain is not drawn yet, so it runs as its schematic, and the core under it is extracted."
+    lines = [
+        "### Gain and phase margin by mode",
+        "",
+        f"The {GAIN_BENCH} bench of `signoff run {sheet.config}` reads each gain from two DC points, inp at 0.5 V "
+        f"plus and minus 0.2 V/G with vbot putting out at mid-supply, and gain 16 again with vbot at its least "
+        f"value in the bench. The {LOOP_BENCH} bench breaks the loop at the core's inverting input and reads the "
+        f"phase margin in follower mode and at each gain. The gain error is signed, positive for a gain above G, "
+        f"and its worst is the largest magnitude over the corners. The worst margin is the least. {said}",
+        "",
+    ]
+    lines += table(["Mode", "Gain error, tt (%)", "Gain error, worst (%)", "Phase margin, tt (deg)",
+                    "Phase margin, worst (deg)"], body)
+    bw = loop[PGA_BW]
+    if all(c in bw for c in corners):
+        low = min(corners, key=bw.get)
+        lines += [f"The closed-loop -3 dB bandwidth at gain 16 in the {LOOP_BENCH} bench is {number(bw['tt'])} MHz "
+                  f"at tt and {number(bw[low])} MHz at {low}, the least over the corners.", ""]
+    else:
+        lines += [f"The closed-loop -3 dB bandwidth at gain 16 is missing from the {LOOP_BENCH} bench's runs.", ""]
+    return lines
+
+
+def pga_inverting(cell):
+    r_u, n = cell["r_u"], LADDER_UNITS
+    body = [[code, str(1 - gain), f"{n // gain} R_u" if n > gain else "R_u", f"{n // gain * r_u / 1e3:.3g}"]
+            for code, gain in PGA_GAINS.items()]
+    return [
+        "### Inverting gains",
+        "",
+        f"With inp held at a bias V_b inside its input range and the signal at vbot, the same ladder gives "
+        f"out = G V_b - (G - 1) vbot, gains of 1 - G. The loop holds the tap at V_b, so the source at vbot drives "
+        f"only the {n}/G units below the tap, and its input resistance is {n} R_u/G. A source resistance R_s "
+        f"scales the gain by ({n} R_u/G)/({n} R_u/G + R_s). No bench reads these gains yet. They and the "
+        f"resistances at tt below follow from the ladder and R_u.",
+        "",
+    ] + table(["Code m2 m1 m0", "Gain", "Input resistance at vbot", "At tt (kOhm)"], body)
+
+
+def pga_input_range(sheet, pending, misses):
+    base = sheet.main["folder"] / "spec" / RANGE_BENCH
+    corners = [c["name"] for c in sheet.main["config"]["corners"] if (base / c["name"]).is_dir()]
+    lines = [
+        "### Input range",
+        "",
+        "In PGA mode inp carries the signal, inp = vbot + (out - vbot)/G, so it must stay inside the input "
+        "pair's common-mode range over out's whole swing. That sets a least value of vbot at each gain.",
+        "",
+    ]
+    if not corners:
+        misses.append((f"bench {RANGE_BENCH}", f"{base} holds no run at a corner of {sheet.config}"
+                                               f"{pending_note(pending, RANGE_BENCH)}"))
+        return lines + [f"The range and vbot's least values are pending. The bench that reads them, "
+                        f"{RANGE_BENCH}, has not run in `signoff run {sheet.config}`, so make datasheet fails "
+                        f"until it does.", ""]
+    figures = bench_figures(sheet.main, RANGE_BENCH, INPUT_RANGE, corners, misses, sheet.maker)
+    low, high = figures["inp_low_v"], figures["inp_high_v"]
+    if not all(c in low and c in high for c in corners):
+        return lines + [f"The input range is missing from the {RANGE_BENCH} bench's runs.", ""]
+    at_low, at_high = max(corners, key=low.get), min(corners, key=high.get)
+    lines += [
+        f"The {RANGE_BENCH} bench of `signoff run {sheet.config}` sweeps inp at {words(corners)} and reads "
+        f"Vds - Vdsat of the input pair and of its tail. Both stay positive from {number(low[at_low])} V "
+        f"({at_low}) to {number(high[at_high])} V ({at_high}), the narrowest range over those corners. The "
+        f"least value of vbot at each gain is the largest over the same corners.",
+        "",
+    ]
+    body = []
+    for gain in PGA_GAINS.values():
+        least = figures[f"vbot_least_gain{gain}_v"]
+        if all(c in least for c in corners):
+            top = max(corners, key=least.get)
+            body.append([str(gain), f"{number(least[top])} ({top})"])
+        else:
+            body.append([str(gain), "missing"])
+    return lines + table(["Gain", "Least vbot (V)"], body)
+
+
+def pga_rows(sheet, pending, misses):
+    run, config = sheet.main, sheet.main["config"]
+    body = []
+    for name in PGA_ROWS:
+        row = next((r for r in config["rows"] if r["name"] == name), None)
+        if row is None:
+            misses.append((f"row {name}", f"it is not in {config['path']} yet{pending_note(pending, name)}"))
+            body.append([name, "", "", "missing", "missing", "", f"not in {config['path']}", ""])
+            continue
+        status = row_status(run["report"], name)
+        entries = [v for v in run["values"] if v["row"] == name]
+        source = source_text(row, {v["kind"] for v in entries} or {model_kind(run)}, config)
+        cells = [name, row.get("about", ""), limit_text(row)]
+        if not entries:
+            misses.append((f"row {name}", f"{run['folder'] / 'spec' / 'values.csv'} holds no value of it "
+                                          f"({status}){pending_note(pending, name)}"))
+            body.append(cells + ["missing", "missing", row.get("unit", ""), status, source])
+            continue
+        tt = ", ".join(number(v["value"]) for v in entries if v["corner"] == "tt") or "none at tt"
+        w = worst(row, entries)
+        body.append(cells + [tt, f"{number(w['value'])} ({', '.join(filter(None, [w['corner'], w['condition']]))})",
+                             row.get("unit", ""), status, source])
+    return [
+        "### PGA rows",
+        "",
+        f"The PGA rows of `signoff run {config['path']}`. Worst is the figure farthest on the failing side of "
+        f"its limit over the corners, with its corner in brackets. The status is signoff's own.",
+        "",
+    ] + table(["Row", "Condition", "Limit", "tt", "Worst", "Unit", "Status", "Figure from"], body)
+
+
+def pga_missing(sheet, misses):
+    if not misses:
+        return []
+    sheet.missing.append(f"the PGA section misses {len(misses)} figure{'s' if len(misses) > 1 else ''}: "
+                         + "; ".join(f"{what}, {why}" for what, why in misses))
+    return [
+        "### Missing figures",
+        "",
+        "These figures of the PGA section are missing from the runs, so make datasheet fails until they are "
+        "there.",
+        "",
+    ] + table(["Figure", "Why it is missing"], misses)
 
 
 def behavioural_model(sheet):
@@ -970,6 +1385,8 @@ def main(argv=None):
     p.add_argument("--thd-png", default="doc/plots/thd_sweep.png")
     p.add_argument("--offset-png", default="doc/plots/offset_hist.png")
     p.add_argument("--layout-png", default="doc/plots/layout.png")
+    p.add_argument("--pga-cell", default="cells/almond_pga.spice")
+    p.add_argument("--gain-cell", default="cells/almond_gain.spice")
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--readme", default="README.md")
     p.add_argument("--plots", default="doc/plots")

@@ -23,8 +23,26 @@ def project(tmp_path, monkeypatch):
     for name in ("offset_hist.png", "layout.png", "thd_sweep.png"):
         (plots / name).write_bytes(PNG)
     shutil.move(tmp_path / "thd_sweep.csv", tmp_path / "doc" / "thd_sweep.csv")
+    add_pga(tmp_path)
     monkeypatch.chdir(tmp_path)
     return tmp_path
+
+
+def add_pga(project):
+    """The PGA rows, their benches' logs and the PGA's cells, added to the typed-in runs."""
+    pga, run = CASES / "datasheet_pga", CASES / "datasheet_pga_run"
+    (project / "cells").mkdir()
+    for name in ("almond_pga.spice", "almond_gain.spice"):
+        shutil.copy(pga / name, project / "cells" / name)
+    with open(project / "almond.toml", "a") as f:
+        f.write((pga / "rows.toml").read_text())
+    shutil.copytree(run / "spec", project / "run" / "spec", dirs_exist_ok=True)
+    with open(project / "run" / "spec" / "values.csv", "a") as f:
+        f.write("".join((run / "values.csv").read_text().splitlines(True)[1:]))
+    report = project / "run" / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["items"] += json.loads((run / "items.json").read_text())
+    report.write_text(json.dumps(data))
 
 
 ARGS = ["--run", "almond.toml", "run", "--schematic", "schematic.toml", "schematic",
@@ -106,7 +124,7 @@ def test_thd_map_and_its_trust(project):
     assert "so the THD map is not yet trusted" in text
     report = project / "run" / "report.json"
     data = json.loads(report.read_text())
-    data["checks"]["spec"]["items"][-1]["status"] = "pass"
+    next(i for i in data["checks"]["spec"]["items"] if i["name"] == "model_thd")["status"] = "pass"
     report.write_text(json.dumps(data))
     values = project / "run" / "spec" / "values.csv"
     values.write_text(values.read_text().replace("30.1", "3.1"))
@@ -389,3 +407,194 @@ def test_truncated_corner_record_fails(project):
     with pytest.raises(SystemExit, match="ends at 4.3 us, before the wake bench's stop at 14 us: "
                                          "run make corners again"):
         make(project)
+
+
+def pga_section(text):
+    return text.split("## PGA mode\n", 1)[1].split("\n## ", 1)[0]
+
+
+def test_pga_section_follows_power_down(project):
+    text = make(project)
+    assert text.index("## Power-down\n") < text.index("## PGA mode\n") < text.index("## Behavioural model\n")
+
+
+def test_pga_modes_and_pins(project):
+    section = pga_section(make(project))
+    assert "| 000 | standalone | set by the network on inn | the inn pin |" in section
+    assert "| 001 | follower | 1 | out |" in section
+    assert "| 010 | PGA | 2 | tap t8, 8 units above vbot |" in section
+    assert "| 101 | PGA | 16 | tap t1, 1 unit above vbot |" in section
+    assert "| 110, 111 | standalone, as 000 | set by the network on inn | the inn pin |" in section
+    pins = [line.split(" | ")[0][2:] for line in section.split("### Pins of almond_pga\n", 1)[1]
+            .split("###", 1)[0].splitlines() if line.startswith("| ")][1:]
+    assert pins == ["vdd", "vss", "ibias", "inp", "inn", "out", "pd", "m2", "m1", "m0", "vbot"]
+
+
+def test_unit_resistance_from_the_kits_equation():
+    # head 345.8312/(9.999 + 0.1558) = 34.056 Ohm, body 325 x 30.247/9.999 x 0.998469 = 981.621 Ohm
+    assert datasheet.poly_resistance(10, 30, 27) == pytest.approx(1015.677, abs=1e-3)
+    assert datasheet.mim_capacitance(26, 26) == pytest.approx(2e-15 * 26.15 ** 2)
+
+
+def test_pga_ladder(project):
+    section = pga_section(make(project))
+    assert ("two strings of two 10 x 30 um res_high_po elements in parallel, so R_u is one element's "
+            "resistance, 1.02 kOhm at tt by the kit's res_high_po equation, and the whole ladder is "
+            "16 R_u = 16.3 kOhm.") in section
+    assert "draws (out - vbot)/(16 R_u) from out into vbot, 61.5 uA for each volt between them" in section
+    assert "A current switch between units 8 and 9, above every tap" in section
+    assert "XCF, a 1.37 pF MIM capacitor from out to the core's inverting input" in section
+    assert "puts it between out and inn" in section
+    assert "5.82 MHz with the benches' 20 kOhm" in section
+
+
+def test_pga_gain_and_margin_by_mode(project):
+    section = pga_section(make(project))
+    assert "| follower |  |  | 69.72 | 65.41 (ss_hot) |" in section
+    assert "| gain 2 | 0.0206 | 0.0335 (ss_hot) | 66.32 | 66.32 (tt) |" in section
+    assert "| gain 16 | 0.0137 | -0.0306 (ss_hot) | 92.24 | 92.24 (tt) |" in section
+    assert "| gain 16, vbot at its least value | 0.0077 | 0.0131 (ss_hot) |  |  |" in section
+    assert ("The closed-loop -3 dB bandwidth at gain 16 in the pga_loop bench is 0.903 MHz at tt and "
+            "0.709 MHz at ss_hot, the least over the corners.") in section
+    assert ("signoff marks these figures schematic. almond_gain is not drawn yet, so it runs as its "
+            "schematic, and the core under it is extracted.") in section
+
+
+def test_pga_inverting_gains(project):
+    section = pga_section(make(project))
+    assert "out = G V_b - (G - 1) vbot, gains of 1 - G" in section
+    assert "its input resistance is 16 R_u/G" in section
+    assert "No bench reads these gains yet." in section
+    for line in ("| 010 | -1 | 8 R_u | 8.13 |", "| 011 | -3 | 4 R_u | 4.06 |", "| 100 | -7 | 2 R_u | 2.03 |",
+                 "| 101 | -15 | R_u | 1.02 |"):
+        assert line in section
+
+
+def test_pga_input_range(project):
+    section = pga_section(make(project))
+    assert ("sweeps inp at tt and ss_hot and reads Vds - Vdsat of the input pair and of its tail. Both stay "
+            "positive from 0.104 V (ss_hot) to 0.618 V (ss_hot)") in section
+    assert "| 2 | 0.008 (ss_hot) |" in section
+    assert "| 16 | 0.0976 (ss_hot) |" in section
+
+
+def test_pga_rows(project):
+    section = pga_section(make(project))
+    assert ("| pga_gain_sigma | gain 16's error over 30 mismatch samples | at most 0.1 | 0.0712 | "
+            "0.0712 (tt, sigma of 30 samples) | % | met | schematic, almond.toml |") in section
+    assert ("| pga_pm | PGA loop's phase margin, the least over the modes | at least 55 | 66.3 | "
+            "65.4 (ss_hot) |") in section
+    assert "| pga_settle | 0.5 V output step at gain 16 to within 0.1% | at most 2 | 1.21 | 1.47 (ss_hot) |" in section
+    assert "| pga_power | power at gain 2 with out at mid-supply | at most 1.1 | 0.867 | 0.867 (tt) |" in section
+    assert "### Missing figures" not in section
+
+
+def test_missing_pga_figure_is_written_and_fails(project):
+    log = project / "run" / "spec" / "pga" / "ss_hot" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True)
+                           if not line.startswith("gain8_error_pct")))
+    with pytest.raises(SystemExit, match=r"wrote doc/datasheet.md, but the PGA section misses 1 figure: "
+                                         r"pga.gain8_error_pct at ss_hot, run/spec/pga/ss_hot/run.log does not "
+                                         r"print it$"):
+        make(project)
+    section = pga_section((project / "doc" / "datasheet.md").read_text())
+    assert "| gain 8 | 0.021 | missing | 90.32 | 90.32 (tt) |" in section
+    assert "so make datasheet fails until they are there" in section
+    assert "| pga.gain8_error_pct at ss_hot | run/spec/pga/ss_hot/run.log does not print it |" in section
+
+
+def drop_row(project, name):
+    config = project / "almond.toml"
+    blocks = config.read_text().split("\n[[spec]]\n")
+    config.write_text("\n[[spec]]\n".join(b for b in blocks if not b.startswith(f'name = "{name}"')))
+    values = project / "run" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith(f"{name},")))
+
+
+def no_values(project, name):
+    """The row's values gone, and signoff's item for it an error, as when its bench gives none."""
+    values = project / "run" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith(f"{name},")))
+    report = project / "run" / "report.json"
+    data = json.loads(report.read_text())
+    next(i for i in data["checks"]["spec"]["items"] if i["name"] == name)["status"] = "error"
+    report.write_text(json.dumps(data))
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda p: shutil.rmtree(p / "run" / "spec" / "pga"),
+     r"bench pga, run/spec/pga is missing: run signoff run almond.toml"),
+    (lambda p: (p / "run" / "spec" / "pga_loop" / "ss_hot" / "run.log").unlink(),
+     r"bench pga_loop at ss_hot, run/spec/pga_loop/ss_hot/run.log is missing"),
+    (lambda p: edit(p / "run" / "spec" / "pga_loop" / "tt" / "run.log", "pm_now ", "Error: no such vector pm\n"),
+     r"bench pga_loop at tt, run/spec/pga_loop/tt/run.log holds an ngspice error"),
+    (lambda p: edit(p / "run" / "spec" / "pga" / "tt" / "run.log", "gain4_error_pct = 2.3500000000e-02",
+                    "gain4_error_pct = nan"),
+     r"pga.gain4_error_pct at tt, run/spec/pga/tt/run.log gives 'nan'"),
+    (lambda p: edit(p / "run" / "spec" / "pga_loop" / "tt" / "run.log", "pga_bw_mhz", "pga_bw_mhz = 1\npga_bw_mhz"),
+     r"pga_loop.pga_bw_mhz at tt, run/spec/pga_loop/tt/run.log prints it 2 times"),
+    (lambda p: shutil.rmtree(p / "run" / "spec" / "pga_input_range"),
+     r"bench pga_input_range, run/spec/pga_input_range holds no run at a corner of almond.toml"),
+    (lambda p: drop_row(p, "pga_settle"), r"row pga_settle, it is not in almond.toml yet"),
+    (lambda p: no_values(p, "pga_mode"), r"row pga_mode, run/spec/values.csv holds no value of it \(no value\)"),
+])
+def test_each_missing_pga_figure_is_named(project, change, says):
+    change(project)
+    with pytest.raises(SystemExit, match=f"the PGA section misses 1 figure: {says}"):
+        make(project)
+    assert "### Missing figures" in pga_section((project / "doc" / "datasheet.md").read_text())
+
+
+def test_missing_pga_figures_carry_their_pending_reasons(project):
+    drop_row(project, "pga_settle")
+    shutil.rmtree(project / "run" / "spec" / "pga_input_range")
+    with open(project / "pending", "a") as f:
+        f.write("almond:spec:pga_settle  the row and its bench pga_step are not built yet\n"
+                "pga_input_range  the bench is not built yet\n")
+    with pytest.raises(SystemExit) as raised:
+        make(project)
+    said = str(raised.value)
+    assert "the PGA section misses 2 figures: " in said
+    assert "holds no run at a corner of almond.toml (pending: the bench is not built yet)" in said
+    assert ("row pga_settle, it is not in almond.toml yet (pending: the row and its bench pga_step are not "
+            "built yet)") in said
+    section = pga_section((project / "doc" / "datasheet.md").read_text())
+    assert "The range and vbot's least values are pending." in section
+    assert "| pga_settle |  |  | missing | missing |  | not in almond.toml |  |" in section
+
+
+def test_missing_pga_figure_and_thd_map_both_listed(project):
+    (project / "doc" / "thd_sweep.csv").unlink()
+    (project / "doc" / "plots" / "thd_sweep.png").unlink()
+    (project / "run" / "spec" / "pga" / "tt" / "run.log").unlink()
+    with pytest.raises(SystemExit, match=r"but the PGA section misses 1 figure: bench pga at tt, "
+                                         r"run/spec/pga/tt/run.log is missing; the THD map is missing: "
+                                         r"run make thd-sweep$"):
+        make(project)
+
+
+@pytest.mark.parametrize("path, old, new, says", [
+    ("almond_pga.spice", "m2 m1 m0 vbot", "m0 m1 m2 vbot",
+     "almond_pga's ports are vdd vss ibias inp inn out pd m0 m1 m2 vbot, but the datasheet's pin table lists"),
+    ("almond_gain.spice", "XMT16 ninn g16 t1", "XMT16 ninn g16 t2",
+     "gain 16's tap switch XMT16 does not join ninn to the tap 1 unit above vbot"),
+    ("almond_gain.spice", "XR5C t4 r5c", "XR5C t3 r5c", "unit 5 is not two strings of two elements in parallel"),
+    ("almond_gain.spice", "XR7B r7a t7 vss sky130_fd_pr__res_high_po w=10",
+     "XR7B r7a t7 vss sky130_fd_pr__res_high_po w=9",
+     "the ladder's elements are not all one size of res_high_po"),
+    ("almond_gain.spice", "XMSN t8 en s8", "XMSN t8 en s7", "through one current switch XMSN"),
+    ("almond_gain.spice", "XCF ninn out", "XCF ninn vss", "no MIM capacitor XCF from ninn to out"),
+])
+def test_pga_cells_that_disagree_fail(project, path, old, new, says):
+    edit(project / "cells" / path, old, new)
+    with pytest.raises(SystemExit, match=says):
+        make(project)
+    assert not (project / "doc" / "datasheet.md").exists()

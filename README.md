@@ -36,6 +36,32 @@ flows into ibias.
                               └──────────────────┘   and FP's drain switch
 ```
 
+almond_pga holds the core and almond_gain, joined at the core's inverting input,
+ninn. The mode code on m2, m1 and m0 chooses what ninn sees. In gain G, out =
+vbot + G (inp - vbot).
+
+```
+  inp, ibias, pd ───────────────┐
+                         ┌──────┴───────┐
+                 ninn    │ almond_drive ├───────────────┬────── out
+              ┌──────────┤ inn          │               │
+              │          └──────────────┘               │
+              │  ┌──────────────────────────────────────┴──┐
+              └──┤ almond_gain                             │
+  inn ───────────┤ 16 R_u ladder from out down to vbot,    │
+  m2 m1 m0 ──────┤ a current switch above every tap, one   │
+  pd ────────────┤ tap switch a mode, the decoder, and XCF │
+  vbot ──────────┤ from out to ninn                        │
+                 └─────────────────────────────────────────┘
+```
+
+| m2 m1 m0 | Mode | ninn joined to |
+|---|---|---|
+| 000 | standalone | the inn pin |
+| 001 | follower | out |
+| 010, 011, 100, 101 | gain 2, 4, 8, 16 about vbot | the tap 8, 4, 2 or 1 units above vbot |
+| 110, 111 | standalone, as 000 | the inn pin |
+
 ## Blocks
 
 | Cell | Function | Ports |
@@ -47,6 +73,8 @@ flows into ibias.
 | almond_miller | two 1.8 pF MIM capacitors with 2.6 kOhm nulling resistors | gp gn out vss |
 | almond_pd | the pd logic, the no-reference hold, the clamps, the switch in FP's drain and a start-up boost on pbias and pcasc | vdd vss pd ibias pbias pcasc ncasc nbias gp gn vbpab vbnab fpd |
 | almond_drive | top cell, the one the layout is compared with; almond_drive_wires.spice adds estimated wire loads for schematic runs | vdd vss ibias inp inn out pd |
+| almond_gain | the PGA's ladder of 16 res_high_po units, each two strings of two 10 x 30 um elements, the current switch, the tap switches, XCF and the mode decoder | vdd vss pd m2 m1 m0 out vbot inn ninn |
+| almond_pga | top of the PGA mode, almond_drive and almond_gain joined at ninn | vdd vss ibias inp inn out pd m2 m1 m0 vbot |
 
 Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 size beside the device.
@@ -86,6 +114,19 @@ the worst of the five corners, the same corner on both netlists.
 | supply current with pd low and no reference (ours) | at most 600 uA | 0.0014 uA | 0.0016 uA | 0.31 uA | 0.32 uA | ff_hot |
 | wake-up from the reference arriving (ours) | at most 5 us | 2.05 us | 3.06 us | 2.32 us | 3.36 us | ss_cold |
 | model against extracted, wake-up (ours) | at most 20% | | 0.04% | | | tt only |
+| PGA gain error, gains 2 to 16 (ours) | at most 0.2% | pending run | pending run | pending run | pending run | pending run |
+| PGA gain sigma at gain 16, 30 samples (ours) | at most 0.1% | pending run | pending run | | | tt only |
+| PGA phase margin, follower and gains 2 to 16 (ours) | at least 55 deg | pending run | pending run | pending run | pending run | pending run |
+| PGA bandwidth at gain 16 (ours) | at least 0.5 MHz | pending run | pending run | pending run | pending run | pending run |
+| PGA 0.1% settling, 0.5 V step at gain 16 (ours) | at most 2 us | pending run | pending run | pending run | pending run | pending run |
+| PGA mode change to out within 0.5 mV (ours) | at most 3 us | pending run | pending run | pending run | pending run | pending run |
+| PGA power at gain 2 (ours) | at most 1.1 mW | pending run | pending run | | | tt only |
+| almond_pga's supply current with pd high (ours) | at most 1 uA | pending run | pending run | pending run | pending run | pending run |
+| current into almond_pga's out with pd high (ours) | at most 1 uA | pending run | pending run | pending run | pending run | pending run |
+| model against extracted, PGA bandwidth at gain 16 (ours) | within 10% | | pending run | | | tt only |
+
+The PGA rows run almond_pga, whose almond_gain is a schematic under the
+extracted core until it is drawn, and wait for the next make corners.
 
 The model rows compare model/almond_drive.va, fitted at each corner by the
 model bench, with the extracted transistors in the same decks, and come from

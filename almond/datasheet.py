@@ -5,11 +5,12 @@
 It reads the report.json and spec/values.csv of signoff run on signoff/almond.toml
 (every row on the extracted core) and signoff/almond_schematic.toml (device-level
 rows on the schematic), the core's area from signoff run on signoff/almond_core.toml,
-the model bench's and the wake bench's run folders of the almond run, the wake bench's
-records at every corner of make corners (build/corners/almond), the THD sweep of make
-thd-sweep, the offset histogram of make mc, the layout picture and signoff/pending. A missing
-or garbled input exits with status 1 and names the command that makes it. A missing
-THD sweep is the exception: the datasheet is written, says so, and the exit is 1.
+the model bench's and the wake bench's run folders of the almond run, the logs of its PGA
+benches, the wake bench's records at every corner of make corners (build/corners/almond),
+the THD sweep of make thd-sweep, the offset histogram of make mc, the layout picture,
+almond_pga's and almond_gain's cells and signoff/pending. A missing or garbled input exits
+with status 1 and names the command that makes it. A missing THD sweep and a missing PGA
+figure are the exceptions: the datasheet is written, says what is missing, and the exit is 1.
 """
 import argparse
 import csv
@@ -62,6 +63,47 @@ MODEL_COLUMNS = [
     ("THD, transistors (dBc)", "thd_tr_dbc", ".4g"),
     ("THD error (dB)", "thd_error_db", ".3g"),
 ]
+
+PGA_PINS = [
+    ("vdd", "supply", "positive supply"),
+    ("vss", "supply", "ground"),
+    ("ibias", "input", "10 uA reference current, into the pin"),
+    ("inp", "input", "non-inverting input, the signal in PGA mode"),
+    ("inn", "input", "inverting input pin, joined to the core in standalone mode only"),
+    ("out", "output", "class-AB output and the top of the ladder"),
+    ("pd", "input", "power-down as on almond_drive. High also opens the ladder's current switch"),
+    ("m2", "input", "mode code, first bit, CMOS level on vdd and vss"),
+    ("m1", "input", "mode code, second bit"),
+    ("m0", "input", "mode code, third bit"),
+    ("vbot", "input", "bottom of the ladder and the level that the gain is taken about. It carries the ladder's "
+              "current"),
+]
+PGA_GAINS = {"010": 2, "011": 4, "100": 8, "101": 16}
+STANDALONE = "set by the network on inn"
+LADDER_UNITS = 16
+PGA_ROWS = ["pga_gain_error", "pga_gain_sigma", "pga_pm", "pga_bw", "pga_settle", "pga_mode", "pga_power",
+            "pga_pd_current", "pga_pd_leak"]
+GAIN_BENCH, LOOP_BENCH, RANGE_BENCH = "pga", "pga_loop", "pga_input_range"
+# mode, its gain error and its phase margin
+PGA_FIGURES = [("follower", None, "pm_follower_deg")] + [
+    (f"gain {g}", f"gain{g}_error_pct", f"pm_gain{g}_deg") for g in PGA_GAINS.values()] + [
+    ("gain 16, vbot at its least value", "gain16_vbot_least_error_pct", None)]
+PGA_BW = "pga_bw_mhz"
+INPUT_RANGE = ["inp_low_v", "inp_high_v"] + [f"vbot_least_gain{g}_v" for g in PGA_GAINS.values()]
+
+# sky130_fd_pr__res_high_po as the kit models it at tt: a head of 345.8312 Ohm um over
+# W_eff + 0.1558 um in series with a body of 325 Ohm/sq over (L + 0.247 um)/W_eff,
+# W_eff = W - 0.001 um, the body's temperature coefficients taken about 30 C.
+RES_HEAD = 345.8312
+RES_HEAD_DW = 0.1558
+RES_SHEET = 325.0
+RES_DW = -0.001
+RES_DL = 0.247
+RES_TC = (0.514e-3, 0.122e-5, 30.0)
+# sky130_fd_pr__cap_mim_m3_1 at tt: 2 fF/um2 over (W + 0.15 um)(L + 0.15 um)
+MIM_CA = 2.0e-15
+MIM_DW = 0.15
+BENCH_RF = 20e3  # the feedback resistors of the standard network
 
 
 class DatasheetError(Exception):
@@ -657,72 +699,249 @@ def plotted_corners(run):
     return {"tt": []} | {c: names for c, names in worst_of.items() if c != "tt"}
 
 
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+NGSPICE_ERROR = re.compile(r"^\s*error\b", re.M | re.I)
+
+
+def printed_figures(folder, names):
+    """The named figures in one run's log, and why each of the others is not there."""
+    log = folder / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError:
+        return {}, {n: f"{log} is missing" for n in names}
+    if NGSPICE_ERROR.search(text):
+        return {}, {n: f"{log} holds an ngspice error" for n in names}
+    printed = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m and m.group(1) in names:
+            printed.setdefault(m.group(1), []).append(m.group(2))
+    found, why = {}, {}
+    for n in names:
+        said = printed.get(n, [])
+        if len(said) != 1:
+            why[n] = f"{log} prints it {len(said)} times" if said else f"{log} does not print it"
+            continue
+        try:
+            value = float(said[0])
+        except ValueError:
+            value = math.nan
+        if math.isfinite(value):
+            found[n] = value
+        else:
+            why[n] = f"{log} gives {said[0]!r}"
+    return found, why
+
+
+def bench_figures(run, bench, names, corners, misses, maker):
+    """What a bench printed at each corner, {name: {corner: value}}; each figure it did not give is a miss."""
+    base = run["folder"] / "spec" / bench
+    figures = {n: {} for n in names}
+    if not base.is_dir():
+        misses.append((f"bench {bench}", f"{base} is missing: run {maker}"))
+        return figures
+    for corner in corners:
+        found, why = printed_figures(base / corner, names)
+        for n, value in found.items():
+            figures[n][corner] = value
+        if len(why) == len(names) and len(set(why.values())) == 1:
+            misses.append((f"bench {bench} at {corner}", why[names[0]]))
+            continue
+        misses += [(f"{bench}.{n} at {corner}", text) for n, text in why.items()]
+    return figures
+
+
+def bench_kind(run, bench):
+    """The netlist of a bench's figures, as signoff marks the values of its rows."""
+    rows = {r["name"] for r in run["config"]["rows"] if r["figure"].split(".")[0] == bench}
+    kinds = {v["kind"] for v in run["values"] if v["row"] in rows} or {model_kind(run)}
+    if len(kinds) != 1:
+        raise DatasheetError(f"the rows of bench {bench} in {run['config']['path']} mix the "
+                             f"{' and '.join(sorted(kinds))} netlists")
+    return kinds.pop()
+
+
+def spice_cards(path):
+    """The cards of a SPICE file, each split into fields, continuations joined and comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += line[1:].split()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            cards.append(line.split())
+    return cards
+
+
+def card_value(card, key, path):
+    for field in card[1:]:
+        name, _, value = field.partition("=")
+        if name.lower() == key:
+            try:
+                return float(value)
+            except ValueError:
+                break
+    raise DatasheetError(f"{path}: {card[0]} has no number {key}")
+
+
+def read_gain_cell(path):
+    """The ladder's element size, XCF's size and the tap of each gain, from almond_gain's subcircuit.
+
+    A unit is two strings of two elements in parallel, so with all elements alike R_u is one element.
+    """
+    cards = {c[0]: c for c in spice_cards(path)}
+    numbers = range(1, LADDER_UNITS + 1)
+    names = [f"XR{k}{s}" for k in numbers for s in "ABCD"]
+    if any(n not in cards for n in names):
+        raise DatasheetError(f"{path}: the ladder is not {LADDER_UNITS} units of four elements, XR1A to "
+                             f"XR{LADDER_UNITS}D")
+    for k in numbers:
+        a, b, c, d = (cards[f"XR{k}{s}"] for s in "ABCD")
+        if a[1] != c[1] or b[2] != d[2] or a[2] != b[1] or c[2] != d[1] or a[2] == c[2]:
+            raise DatasheetError(f"{path}: unit {k} is not two strings of two elements in parallel")
+    sizes = {(cards[n][4], card_value(cards[n], "w", path), card_value(cards[n], "l", path)) for n in names}
+    if len(sizes) != 1 or next(iter(sizes))[0] != "sky130_fd_pr__res_high_po":
+        raise DatasheetError(f"{path}: the ladder's elements are not all one size of res_high_po")
+    _, w, l = sizes.pop()
+    xcf = cards.get("XCF")
+    if xcf is None or len(xcf) < 4 or xcf[3] != "sky130_fd_pr__cap_mim_m3_1" or set(xcf[1:3]) != {"ninn", "out"}:
+        raise DatasheetError(f"{path}: no MIM capacitor XCF from ninn to out")
+    gaps = [k for k in numbers[1:] if cards[f"XR{k}A"][1] != cards[f"XR{k - 1}B"][2]]
+    switch = cards.get("XMSN")
+    if (cards["XR1A"][1] != "vbot" or cards[f"XR{LADDER_UNITS}B"][2] != "out" or len(gaps) != 1 or switch is None
+            or {switch[1], switch[3]} != {cards[f"XR{gaps[0]}A"][1], cards[f"XR{gaps[0] - 1}B"][2]}):
+        raise DatasheetError(f"{path}: the ladder does not run from vbot to out through one current switch XMSN")
+    taps = {}
+    for code, gain in PGA_GAINS.items():
+        switch = cards.get(f"XMT{gain}")
+        tap = next((node for node in (switch or [])[1:4:2] if node != "ninn"), "")
+        if not re.fullmatch(r"t\d+", tap) or int(tap[1:]) * gain != LADDER_UNITS or int(tap[1:]) >= gaps[0]:
+            raise DatasheetError(f"{path}: gain {gain}'s tap switch XMT{gain} does not join ninn to the tap "
+                                 f"{units(LADDER_UNITS // gain)} above vbot, below the current switch")
+        taps[code] = tap
+    return {"w": w, "l": l, "cf": (card_value(xcf, "w", path), card_value(xcf, "l", path)), "taps": taps,
+            "switch": gaps[0]}
+
+
+def check_pga_pins(path):
+    """almond_pga's ports must be the pins of the table, in its order."""
+    ports = next((c[2:] for c in spice_cards(path) if c[0].lower() == ".subckt" and c[1:2] == ["almond_pga"]),
+                 None)
+    if ports is None:
+        raise DatasheetError(f"{path}: no subcircuit almond_pga")
+    listed = [p[0] for p in PGA_PINS]
+    if ports != listed:
+        raise DatasheetError(f"{path}: almond_pga's ports are {' '.join(ports)}, but the datasheet's pin table "
+                             f"lists {' '.join(listed)}")
+
+
+def poly_resistance(w, l, temp):
+    """One res_high_po element at tt by the kit's equation, in Ohm."""
+    w_eff = w + RES_DW
+    a, b, tnom = RES_TC
+    dt = temp - tnom
+    return RES_HEAD / (w_eff + RES_HEAD_DW) + RES_SHEET * (l + RES_DL) / w_eff * (1 + a * dt + b * dt * dt)
+
+
+def mim_capacitance(w, l):
+    return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
+
+
+def units(n):
+    return f"{n} unit{'s' if n != 1 else ''}"
+
+
+def words(items):
+    return " and ".join([", ".join(items[:-1])] + items[-1:]) if len(items) > 1 else "".join(items)
+
+
+def pending_note(pending, name):
+    """The reasons of the open items that name ends, as a clause."""
+    said = [reason for key, reason in pending if key.split(":")[-1] == name]
+    return "".join(f" (pending: {reason})" for reason in said)
+
+
+def tt_and_worst(values, corners, least):
+    """The figure at tt and the worst over the corners, the least or the largest magnitude, as table cells."""
+    tt = number(values["tt"]) if "tt" in values else "missing"
+    if any(c not in values for c in corners):
+        return [tt, "missing"]
+    corner = min(corners, key=values.get) if least else max(corners, key=lambda c: abs(values[c]))
+    return [tt, f"{number(values[corner])} ({corner})"]
+
+
+class Sheet:
+    """The runs that every section reads, the plots that the sections ask for and what they find missing.
+
+    The plots are drawn after the last section, so a missing input stops the datasheet before
+    any file is written.
+    """
+
+    def __init__(self, args):
+        self.args = args
+        self.out = Path(args.out)
+        self.plots = Path(args.plots)
+        self.main = read_run(*args.run)
+        self.schematic = read_run(*args.schematic)
+        self.core = read_run(*args.core)
+        self.fits = model_runs(self.main)
+        self.config = self.main["config"]["path"]
+        self.maker = f"signoff run {self.config}"
+        self.drawings = []
+        self.missing = []
+
+    def draw(self, plot, *args):
+        self.drawings.append((plot, args))
+
+
 def write(args):
-    """The datasheet; True if it is complete, False while the THD map is missing."""
-    main = read_run(*args.run)
-    schematic = read_run(*args.schematic)
-    core = read_run(*args.core)
-    area = core_area(core)
-    fits = model_runs(main)
-    maker = f"signoff run {main['config']['path']}"
-    thd = read_thd_sweep(args.thd_csv, args.thd_png)
-    read_png(args.offset_png, "make mc")
-    read_png(args.layout_png, "make layout-png")
-    pending = read_pending(args.pending)
-    summary = about(args.readme)
+    """The datasheet and its plots, and what is missing from them, each with the command that makes it."""
+    sheet = Sheet(args)
+    lines = (front(sheet) + pins(sheet) + conditions(sheet) + specification(sheet) + power_down(sheet)
+             + pga(sheet) + behavioural_model(sheet) + curves(sheet) + open_items(sheet))
+    for plot, plot_args in sheet.drawings:
+        plot(*plot_args)
+    sheet.out.parent.mkdir(parents=True, exist_ok=True)
+    sheet.out.write_text("\n".join(lines).rstrip("\n") + "\n")
+    return sheet.missing
 
-    main_rows = spec_rows(main)
-    rows = main_rows + spec_rows(schematic)
-    curves = {}
-    plotted = plotted_corners(main)
-    for corner, names in plotted.items():
-        if corner not in fits:
-            raise DatasheetError(f"no model bench folder for {corner}: run {maker}")
-        label = corner + (f", worst {' and '.join(names)}" if names else "")
-        curves[label] = openloop(fits[corner]["folder"], maker)
-    plots = Path(args.plots)
-    openloop_png = plots / "datasheet_openloop.png"
-    step_png = plots / "datasheet_step.png"
-    tr_path = fits["tt"]["folder"] / "tr_step" / "step.data"
-    tr_step = read_columns(tr_path, 3, maker)
-    model_step = read_columns(fits["tt"]["folder"] / "model_step" / "step.data", 3, maker)
-    times = edges(tr_path, tr_step)
-    pd_table = pd_rows(main)
-    wake_path, wake_data, pd_edge = wake_record(main)
-    corners = read_run(*args.corners, maker="make corners")
-    excursions = wake_corners(corners)
-    model = model_wake(fits, maker)
-    model_kind = "extracted" if main["config"]["drawn"] else "schematic"
-    wake_tt = [v for v in main["values"] if v["row"] == "wake_up" and v["corner"] == "tt"]
-    settled = wake_tt[0]["value"] * 1e-6 if len(wake_tt) == 1 else None
-    wake_kind = wake_tt[0]["kind"] if len(wake_tt) == 1 else model_kind
-    wake_png = plots / "wake.png"
-    plot_openloop(curves, openloop_png, main["config"]["path"])
-    plot_step(tr_step, model_step, times, step_png, "tt", main["config"]["path"])
-    plot_wake(wake_data, pd_edge, settled, wake_png, wake_kind, main["config"]["path"])
 
-    out = Path(args.out)
-    lines = [
+def front(sheet):
+    return [
         f"<!-- Generated by almond/datasheet.py (make datasheet) at {commit(SOURCES)}. Do not edit. -->",
         "",
         "# almond-drive datasheet",
         "",
-        summary,
+        about(sheet.args.readme),
         "",
         "This datasheet and its plots are generated by make datasheet from the last sign-off runs, "
         "the model bench's records and the THD sweep. Every figure names its run and says whether it "
         "comes from the model, the schematic or the extracted layout.",
         "",
-        "## Pins",
-        "",
     ]
-    lines += table(["Pin", "Direction", "Function"], PINS)
-    lines += ["## Operating conditions", ""]
-    lines += table(["Condition", "Range"], operating_conditions(main["config"]["corners"]))
-    lines += [
+
+
+def pins(sheet):
+    return ["## Pins", ""] + table(["Pin", "Direction", "Function"], PINS)
+
+
+def conditions(sheet):
+    return (["## Operating conditions", ""] +
+            table(["Condition", "Range"], operating_conditions(sheet.main["config"]["corners"])))
+
+
+def specification(sheet):
+    main, schematic, core = sheet.main, sheet.schematic, sheet.core
+    area = core_area(core)
+    rows = spec_rows(main) + spec_rows(schematic)
+    lines = [
         "## Specification",
         "",
-        f"The figures come from `signoff run {main['config']['path']}` (signoff {main['report']['version']}, "
+        f"The figures come from `signoff run {sheet.config}` (signoff {main['report']['version']}, "
         f"verdict {main['report']['verdict']}), which judges every row on the extracted core, and from "
         f"`signoff run {schematic['config']['path']}` (verdict {schematic['report']['verdict']}), which "
         f"judges the device-level rows on the schematic with estimated wire loads. The tt column is the "
@@ -734,10 +953,21 @@ def write(args):
     body = [[r["name"], limit_text(r["row"]), r["tt"], r["min"], r["max"], r["row"].get("unit", ""),
              r["status"], r["source"]] for r in rows]
     lines += table(["Row", "Limit", "tt", "Min", "Max", "Unit", "Status", "Figure from"], body)
-    lines += [
+    return lines + [
         f"The core is {area:,.0f} um2, signoff's figure {AREA} of the extracted layout in "
         f"`signoff run {core['config']['path']}` (verdict {core['report']['verdict']}).",
         "",
+    ]
+
+
+def power_down(sheet):
+    return pd_pin(sheet) + wake_up(sheet) + excursion(sheet)
+
+
+def pd_pin(sheet):
+    pd_table = pd_rows(sheet.main)
+    model = model_wake(sheet.fits, sheet.maker)
+    lines = [
         "## Power-down",
         "",
         "The pd pin is a CMOS input on vdd and vss. While it is high, every branch of the core is off, "
@@ -754,32 +984,252 @@ def write(args):
         "falls before the reference is back, the hold keeps the core off and brings it back by itself when "
         "the reference returns (row noref_wake).",
         "",
-        f"The power-down rows of `signoff run {main['config']['path']}`. Worst is the figure farthest on "
+        f"The power-down rows of `signoff run {sheet.config}`. Worst is the figure farthest on "
         f"the failing side of its limit over the corners, with its corner in brackets. The status is "
         f"signoff's own.",
         "",
     ]
     lines += table(["Row", "Condition", "Limit", "Worst", "Unit", "Status", "Figure from"], pd_table)
-    lines += [
-        f"In the model bench of `signoff run {main['config']['path']}` at tt ({model['folder']}), the model "
-        f"wakes up in {model['model_wake_us']:.3g} us against {model['wake_tr_us']:.3g} us for the {model_kind} "
-        f"transistors, an error of {model['model_wake_error_pct']:.3g}%.",
+    return lines + [
+        f"In the model bench of `signoff run {sheet.config}` at tt ({model['folder']}), the model "
+        f"wakes up in {model['model_wake_us']:.3g} us against {model['wake_tr_us']:.3g} us for the "
+        f"{model_kind(sheet.main)} transistors, an error of {model['model_wake_error_pct']:.3g}%.",
         "",
+    ]
+
+
+def model_kind(run):
+    return "extracted" if run["config"]["drawn"] else "schematic"
+
+
+def wake_up(sheet):
+    wake_path, wake_data, pd_edge = wake_record(sheet.main)
+    wake_tt = [v for v in sheet.main["values"] if v["row"] == "wake_up" and v["corner"] == "tt"]
+    settled = wake_tt[0]["value"] * 1e-6 if len(wake_tt) == 1 else None
+    wake_kind = wake_tt[0]["kind"] if len(wake_tt) == 1 else model_kind(sheet.main)
+    png = sheet.plots / "wake.png"
+    sheet.draw(plot_wake, wake_data, pd_edge, settled, png, wake_kind, sheet.config)
+    return [
         "### Wake-up",
         "",
         f"The {wake_kind} transistors' out in the wake bench at tt, from {wake_path.parent} of "
-        f"`signoff run {main['config']['path']}`. pd falls at {pd_edge * 1e6:.3g} us with the reference on"
+        f"`signoff run {sheet.config}`. pd falls at {pd_edge * 1e6:.3g} us with the reference on"
         + (f", and out is within 0.5 mV of its final value for good {settled * 1e6:.3g} us later "
            f"(row wake_up)." if settled is not None else "."),
         "",
-        f"![wake-up after pd falls]({link(out, wake_png)})",
+        f"![wake-up after pd falls]({link(sheet.out, png)})",
         "",
     ]
-    lines += excursion_lines(corners, excursions)
+
+
+def excursion(sheet):
+    corners = read_run(*sheet.args.corners, maker="make corners")
+    return excursion_lines(corners, wake_corners(corners))
+
+
+def pga(sheet):
+    cell = read_gain_cell(sheet.args.gain_cell)
+    check_pga_pins(sheet.args.pga_cell)
+    tt = next((c for c in sheet.main["config"]["corners"] if c["name"] == "tt"), None)
+    if tt is None:
+        raise DatasheetError(f"{sheet.config} has no corner tt, at which the PGA section gives R_u")
+    cell["r_u"] = poly_resistance(cell["w"], cell["l"], tt["temp"])
+    pending = read_pending(sheet.args.pending)
+    misses = []
+    lines = (pga_modes(cell) + pga_pins() + pga_ladder(cell) + pga_gains(sheet, misses) + pga_inverting(cell)
+             + pga_input_range(sheet, pending, misses) + pga_rows(sheet, pending, misses))
+    return lines + pga_missing(sheet, misses)
+
+
+def pga_modes(cell):
+    body = [["000", "standalone", STANDALONE, "the inn pin"], ["001", "follower", "1", "out"]]
+    body += [[code, "PGA", str(gain), f"tap {cell['taps'][code]}, {units(LADDER_UNITS // gain)} above vbot"]
+             for code, gain in PGA_GAINS.items()]
+    body += [["110, 111", "standalone, as 000", STANDALONE, "the inn pin"]]
+    return [
+        "## PGA mode",
+        "",
+        f"almond_pga holds the core, almond_drive, and almond_gain, a ladder of {LADDER_UNITS} matched res_high_po "
+        f"units from out down to vbot with the switches that join one tap to the core's inverting input and the "
+        f"decoder that drives them. The mode code on m2, m1 and m0 chooses what the core's inverting input sees. "
+        f"In gain G, out = vbot + G (inp - vbot), non-inverting about vbot.",
+        "",
+    ] + table(["Code m2 m1 m0", "Mode", "Gain", "Core's inverting input joined to"], body)
+
+
+
+
+def pga_pins():
+    return ["### Pins of almond_pga", ""] + table(["Pin", "Direction", "Function"], PGA_PINS)
+
+
+def pga_ladder(cell):
+    r_u, n = cell["r_u"], LADDER_UNITS
+    cf = mim_capacitance(*cell["cf"])
+    return [
+        "### Ladder",
+        "",
+        f"A unit of the ladder is two strings of two {cell['w']:g} x {cell['l']:g} um res_high_po elements in "
+        f"parallel, so R_u is one element's resistance, {r_u / 1e3:.3g} kOhm at tt by the kit's res_high_po "
+        f"equation, and the whole ladder is {n} R_u = {n * r_u / 1e3:.3g} kOhm. In gains 2 to 16 the ladder "
+        f"draws (out - vbot)/({n} R_u) from out into vbot, {1e6 / (n * r_u):.3g} uA for each volt between them, "
+        f"and whatever drives vbot must take that current. A current switch between units {cell['switch'] - 1} "
+        f"and {cell['switch']}, above every tap, carries it, so the switch's on-resistance adds R_on/({n} R_u) "
+        f"to every gain. In standalone and follower modes and in power-down the switch is open and the ladder "
+        f"draws no current.",
+        "",
+        f"XCF, a {cf * 1e12:.3g} pF MIM capacitor from out to the core's inverting input, cancels the ladder's "
+        f"delay in the loop. In follower mode both its ends sit at out. In standalone mode the tap switch of the "
+        f"inn pin puts it between out and inn, in parallel with the feedback network outside. With a feedback "
+        f"resistor R_f it makes a closed-loop pole at 1/(2 pi R_f C), {1e-6 / (2 * math.pi * BENCH_RF * cf):.3g} MHz "
+        f"with the benches' {BENCH_RF / 1e3:g} kOhm.",
+        "",
+    ]
+
+
+def pga_gains(sheet, misses):
+    run = sheet.main
+    corners = [c["name"] for c in run["config"]["corners"]]
+    gain = bench_figures(run, GAIN_BENCH, [e for _, e, _ in PGA_FIGURES if e], corners, misses, sheet.maker)
+    loop = bench_figures(run, LOOP_BENCH, [m for _, _, m in PGA_FIGURES if m] + [PGA_BW], corners, misses,
+                         sheet.maker)
+    body = [[mode] + (tt_and_worst(gain[e], corners, False) if e else ["", ""])
+            + (tt_and_worst(loop[m], corners, True) if m else ["", ""]) for mode, e, m in PGA_FIGURES]
+    kinds = {bench_kind(run, GAIN_BENCH), bench_kind(run, LOOP_BENCH)}
+    if len(kinds) != 1:
+        raise DatasheetError(f"the benches {GAIN_BENCH} and {LOOP_BENCH} of {sheet.config} run on the "
+                             f"{' and '.join(sorted(kinds))} netlists")
+    kind = kinds.pop()
+    said = f"signoff marks these figures {kind}."
+    if kind == "schematic" and run["config"]["drawn"]:
+        said += " almond_gain is not drawn yet, so it runs as its schematic, and the core under it is extracted."
+    lines = [
+        "### Gain and phase margin by mode",
+        "",
+        f"The {GAIN_BENCH} bench of `signoff run {sheet.config}` reads each gain from two DC points, inp at 0.5 V "
+        f"plus and minus 0.2 V/G with vbot putting out at mid-supply, and gain 16 again with vbot at its least "
+        f"value in the bench. The {LOOP_BENCH} bench breaks the loop at the core's inverting input and reads the "
+        f"phase margin in follower mode and at each gain. The gain error is signed, positive for a gain above G, "
+        f"and its worst is the largest magnitude over the corners. The worst margin is the least. {said}",
+        "",
+    ]
+    lines += table(["Mode", "Gain error, tt (%)", "Gain error, worst (%)", "Phase margin, tt (deg)",
+                    "Phase margin, worst (deg)"], body)
+    bw = loop[PGA_BW]
+    if all(c in bw for c in corners):
+        low = min(corners, key=bw.get)
+        lines += [f"The closed-loop -3 dB bandwidth at gain 16 in the {LOOP_BENCH} bench is {number(bw['tt'])} MHz "
+                  f"at tt and {number(bw[low])} MHz at {low}, the least over the corners.", ""]
+    else:
+        lines += [f"The closed-loop -3 dB bandwidth at gain 16 is missing from the {LOOP_BENCH} bench's runs.", ""]
+    return lines
+
+
+def pga_inverting(cell):
+    r_u, n = cell["r_u"], LADDER_UNITS
+    body = [[code, str(1 - gain), f"{n // gain} R_u" if n > gain else "R_u", f"{n // gain * r_u / 1e3:.3g}"]
+            for code, gain in PGA_GAINS.items()]
+    return [
+        "### Inverting gains",
+        "",
+        f"With inp held at a bias V_b inside its input range and the signal at vbot, the same ladder gives "
+        f"out = G V_b - (G - 1) vbot, gains of 1 - G. The loop holds the tap at V_b, so the source at vbot drives "
+        f"only the {n}/G units below the tap, and its input resistance is {n} R_u/G. A source resistance R_s "
+        f"scales the gain by ({n} R_u/G)/({n} R_u/G + R_s). No bench reads these gains yet. They and the "
+        f"resistances at tt below follow from the ladder and R_u.",
+        "",
+    ] + table(["Code m2 m1 m0", "Gain", "Input resistance at vbot", "At tt (kOhm)"], body)
+
+
+def pga_input_range(sheet, pending, misses):
+    base = sheet.main["folder"] / "spec" / RANGE_BENCH
+    corners = [c["name"] for c in sheet.main["config"]["corners"] if (base / c["name"]).is_dir()]
+    lines = [
+        "### Input range",
+        "",
+        "In PGA mode inp carries the signal, inp = vbot + (out - vbot)/G, so it must stay inside the input "
+        "pair's common-mode range over out's whole swing. That sets a least value of vbot at each gain.",
+        "",
+    ]
+    if not corners:
+        misses.append((f"bench {RANGE_BENCH}", f"{base} holds no run at a corner of {sheet.config}"
+                                               f"{pending_note(pending, RANGE_BENCH)}"))
+        return lines + [f"The range and vbot's least values are pending. The bench that reads them, "
+                        f"{RANGE_BENCH}, has not run in `signoff run {sheet.config}`, so make datasheet fails "
+                        f"until it does.", ""]
+    figures = bench_figures(sheet.main, RANGE_BENCH, INPUT_RANGE, corners, misses, sheet.maker)
+    low, high = figures["inp_low_v"], figures["inp_high_v"]
+    if not all(c in low and c in high for c in corners):
+        return lines + [f"The input range is missing from the {RANGE_BENCH} bench's runs.", ""]
+    at_low, at_high = max(corners, key=low.get), min(corners, key=high.get)
     lines += [
+        f"The {RANGE_BENCH} bench of `signoff run {sheet.config}` sweeps inp at {words(corners)} and reads "
+        f"Vds - Vdsat of the input pair and of its tail. Both stay positive from {number(low[at_low])} V "
+        f"({at_low}) to {number(high[at_high])} V ({at_high}), the narrowest range over those corners. The "
+        f"least value of vbot at each gain is the largest over the same corners.",
+        "",
+    ]
+    body = []
+    for gain in PGA_GAINS.values():
+        least = figures[f"vbot_least_gain{gain}_v"]
+        if all(c in least for c in corners):
+            top = max(corners, key=least.get)
+            body.append([str(gain), f"{number(least[top])} ({top})"])
+        else:
+            body.append([str(gain), "missing"])
+    return lines + table(["Gain", "Least vbot (V)"], body)
+
+
+def pga_rows(sheet, pending, misses):
+    run, config = sheet.main, sheet.main["config"]
+    body = []
+    for name in PGA_ROWS:
+        row = next((r for r in config["rows"] if r["name"] == name), None)
+        if row is None:
+            misses.append((f"row {name}", f"it is not in {config['path']} yet{pending_note(pending, name)}"))
+            body.append([name, "", "", "missing", "missing", "", f"not in {config['path']}", ""])
+            continue
+        status = row_status(run["report"], name)
+        entries = [v for v in run["values"] if v["row"] == name]
+        source = source_text(row, {v["kind"] for v in entries} or {model_kind(run)}, config)
+        cells = [name, row.get("about", ""), limit_text(row)]
+        if not entries:
+            misses.append((f"row {name}", f"{run['folder'] / 'spec' / 'values.csv'} holds no value of it "
+                                          f"({status}){pending_note(pending, name)}"))
+            body.append(cells + ["missing", "missing", row.get("unit", ""), status, source])
+            continue
+        tt = ", ".join(number(v["value"]) for v in entries if v["corner"] == "tt") or "none at tt"
+        w = worst(row, entries)
+        body.append(cells + [tt, f"{number(w['value'])} ({', '.join(filter(None, [w['corner'], w['condition']]))})",
+                             row.get("unit", ""), status, source])
+    return [
+        "### PGA rows",
+        "",
+        f"The PGA rows of `signoff run {config['path']}`. Worst is the figure farthest on the failing side of "
+        f"its limit over the corners, with its corner in brackets. The status is signoff's own.",
+        "",
+    ] + table(["Row", "Condition", "Limit", "tt", "Worst", "Unit", "Status", "Figure from"], body)
+
+
+def pga_missing(sheet, misses):
+    if not misses:
+        return []
+    sheet.missing.append(f"the PGA section misses {len(misses)} figure{'s' if len(misses) > 1 else ''}: "
+                         + "; ".join(f"{what}, {why}" for what, why in misses))
+    return [
+        "### Missing figures",
+        "",
+        "These figures of the PGA section are missing from the runs, so make datasheet fails until they are "
+        "there.",
+        "",
+    ] + table(["Figure", "Why it is missing"], misses)
+
+
+def behavioural_model(sheet):
+    lines = [
         "## Behavioural model",
         "",
-        f"The model bench of `signoff run {main['config']['path']}` fits the model to the extracted "
+        f"The model bench of `signoff run {sheet.config}` fits the model to the extracted "
         f"transistors at each corner, then runs both in the same benches. The fit matches each edge of "
         f"the model's step to the transistors' in both its 10% to 90% time and its steepest slope, the "
         f"specification's slew. The settling error is the model's 0.1% settling time against the "
@@ -787,7 +1237,7 @@ def write(args):
         "",
     ]
     body, failures = [], []
-    for name, fit in fits.items():
+    for name, fit in sheet.fits.items():
         if "failed" in fit:
             body.append([name, f"{fit['vdd']:g}", "failed"] + [""] * (len(MODEL_COLUMNS) - 1))
             failures.append(f"At {name} the model bench failed and wrote no fit ({fit['failed']}).")
@@ -797,31 +1247,63 @@ def write(args):
     lines += table(["Run", "vdd (V)"] + [c[0] for c in MODEL_COLUMNS], body)
     for text in failures:
         lines += [text, ""]
+    return lines
 
+
+def curves(sheet):
+    return (["## Curves", ""] + open_loop(sheet) + step_response(sheet) + thd_map(sheet)
+            + offset_histogram(sheet) + layout_picture(sheet))
+
+
+def open_loop(sheet):
+    plotted = plotted_corners(sheet.main)
+    curves = {}
+    for corner, names in plotted.items():
+        if corner not in sheet.fits:
+            raise DatasheetError(f"no model bench folder for {corner}: run {sheet.maker}")
+        label = corner + (f", worst {' and '.join(names)}" if names else "")
+        curves[label] = openloop(sheet.fits[corner]["folder"], sheet.maker)
+    png = sheet.plots / "datasheet_openloop.png"
+    sheet.draw(plot_openloop, curves, png, sheet.config)
     worst_note = [f"at {c} (the worst corner of the {' and '.join(names)} row{'s' if len(names) > 1 else ''})"
                   for c, names in plotted.items() if names]
     worst_note = " and ".join([", ".join(["at tt"] + worst_note[:-1])] + worst_note[-1:])
-    lines += [
-        "## Curves",
-        "",
+    return [
         "### Open-loop response",
         "",
         f"The extracted transistors' loaded open-loop gain and phase from the model bench of "
-        f"`signoff run {main['config']['path']}`, {worst_note}.",
+        f"`signoff run {sheet.config}`, {worst_note}.",
         "",
-        f"![open-loop gain and phase]({link(out, openloop_png)})",
+        f"![open-loop gain and phase]({link(sheet.out, png)})",
         "",
+    ]
+
+
+def step_response(sheet):
+    folder = sheet.fits["tt"]["folder"]
+    tr_path = folder / "tr_step" / "step.data"
+    tr_step = read_columns(tr_path, 3, sheet.maker)
+    model_step = read_columns(folder / "model_step" / "step.data", 3, sheet.maker)
+    times = edges(tr_path, tr_step)
+    png = sheet.plots / "datasheet_step.png"
+    sheet.draw(plot_step, tr_step, model_step, times, png, "tt", sheet.config)
+    return [
         "### Step response",
         "",
         f"The 0.5 V step of the extracted transistors against the model at tt, from the model bench of "
-        f"`signoff run {main['config']['path']}`.",
+        f"`signoff run {sheet.config}`.",
         "",
-        f"![0.5 V step]({link(out, step_png)})",
-        "",
-        "### THD map",
+        f"![0.5 V step]({link(sheet.out, png)})",
         "",
     ]
+
+
+def thd_map(sheet):
+    args = sheet.args
+    thd = read_thd_sweep(args.thd_csv, args.thd_png)
+    lines = ["### THD map", ""]
     if thd is None:
+        sheet.missing.append("the THD map is missing: run make thd-sweep")
         lines += [
             f"The THD map is missing. make thd-sweep has not written {args.thd_csv} and "
             f"{args.thd_png} yet, so make datasheet fails until it does.",
@@ -837,38 +1319,51 @@ def write(args):
             top = max(good, key=lambda p: p["thd"])
             text += (f" The highest THD of the map is {top['thd']:.1f} dBc, at {top['corner']}, "
                      f"{top['vpp']} Vpp and {top['freq']} Hz.")
-        lines += [text, "", f"![THD map]({link(out, args.thd_png)})", ""]
-    model_thd = next((r for r in main_rows if r["row"]["name"] == "model_thd"), None)
+        lines += [text, "", f"![THD map]({link(sheet.out, args.thd_png)})", ""]
+    model_thd = next((r for r in spec_rows(sheet.main) if r["row"]["name"] == "model_thd"), None)
+    pending = read_pending(args.pending)
     if (model_thd and model_thd["status"] != "met") or any("model_thd" in key for key, _ in pending):
         lines += ["The model's THD misses the transistors' (row model_thd), so the THD map is not yet "
                   "trusted.", ""]
-    lines += [
+    return lines
+
+
+def offset_histogram(sheet):
+    read_png(sheet.args.offset_png, "make mc")
+    return [
         "### Offset",
         "",
         "The offset histogram of make mc, mismatch samples of the offset bench at tt on the extracted core. "
         "Its title names the run.",
         "",
-        f"![offset histogram]({link(out, args.offset_png)})",
+        f"![offset histogram]({link(sheet.out, sheet.args.offset_png)})",
         "",
+    ]
+
+
+def layout_picture(sheet):
+    read_png(sheet.args.layout_png, "make layout-png")
+    return [
         "### Layout",
         "",
         f"The drawn core, rendered by make layout-png. It is the layout that "
-        f"`signoff run {core['config']['path']}` extracts.",
+        f"`signoff run {sheet.core['config']['path']}` extracts.",
         "",
-        f"![layout]({link(out, args.layout_png)})",
-        "",
-        "## Open items",
+        f"![layout]({link(sheet.out, sheet.args.layout_png)})",
         "",
     ]
-    if pending:
-        lines += [f"Each open item of {args.pending}, with its reason.", ""]
-        for key, reason in pending:
-            lines += [f"### {key}", "", sentence(reason), ""]
-    else:
-        lines += [f"{args.pending} lists no open item.", ""]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines).rstrip("\n") + "\n")
-    return thd is not None
+
+
+def open_items(sheet):
+    path = sheet.args.pending
+    pending = read_pending(path)
+    lines = ["## Open items", ""]
+    if not pending:
+        return lines + [f"{path} lists no open item.", ""]
+    lines += [f"Each open item of {path}, with its reason.", ""]
+    for key, reason in pending:
+        lines += [f"### {key}", "", sentence(reason), ""]
+    return lines
 
 
 class _Parser(argparse.ArgumentParser):
@@ -890,17 +1385,19 @@ def main(argv=None):
     p.add_argument("--thd-png", default="doc/plots/thd_sweep.png")
     p.add_argument("--offset-png", default="doc/plots/offset_hist.png")
     p.add_argument("--layout-png", default="doc/plots/layout.png")
+    p.add_argument("--pga-cell", default="cells/almond_pga.spice")
+    p.add_argument("--gain-cell", default="cells/almond_gain.spice")
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--readme", default="README.md")
     p.add_argument("--plots", default="doc/plots")
     p.add_argument("--out", default="doc/datasheet.md")
     args = p.parse_args(argv)
     try:
-        complete = write(args)
+        missing = write(args)
     except DatasheetError as e:
         sys.exit(f"datasheet: {e}")
-    if not complete:
-        sys.exit(f"datasheet: wrote {args.out}, but the THD map is missing: run make thd-sweep")
+    if missing:
+        sys.exit(f"datasheet: wrote {args.out}, but {'; '.join(missing)}")
     print(f"wrote {args.out}")
 
 

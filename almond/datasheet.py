@@ -89,7 +89,8 @@ PGA_FIGURES = [("follower", None, "pm_follower_deg")] + [
     (f"gain {g}", f"gain{g}_error_pct", f"pm_gain{g}_deg") for g in PGA_GAINS.values()] + [
     ("gain 16, vbot at its least value", "gain16_vbot_least_error_pct", None)]
 PGA_BW = "pga_bw_mhz"
-INPUT_RANGE = ["inp_low_v", "inp_high_v"] + [f"vbot_least_gain{g}_v" for g in PGA_GAINS.values()]
+INPUT_RANGE = (["inp_lo_v", "inp_hi_v", "range_margin_mv", "inp_sat_low_v", "inp_sat_high_v"]
+               + [f"vbot_least_gain{g}_v" for g in PGA_GAINS.values()])
 
 # sky130_fd_pr__res_high_po as the kit models it at tt: a head of 345.8312 Ohm um over
 # W_eff + 0.1558 um in series with a body of 325 Ohm/sq over (L + 0.247 um)/W_eff,
@@ -1142,8 +1143,10 @@ def pga_inverting(cell):
 
 
 def pga_input_range(sheet, pending, misses):
-    base = sheet.main["folder"] / "spec" / RANGE_BENCH
-    corners = [c["name"] for c in sheet.main["config"]["corners"] if (base / c["name"]).is_dir()]
+    run = sheet.schematic
+    config = run["config"]["path"]
+    base = run["folder"] / "spec" / RANGE_BENCH
+    corners = [c["name"] for c in run["config"]["corners"] if (base / c["name"]).is_dir()]
     lines = [
         "### Input range",
         "",
@@ -1152,32 +1155,33 @@ def pga_input_range(sheet, pending, misses):
         "",
     ]
     if not corners:
-        misses.append((f"bench {RANGE_BENCH}", f"{base} holds no run at a corner of {sheet.config}"
+        misses.append((f"bench {RANGE_BENCH}", f"{base} holds no run at a corner of {config}"
                                                f"{pending_note(pending, RANGE_BENCH)}"))
         return lines + [f"The range and vbot's least values are pending. The bench that reads them, "
-                        f"{RANGE_BENCH}, has not run in `signoff run {sheet.config}`, so make datasheet fails "
+                        f"{RANGE_BENCH}, has not run in `signoff run {config}`, so make datasheet fails "
                         f"until it does.", ""]
-    figures = bench_figures(sheet.main, RANGE_BENCH, INPUT_RANGE, corners, misses, sheet.maker)
-    low, high = figures["inp_low_v"], figures["inp_high_v"]
-    if not all(c in low and c in high for c in corners):
+    figures = bench_figures(run, RANGE_BENCH, INPUT_RANGE, corners, misses, sheet.maker)
+    if not all(c in figures[n] for n in INPUT_RANGE for c in corners):
         return lines + [f"The input range is missing from the {RANGE_BENCH} bench's runs.", ""]
+    lo, hi, margin = figures["inp_lo_v"], figures["inp_hi_v"], figures["range_margin_mv"]
+    worst = min(corners, key=margin.get)
+    low, high = figures["inp_sat_low_v"], figures["inp_sat_high_v"]
     at_low, at_high = max(corners, key=low.get), min(corners, key=high.get)
     lines += [
-        f"The {RANGE_BENCH} bench of `signoff run {sheet.config}` sweeps inp at {words(corners)} and reads "
-        f"Vds - Vdsat of the input pair and of its tail. Both stay positive from {number(low[at_low])} V "
-        f"({at_low}) to {number(high[at_high])} V ({at_high}), the narrowest range over those corners. The "
-        f"least value of vbot at each gain is the largest over the same corners.",
+        f"We state inp from {number(lo[worst])} V to {number(hi[worst])} V. The {RANGE_BENCH} bench of "
+        f"`signoff run {config}` (schematic) sweeps inp in follower mode at {words(corners)} and reads "
+        f"Vds - Vdsat of the input pair and of its tail. Over the stated range the least of them is "
+        f"{number(margin[worst])} mV, at {worst}. On the whole sweep from 0 V to 0.8 V both stay saturated "
+        f"from {number(low[at_low])} V ({at_low}) to {number(high[at_high])} V ({at_high}).",
         "",
     ]
-    body = []
-    for gain in PGA_GAINS.values():
-        least = figures[f"vbot_least_gain{gain}_v"]
-        if all(c in least for c in corners):
-            top = max(corners, key=least.get)
-            body.append([str(gain), f"{number(least[top])} ({top})"])
-        else:
-            body.append([str(gain), "missing"])
-    return lines + table(["Gain", "Least vbot (V)"], body)
+    body = [[str(g), number(max(figures[f"vbot_least_gain{g}_v"][c] for c in corners))]
+            for g in PGA_GAINS.values()]
+    return lines + [
+        "The least value of vbot at each gain keeps inp at the range's bottom or above while out swings "
+        "down to 0.2 V.",
+        "",
+    ] + table(["Gain", "Least vbot (V)"], body)
 
 
 def pga_rows(sheet, pending, misses):

@@ -53,8 +53,10 @@ let vbot_least_gain8_v = max(0, (inp_lo - 0.2/8)/(1 - 1/8))
 let vbot_least_gain16_v = max(0, (inp_lo - 0.2/16)/(1 - 1/16))
 print vbot_least_gain2_v vbot_least_gain4_v vbot_least_gain8_v vbot_least_gain16_v
 
-* where the least margin crosses zero, if it does within 0 to 0.8 V
-meas dc inp_low_v when margin=0 rise=1
-meas dc inp_high_v when margin=0 fall=last
+* the lowest and highest inp of the sweep, 0 to 0.8 V, where both are saturated
+let sat = margin ge 0
+let inp_sat_low_v = vecmin(ends*sat + 10*(1 - sat))
+let inp_sat_high_v = vecmax(ends*sat)
+print inp_sat_low_v inp_sat_high_v
 .endc
 .end

@@ -37,6 +37,7 @@ def add_pga(project):
     with open(project / "almond.toml", "a") as f:
         f.write((pga / "rows.toml").read_text())
     shutil.copytree(run / "spec", project / "run" / "spec", dirs_exist_ok=True)
+    shutil.copytree(run / "schematic_spec", project / "schematic" / "spec", dirs_exist_ok=True)
     with open(project / "run" / "spec" / "values.csv", "a") as f:
         f.write("".join((run / "values.csv").read_text().splitlines(True)[1:]))
     report = project / "run" / "report.json"
@@ -472,10 +473,12 @@ def test_pga_inverting_gains(project):
 
 def test_pga_input_range(project):
     section = pga_section(make(project))
-    assert ("sweeps inp at tt and ss_hot and reads Vds - Vdsat of the input pair and of its tail. Both stay "
-            "positive from 0.104 V (ss_hot) to 0.618 V (ss_hot)") in section
-    assert "| 2 | 0.008 (ss_hot) |" in section
-    assert "| 16 | 0.0976 (ss_hot) |" in section
+    assert "We state inp from 0.1 V to 0.62 V." in section
+    assert ("(schematic) sweeps inp in follower mode at tt and ss_hot and reads Vds - Vdsat of the input pair "
+            "and of its tail. Over the stated range the least of them is 61.7 mV, at ss_hot. On the whole sweep "
+            "from 0 V to 0.8 V both stay saturated from 0 V (tt) to 0.695 V (ss_hot).") in section
+    assert "| 2 | 0 |" in section
+    assert "| 16 | 0.0933 |" in section
 
 
 def test_pga_rows(project):
@@ -541,8 +544,8 @@ def edit(path, old, new):
      r"pga.gain4_error_pct at tt, run/spec/pga/tt/run.log gives 'nan'"),
     (lambda p: edit(p / "run" / "spec" / "pga_loop" / "tt" / "run.log", "pga_bw_mhz", "pga_bw_mhz = 1\npga_bw_mhz"),
      r"pga_loop.pga_bw_mhz at tt, run/spec/pga_loop/tt/run.log prints it 2 times"),
-    (lambda p: shutil.rmtree(p / "run" / "spec" / "pga_input_range"),
-     r"bench pga_input_range, run/spec/pga_input_range holds no run at a corner of almond.toml"),
+    (lambda p: shutil.rmtree(p / "schematic" / "spec" / "pga_input_range"),
+     r"bench pga_input_range, schematic/spec/pga_input_range holds no run at a corner of schematic.toml"),
     (lambda p: drop_row(p, "pga_settle"), r"row pga_settle, it is not in almond.toml yet"),
     (lambda p: no_values(p, "pga_mode"), r"row pga_mode, run/spec/values.csv holds no value of it \(no value\)"),
 ])
@@ -555,7 +558,7 @@ def test_each_missing_pga_figure_is_named(project, change, says):
 
 def test_missing_pga_figures_carry_their_pending_reasons(project):
     drop_row(project, "pga_settle")
-    shutil.rmtree(project / "run" / "spec" / "pga_input_range")
+    shutil.rmtree(project / "schematic" / "spec" / "pga_input_range")
     with open(project / "pending", "a") as f:
         f.write("almond:spec:pga_settle  the row and its bench pga_step are not built yet\n"
                 "pga_input_range  the bench is not built yet\n")
@@ -563,7 +566,7 @@ def test_missing_pga_figures_carry_their_pending_reasons(project):
         make(project)
     said = str(raised.value)
     assert "the PGA section misses 2 figures: " in said
-    assert "holds no run at a corner of almond.toml (pending: the bench is not built yet)" in said
+    assert "holds no run at a corner of schematic.toml (pending: the bench is not built yet)" in said
     assert ("row pga_settle, it is not in almond.toml yet (pending: the row and its bench pga_step are not "
             "built yet)") in said
     section = pga_section((project / "doc" / "datasheet.md").read_text())

@@ -106,21 +106,24 @@ thd-sweep: $(VENV)/ready layout build/model/almond_drive.osdi
 datasheet: $(VENV)/ready
 	python -m almond.datasheet
 
-# The drawn core. The Tcl file draws each distinct device with the kit's generators,
-# at the sizes in cells/, and the script places and wires them. It also writes
-# build/gds/almond_drive.digest, which signoff's rebuilt check compares with the
-# committed layout/almond_drive.digest; make layout-digest renews that one after a
-# change to the drawing.
+# The drawn cells: the core and the PGA's gain block. The Tcl file draws each
+# distinct device with the kit's generators, at the sizes in cells/, and each
+# script places and wires them. They also write build/gds/CELL.digest, which
+# signoff's rebuilt checks compare with the committed layout/CELL.digest; make
+# layout-digest renews those after a change to a drawing.
 layout: $(VENV)/ready
 	python layout/almond_drive.py
+	python layout/almond_gain.py
 
 layout-digest: layout
 	cp build/gds/almond_drive.digest layout/almond_drive.digest
+	cp build/gds/almond_gain.digest layout/almond_gain.digest
 
 # KLayout's Python module comes with the kit's Python, which PYTHON_EXE names.
 layout-png: layout
 	@test -n "$$PYTHON_EXE" || { echo "make layout-png: PYTHON_EXE is not set; it names the Python that has KLayout's module" >&2; exit 1; }
 	"$$PYTHON_EXE" layout/render.py
+	"$$PYTHON_EXE" layout/render.py build/gds/almond_gain.gds doc/plots/layout_gain.png --size 1200 280
 
 # Extraction and the core's whole check, then its figures. The figures print
 # even when the check fails, and the target then fails with it.

@@ -160,23 +160,24 @@ def gen_list(dev):
     return keys, cells
 
 
-def generate(keys):
+def generate(keys, name="devices"):
     if not os.environ.get("PDK_ROOT"):
         fail("PDK_ROOT is not set, so the kit's Magic set-up cannot be found")
     rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
     if not os.path.exists(rc):
         fail(f"no {rc}: PDK_ROOT does not hold sky130A")
     os.makedirs(OUT, exist_ok=True)
-    with open(os.path.join(OUT, "devices.txt"), "w") as f:
+    with open(os.path.join(OUT, name + ".txt"), "w") as f:
         for key, line in keys.items():
             f.write(f"{key} {line}\n")
-    gds = os.path.join(OUT, "devices.gds")
+    gds = os.path.join(OUT, name + ".gds")
     if os.path.exists(gds):
         os.remove(gds)
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "layout/devices.tcl"],
-                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                         env={**os.environ, "DEVICES": name})
     if run.returncode or not os.path.exists(gds):
-        fail("magic did not write build/gds/devices.gds:\n" + run.stdout[-2000:] + run.stderr[-2000:])
+        fail(f"magic did not write build/gds/{name}.gds:\n" + run.stdout[-2000:] + run.stderr[-2000:])
     lib = gdstk.read_gds(gds)
     cells = {c.name: c for c in lib.cells}
     missing = [k for k in keys if k not in cells]

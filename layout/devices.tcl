@@ -1,11 +1,14 @@
-# Draws each distinct device of almond_drive once with the kit's generators.
-# Reads build/gds/devices.txt (key, generator, parameter pairs; written by
-# layout/almond_drive.py) and writes build/gds/devices.gds, one cell per key.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
+# Draws each distinct device of a cell once with the kit's generators.
+# Reads build/gds/$DEVICES.txt (key, generator, parameter pairs; written by the
+# cell's layout script) and writes build/gds/$DEVICES.gds, one cell per key.
+# DEVICES defaults to devices, the core's list.
+#   DEVICES=devices magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
 
+set name devices
+if {[info exists env(DEVICES)]} {set name $env(DEVICES)}
 cellname rename (UNNAMED) devices
 edit
-set f [open build/gds/devices.txt]
+set f [open build/gds/$name.txt]
 set n 0
 foreach line [split [read $f] \n] {
     if {[llength $line] < 2} continue
@@ -17,5 +20,5 @@ foreach line [split [read $f] \n] {
 }
 close $f
 select top cell
-gds write build/gds/devices.gds
+gds write build/gds/$name.gds
 quit -noprompt

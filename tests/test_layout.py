@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+import types
 
 import gdstk
 import pytest
@@ -10,7 +11,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import almond_drive  # noqa: E402
+import almond_gain  # noqa: E402
 import pex_report  # noqa: E402
+
+CELLS = {"almond_drive": almond_drive, "almond_gain": almond_gain}
 
 
 def generator(line):
@@ -36,21 +40,23 @@ def test_pair_rows_hold_both_devices():
     assert 4 * active * g["w"] == pytest.approx(dev["XM1"]["w"] + dev["XM2"]["w"])
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """The core drawn from a copy of cells/ and layout/: its GDS and digest."""
-    tmp = tmp_path_factory.mktemp("core")
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def built(request, tmp_path_factory):
+    """A cell drawn from a copy of cells/ and layout/: its name, GDS and digest."""
+    name = request.param
+    tmp = tmp_path_factory.mktemp(name)
     for sub in ("cells", "layout"):
         shutil.copytree(os.path.join(ROOT, sub), tmp / sub)
     with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(almond_drive, "ROOT", str(tmp))
-        mp.setattr(almond_drive, "OUT", str(tmp / "build/gds"))
-        almond_drive.main()
-    return tmp / "build/gds/almond_drive.gds", tmp / "build/gds/almond_drive.digest"
+        for module in (almond_drive, CELLS[name]):
+            mp.setattr(module, "ROOT", str(tmp))
+            mp.setattr(module, "OUT", str(tmp / "build/gds"))
+        CELLS[name].main()
+    return name, tmp / f"build/gds/{name}.gds", tmp / f"build/gds/{name}.digest"
 
 
 def test_every_vertex_on_the_grid(built):
-    lib = gdstk.read_gds(str(built[0]), unit=1e-9)
+    lib = gdstk.read_gds(str(built[1]), unit=1e-9)
     points = [xy for c in lib.cells for p in c.polygons for xy in p.points]
     points += [r.origin for c in lib.cells for r in c.references]
     points += [lb.origin for c in lib.cells for lb in c.labels]
@@ -60,24 +66,81 @@ def test_every_vertex_on_the_grid(built):
 
 
 def test_digest_sees_a_5nm_move_and_not_the_order(built, tmp_path):
-    lib = gdstk.read_gds(str(built[0]))
-    top = lib["almond_drive"]
+    name, gds, _ = built
+    lib = gdstk.read_gds(str(gds))
+    top = lib[name]
     moved = tmp_path / "moved.gds"
     shapes = top.polygons
     top.remove(*shapes)
     top.add(*reversed(shapes))
     lib.write_gds(str(tmp_path / "reordered.gds"))
-    assert almond_drive.digest(str(tmp_path / "reordered.gds")) == almond_drive.digest(str(built[0]))
+    assert almond_drive.digest(str(tmp_path / "reordered.gds")) == almond_drive.digest(str(gds))
     shapes[0].translate(0.005, 0)
     lib.write_gds(str(moved))
-    before, after = dict((n, h) for n, _, h in almond_drive.digest(str(built[0]))), \
+    before, after = dict((n, h) for n, _, h in almond_drive.digest(str(gds))), \
         dict((n, h) for n, _, h in almond_drive.digest(str(moved)))
-    assert [n for n in before if before[n] != after[n]] == ["almond_drive", "all"]
+    assert [n for n in before if before[n] != after[n]] == [name, "all"]
 
 
 def test_digest_file_is_the_built_geometry(built):
-    lines = [line.split() for line in built[1].read_text().splitlines() if not line.startswith("#")]
-    assert [(n, int(k), h) for n, k, h in lines] == almond_drive.digest(str(built[0]))
+    lines = [line.split() for line in built[2].read_text().splitlines() if not line.startswith("#")]
+    assert [(n, int(k), h) for n, k, h in lines] == almond_drive.digest(str(built[1]))
+
+
+def test_every_port_labelled_in_the_top_cell(built):
+    name, gds, _ = built
+    ports = almond_gain.read_cell()[0] if name == "almond_gain" else almond_drive.PORTS
+    labels = [lb.text for lb in gdstk.read_gds(str(gds))[name].labels]
+    assert sorted(labels) == sorted(ports)
+
+
+def test_gain_draws_the_cell_sizes():
+    _, dev = almond_gain.read_cell()
+    elements, _ = almond_gain.ladder(dev)
+    keys, cells = almond_gain.gen_list(dev, elements)
+    for name, key in cells.items():
+        if name in dev and "fet" in dev[name]["model"]:
+            g = generator(keys[key])
+            assert g["w"] * g["nf"] == pytest.approx(dev[name]["w"], rel=0.01), name
+            assert g["l"] == dev[name]["l"], name
+    tok = keys[cells["ladder"]].split()
+    ladder = dict(zip(tok[1::2], map(float, tok[2::2])))
+    assert (ladder["w"], ladder["l"]) == (dev["XR1A"]["w"], dev["XR1A"]["l"])
+    assert ladder["wmax"] >= ladder["w"]
+    assert ladder["nx"] == len(elements) == 4 * 16 + 2
+
+
+def test_ladder_runs_from_vbot_to_out_between_dummies():
+    _, dev = almond_gain.read_cell()
+    elements, ends = almond_gain.ladder(dev)
+    assert ends[0] is None and ends[-1] is None
+    assert {dev[elements[0]]["model"], dev[elements[-1]]["model"]} == {dev["XR1A"]["model"]}
+    tops = [e[0] for e in ends[1:-1]]
+    assert tops[:2] == ["vbot", "vbot"] and tops[-2:] == ["out", "out"]
+    assert tops[2:6] == ["t1"] * 4 and tops[6:10] == ["t2"] * 4
+    assert tops[30:34] == ["t8", "t8", "s8", "s8"]
+
+
+def test_ladder_refuses_a_unit_that_is_not_two_strings(monkeypatch, tmp_path):
+    (tmp_path / "cells").mkdir()
+    cell = open(os.path.join(ROOT, "cells/almond_gain.spice")).read()
+    assert "XR5B r5a t5 " in cell
+    (tmp_path / "cells/almond_gain.spice").write_text(cell.replace("XR5B r5a t5 ", "XR5B r5c t5 "))
+    monkeypatch.setattr(almond_gain, "ROOT", str(tmp_path))
+    _, dev = almond_gain.read_cell()
+    with pytest.raises(SystemExit, match="unit 5 is not two strings"):
+        almond_gain.ladder(dev)
+
+
+def test_risers_of_two_nets_keep_their_spacing():
+    def layout(x, row=0):
+        return types.SimpleNamespace(tracks={(0, "a"): 5000, (0, "b"): 6300, (1, "b"): 52000},
+                                     risers=[(0, "a", 1000, 0), (0, "a", 300, 0), (row, "b", x, 50000 * row)])
+    almond_gain.check_risers(layout(1700))
+    almond_gain.check_risers(layout(1000, row=1))
+    for x in (1500, 600):
+        with pytest.raises(SystemExit, match="risers of a and b touch"):
+            almond_gain.check_risers(layout(x))
 
 
 def test_wiring_capacitance_sums_both_ends():

@@ -4,8 +4,8 @@
 
 signoff runs it as a command bench at each corner, from the project's root,
 with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CAP
-set. It simulates the cell through those files in the standard network of
-benches/standard.spice:
+set. Those files hold almond_drive and almond_gain. It simulates almond_drive
+in the standard network of benches/standard.spice:
 
 - an operating point and the loaded open-loop response, for the gain, the poles
   and the phase at unity gain;
@@ -26,6 +26,14 @@ parameters also go to fit.json in SIGNOFF_DIR. The records that the datasheet
 plots stay beside it: tr_openloop/ac.data (the transistors' open-loop
 response), tr_step/step.data and model_step/step.data. Any failure exits with
 status 1 and a message.
+
+Last, it reads the gain-16 bandwidth of almond_pga as benches/pga_loop.spice
+does, on the transistors and on the wrapper model/almond_pga_model.spice, and
+prints their difference as model_pga_bw_error_pct. The wrapper holds the fitted
+core, and the ladder and switches from a DC and an AC simulation of almond_gain
+alone at the PGA bench's operating point. Those parts go to fit.json as
+pga_parts. The three runs take seconds, so they run at every corner, though
+the model_pga_bw row holds at tt alone.
 """
 import json
 import os
@@ -48,6 +56,8 @@ OSDI = ROOT / "build" / "model" / "almond_drive.osdi"
 STANDARD = ROOT / "benches" / "standard.spice"
 NETWORK = ROOT / "benches" / "network.spice"
 THD = ROOT / "benches" / "thd.spice"
+PGA_TOP = ROOT / "cells" / "almond_pga.spice"
+PGA_MODEL = ROOT / "model" / "almond_pga_model.spice"
 RL, CL, RSRC = 20e3, 5e-12, 1e3
 # The first stage's knee: n = 2.5 is about tanh, n = 2 the softest knee that
 # stays smooth at vd = 0, and beyond 32 the limit is as sharp as a clip.
@@ -208,6 +218,75 @@ print imag(yp)
 .end
 """
 
+# almond_pga at gain 16 (code 101) as benches/pga_loop.spice reads its bandwidth:
+# vbot puts out at mid-supply with inp at 0.5 V, inp is driven through 1 kOhm and
+# out loaded as in the standard network.
+PGA_UNITS = 16
+PGA = """
+.param vb = {(0.5*16 - vdd/2)/15}
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+xdut vdd 0 ibias inp inn out 0 m2 m1 m0 vbot %(cell)s
+vinn inn 0 0.6
+vsrc src 0 dc 0.5 ac 1
+rsrc src inp 1k
+vvbot vbot 0 {vb}
+vm2 m2 0 {vdd}
+vm1 m1 0 0
+vm0 m0 0 {vdd}
+cload out 0 5p
+rload out 0 20k
+.control
+save out src vbot
+op
+let vout = v(out)
+let vbot = v(vbot)
+print vout vbot
+ac dec 40 1k 100meg
+let hcl = v(out)/v(src)
+set wr_singlescale
+set wr_vecnames
+wrdata cl.data hcl
+.endc
+.end
+"""
+# almond_gain alone at gain 16 with out and vbot held at the PGA bench's levels.
+# The ladder's current gives the units and the current switch, and 1 uA into
+# ninn the tap switch. With out and vbot driven alike, the current at 1 MHz is
+# that of the block's capacitance to the grounds, and each kind of ladder
+# element, driven alone at both ends, gives the poly's share of it. The drops
+# across the switches are a fraction of a millivolt, hence the tight tolerances.
+GAIN_BLOCK = """
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15
+vdd vdd 0 {vdd}
+vout out 0 dc %(vout).9g ac 1
+vvbot vbot 0 dc %(vbot).9g ac 1
+itap 0 ninn dc 0
+vinn inn 0 0.6
+vm2 m2 0 {vdd}
+vm1 m1 0 0
+vm0 m0 0 {vdd}
+xgain vdd 0 0 m2 m1 m0 out vbot inn ninn almond_gain
+%(elements)s
+.control
+save out vbot ninn xgain.t1 xgain.t8 xgain.s8 vout#branch vvbot#branch %(saves)s
+op
+let iladder = i(vvbot)
+let vladder = v(out) - v(vbot)
+let vsw = v(xgain.s8) - v(xgain.t8)
+print iladder vladder vsw
+ac lin 1 1e6 1e6
+let cladder = imag(-i(vout) - i(vvbot))/(2*pi*1e6)
+print cladder
+%(prints)s
+alter itap dc = 1u
+op
+let vtap = v(ninn) - v(xgain.t1)
+print vtap
+.endc
+.end
+"""
+
 
 class BenchError(Exception):
     pass
@@ -326,25 +405,67 @@ def thd_body():
     return THD.read_text().replace(".include standard.spice\n", "")
 
 
-def mim_cc(netlist, cap):
-    """Miller capacitance: every MIM unit with a plate on out, from the kit's area capacitance."""
+def cell_lines(netlist, top):
+    """The lines of subcircuit top in the netlist and of every subcircuit under it."""
+    blocks, name = {}, None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            name = words[1]
+            blocks[name] = []
+        elif words and words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            blocks[name].append(line)
+    if top not in blocks:
+        raise BenchError(f"{netlist}: no subcircuit {top}")
+    seen, todo = [], [top]
+    while todo:
+        name = todo.pop()
+        if name in seen:
+            continue
+        seen.append(name)
+        for line in blocks[name]:
+            words = [w for w in line.split() if "=" not in w]
+            if len(words) > 1 and words[0][0] in "xX" and words[-1] in blocks:
+                todo.append(words[-1])
+    return [line for name in seen for line in blocks[name]]
+
+
+def mim_units(netlist, cap, cell):
+    """Plates and capacitance of every MIM unit in cell, from the kit's area capacitance."""
     if not os.environ.get("PDK_ROOT"):
         raise BenchError("PDK_ROOT is not set, so the MIM capacitance cannot be read")
     try:
         ca, dw = mim(os.environ["PDK_ROOT"], {"high": "high", "low": "low"}.get(cap, "nom"))
     except SizeError as e:
         raise BenchError(str(e)) from None
-    total = 0.0
-    for line in Path(netlist).read_text().splitlines():
+    units = []
+    for line in cell_lines(netlist, cell):
         words = line.split()
-        if len(words) > 3 and words[0][0] in "xX" and "sky130_fd_pr__cap_mim_m3_1" in words and "out" in words[1:3]:
+        if len(words) > 3 and words[0][0] in "xX" and "sky130_fd_pr__cap_mim_m3_1" in words:
             par = dict(w.split("=", 1) for w in words if "=" in w)
             try:
-                total += ca * (float(par["w"]) + dw) * (float(par["l"]) + dw) * float(par.get("m", 1))
+                c = ca * (float(par["w"]) + dw) * (float(par["l"]) + dw) * float(par.get("m", 1))
             except (KeyError, ValueError):
                 raise BenchError(f"{netlist}: MIM line without w and l: {line.strip()}") from None
+            units.append((words[1], words[2], c))
+    return units
+
+
+def mim_cc(netlist, cap):
+    """Miller capacitance: every MIM unit of almond_drive with a plate on out."""
+    total = sum(c for a, b, c in mim_units(netlist, cap, "almond_drive") if "out" in (a, b))
     if total <= 0:
-        raise BenchError(f"{netlist}: no MIM capacitor has a plate on out")
+        raise BenchError(f"{netlist}: no MIM capacitor of almond_drive has a plate on out")
+    return total
+
+
+def mim_cf(netlist, cap):
+    """The PGA's XCF: every MIM unit of almond_gain from out to ninn."""
+    total = sum(c for a, b, c in mim_units(netlist, cap, "almond_gain") if {a, b} == {"out", "ninn"})
+    if total <= 0:
+        raise BenchError(f"{netlist}: no MIM capacitor of almond_gain joins out and ninn")
     return total
 
 
@@ -498,16 +619,21 @@ def fit(folder, header, netlist, vdd, cap):
     return params, tr, {"feedback_ohm": rf, "polynomial_from_v": fitted[0], "polynomial_to_v": fitted[1]}
 
 
+def minus_3db(f, h, what):
+    """First frequency where |h| lies 3 dB below its value at the sweep's start, between points in log f."""
+    db = 20 * np.log10(np.abs(h) / abs(h[0]))
+    below = np.flatnonzero(db < -3)
+    if not below.size or below[0] == 0:
+        raise BenchError(f"{what}: the closed loop does not fall 3 dB inside the sweep")
+    k = below[0]
+    return float(np.exp(np.interp(-3, [db[k], db[k - 1]], [np.log(f[k]), np.log(f[k - 1])])))
+
+
 def closed_loop_phase(folder, f3=None):
     """Frequency where the closed loop's gain is 3 dB down, and its phase there in degrees."""
     f, hcl = complex_wrdata(folder / "cl.data")
-    mag = np.abs(hcl) / abs(hcl[0])
     if f3 is None:
-        below = np.flatnonzero(mag < 10 ** (-3 / 20))
-        if not below.size:
-            raise BenchError(f"{folder.name}: the closed loop does not fall 3 dB inside the sweep")
-        f3 = float(np.exp(np.interp(-3, 20 * np.log10(mag[below[0]:below[0] - 2:-1]),
-                                    np.log(f[below[0]:below[0] - 2:-1]))))
+        f3 = minus_3db(f, hcl, folder.name)
     phase = np.degrees(np.unwrap(np.angle(hcl)))
     return f3, float(np.interp(np.log(f3), np.log(f), phase))
 
@@ -663,6 +789,72 @@ def tune_wake(folder, header, params, want, rounds=8):
                      f"see {folder}")
 
 
+def pga_deck(header, netlist, params=None, parts=None):
+    """The gain-16 deck on almond_pga's transistors, or on the wrapper with the fitted core and parts."""
+    if params is None:
+        return (f"* almond-drive model bench, PGA on transistors\n.include {header}\n.include {netlist}\n"
+                f".include {PGA_TOP}\n{PGA % {'cell': 'almond_pga'}}")
+    words = "\n".join(f".param {k} = {v:.10g}" for k, v in parts.items())
+    return model_deck(header, params, PGA % {"cell": "almond_pga_model"},
+                      circuit=f".include {PGA_MODEL}\n{words}\n")
+
+
+def ladder_elements(netlist):
+    """Each kind of almond_gain's res_high_po elements, as model and sizes, and how many there are.
+
+    Dummies, with both ends on one net, are left out.
+    """
+    kinds = {}
+    for line in cell_lines(netlist, "almond_gain"):
+        words = line.split()
+        model = [w for w in words if w.lower().startswith("sky130_fd_pr__res_high_po")]
+        if words and words[0][0] in "xX" and model and len(words) > 4 and words[1] != words[2]:
+            kind = " ".join(words[words.index(model[0]):])
+            kinds[kind] = kinds.get(kind, 0) + 1
+    if not kinds:
+        raise BenchError(f"{netlist}: almond_gain has no res_high_po element between two nets")
+    return kinds
+
+
+def gain_block(header, netlist, vout, vbot, kinds):
+    """The gain block's deck, with one element of each kind driven at the ladder's middle level."""
+    mid = (vout + vbot) / 2
+    elements = "\n".join(f"ve{k} e{k} 0 dc {mid:.6g} ac 1\nxe{k} e{k} e{k} 0 {kind}" for k, kind in enumerate(kinds))
+    saves = " ".join(f"ve{k}#branch" for k in range(len(kinds)))
+    prints = "\n".join(f"let ce{k} = imag(-i(ve{k}))/(2*pi*1e6)\nprint ce{k}" for k in range(len(kinds)))
+    return (f"* almond-drive model bench, almond_gain\n.include {header}\n.include {netlist}\n"
+            f"{GAIN_BLOCK % {'vout': vout, 'vbot': vbot, 'elements': elements, 'saves': saves, 'prints': prints}}")
+
+
+def gain_parts(values, counts, cf):
+    """The wrapper's parts from the gain block's printed figures, the count of each kind of element, and XCF."""
+    iladder, vladder, vsw, cladder, vtap = need(values, ["iladder", "vladder", "vsw", "cladder", "vtap"],
+                                                "gain block")
+    ce = need(values, [f"ce{k}" for k in range(len(counts))], "gain block")
+    if iladder <= 0 or vladder <= 0 or not 0 < vsw < vladder:
+        raise BenchError(f"gain block: the ladder carries {iladder:.4g} A over {vladder:.4g} V with "
+                         f"{vsw:.4g} V across the current switch")
+    cpoly = sum(n * c for n, c in zip(counts, ce))
+    if vtap <= 0 or min(ce) <= 0 or not cpoly <= cladder:
+        raise BenchError(f"gain block: {vtap:.4g} V across the tap switch at 1 uA, {cladder:.4g} F on the "
+                         f"block of which {cpoly:.4g} F on the ladder's poly")
+    return {"r_u": (vladder - vsw) / (PGA_UNITS * iladder), "r_sw": vsw / iladder, "r_tap": vtap / 1e-6,
+            "c_u": cpoly / PGA_UNITS, "c_sw": cladder - cpoly, "c_f": cf}
+
+
+def pga_bandwidth(folder, header, netlist, params, cap):
+    """The gain-16 bandwidths of the transistors and of the wrapper in Hz, and the wrapper's parts."""
+    d, op = run(folder, "tr_pga", pga_deck(header, netlist))
+    vout, vbot = need(op, ["vout", "vbot"], "PGA operating point")
+    bw_tr = minus_3db(*complex_wrdata(d / "cl.data"), d.name)
+    kinds = ladder_elements(netlist)
+    _, values = run(folder, "tr_gain", gain_block(header, netlist, vout, vbot, kinds))
+    parts = gain_parts(values, list(kinds.values()), mim_cf(netlist, cap))
+    d, _ = run(folder, "model_pga", pga_deck(header, netlist, params, parts))
+    bw_model = minus_3db(*complex_wrdata(d / "cl.data"), d.name)
+    return bw_tr, bw_model, parts
+
+
 def main():
     try:
         folder = Path(env("SIGNOFF_DIR"))
@@ -681,6 +873,7 @@ def main():
         d, _ = run(folder, "model_thd", model_deck(header, params, thd_body()))
         thd_model = thd_figure(d)
         wake_model, wake_fit = tune_wake(folder, header, params, tr["wake_us"])
+        bw_tr, bw_model, pga_parts = pga_bandwidth(folder, header, netlist, params, cap)
     except (BenchError, FitError) as e:
         sys.exit(f"model_bench: {e}")
 
@@ -720,10 +913,20 @@ def main():
         "wake_tr_us": tr["wake_us"],
         "tau_wake_us": params["tau_wake"] * 1e6,
         "i_off_na": params["i_off"] * 1e9,
+        "model_pga_bw_error_pct": 100 * abs(bw_model - bw_tr) / bw_tr,
+        "pga_bw_model_mhz": bw_model / 1e6,
+        "pga_bw_tr_mhz": bw_tr / 1e6,
+        "pga_r_u_ohm": pga_parts["r_u"],
+        "pga_r_sw_ohm": pga_parts["r_sw"],
+        "pga_r_tap_ohm": pga_parts["r_tap"],
+        "pga_c_u_ff": pga_parts["c_u"] * 1e15,
+        "pga_c_sw_pf": pga_parts["c_sw"] * 1e12,
+        "pga_c_f_pf": pga_parts["c_f"] * 1e12,
     }
     (folder / "fit.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "params": params,
-         "figures": figures, "slope_fit": fitted, "wake_fit": wake_fit, **info}, indent=1) + "\n")
+         "pga_parts": pga_parts, "figures": figures, "slope_fit": fitted, "wake_fit": wake_fit, **info},
+        indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:#.6g}")
 

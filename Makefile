@@ -55,15 +55,18 @@ corners: $(VENV)/ready layout
 	signoff run -j $(JOBS) --out build/corners/rows_schematic sweeps/schematic.toml || status=1; \
 	signoff run -j $(JOBS) --out build/corners/schematic signoff/almond_schematic.toml || status=1; \
 	signoff run -j $(JOBS) --out build/corners/crossings sweeps/crossings.toml || status=1; \
+	signoff run -j $(JOBS) --out build/corners/gain signoff/almond_gain.toml || status=1; \
 	python -m almond.corners_report --out doc/corners.rst \
 		--run signoff/almond.toml build/corners/almond \
 		--run sweeps/schematic.toml build/corners/rows_schematic \
 		--run signoff/almond_schematic.toml build/corners/schematic \
-		--run sweeps/crossings.toml build/corners/crossings || exit 1; \
+		--run sweeps/crossings.toml build/corners/crossings \
+		--run signoff/almond_gain.toml build/corners/gain || exit 1; \
 	echo "wrote doc/corners.rst"; exit $$status
 
 MC_OFFSET_SAMPLES := 200
 MC_CORNER_SAMPLES := 30
+MC_PGA_SAMPLES := 200
 
 # make size exits 1 on any missed budget line, so its status is not taken here; the
 # report fails if the offset prediction is not in its output.
@@ -77,13 +80,16 @@ mc: $(VENV)/ready layout
 		--corner ss_cold,ff_hot --samples $(MC_CORNER_SAMPLES) || status=1; \
 	signoff sim -j $(JOBS) --out build/mc/oppoint signoff/almond_schematic.toml oppoint \
 		--corner ss_cold,ff_hot --samples $(MC_CORNER_SAMPLES) || status=1; \
+	signoff sim -j $(JOBS) --out build/mc/pga_sigma signoff/almond.toml pga_sigma \
+		--corner tt --samples $(MC_PGA_SAMPLES) || status=1; \
 	python -m almond.mc_report --out doc/mc.rst --hist doc/plots/offset_hist.png \
 		--bench-config oppoint signoff/almond_schematic.toml --size-report build/mc/size_tt.txt \
 		--run build/mc/offset offset tt $(MC_OFFSET_SAMPLES) \
 		--run build/mc/follower follower ss_cold $(MC_CORNER_SAMPLES) \
 		--run build/mc/follower follower ff_hot $(MC_CORNER_SAMPLES) \
 		--run build/mc/oppoint oppoint ss_cold $(MC_CORNER_SAMPLES) \
-		--run build/mc/oppoint oppoint ff_hot $(MC_CORNER_SAMPLES) || exit 1; \
+		--run build/mc/oppoint oppoint ff_hot $(MC_CORNER_SAMPLES) \
+		--run build/mc/pga_sigma pga_sigma tt $(MC_PGA_SAMPLES) || exit 1; \
 	echo "wrote doc/mc.rst and doc/plots/offset_hist.png"; exit $$status
 
 # THD of the behavioural model over amplitude and frequency at 1.62 V, at tt and the

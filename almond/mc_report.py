@@ -21,6 +21,7 @@ from almond.records import RecordError, commit, load_config, read_values
 # figures of each bench, and which sample is the worst
 FIGURES = {
     "offset": {"offset_mv": "largest magnitude"},
+    "pga_sigma": {"gain16_error_pct": "largest magnitude"},
     "follower": {"pm_deg": "least", "loop_ugb_mhz": "least", "loop_gain_db": "least"},
     "oppoint": {"sat_margin_mv": "least", "iq_n_ua": "farthest from the mean",
                 "iq_p_ua": "farthest from the mean", "tl_gp_mv": "largest magnitude"},
@@ -197,7 +198,7 @@ def write(runs, out, hist, hist_figure, config, bench_config=None, predicted=Non
         "where the bench's configuration holds the drawn cell and the schematic with "
         "estimated wire loads otherwise. Sigma is the sample "
         "standard deviation. The worst sample is the least one for a margin, gain "
-        "or bandwidth, the largest in magnitude for an offset, and the one "
+        "or bandwidth, the largest in magnitude for an offset or a gain error, and the one "
         "farthest from the mean for a quiescent current. A sample "
         "that fails to simulate is counted and listed, never dropped.")
     body, failed, checks = [], [], []

@@ -7,6 +7,10 @@
 * 1,200 um2, for 0.067% sigma with the heads' 6.3%/sqrt(W) counted, so gain 16
 * spreads by 0.065% against the 0.1% row. The current switch sits between t8
 * and s8, the lowest place above every tap.
+* R_u sets the delay from out to the gain-2 tap, R C/8 over the whole ladder's
+* 16 R_u and 2.2 pF of poly, 4.4 ns or a pole near 36 MHz. 1 kOhm keeps that
+* well above the loop's crossover while the ladder draws 49 uA at gain 2, well
+* inside pga_power.
 * unit 1
 XR1A vbot r1a vss sky130_fd_pr__res_high_po w=10 l=30
 XR1B r1a t1 vss sky130_fd_pr__res_high_po w=10 l=30
@@ -95,7 +99,8 @@ XRD2 vss vss vss sky130_fd_pr__res_high_po w=10 l=30
 * At the ladder's top it would sit at mid-supply, where at ss_cold both devices
 * are near threshold (430 Ohm per 100 um each at 1.62 V). Between t8 and s8 it
 * sits at (out + vbot)/2, 0.4 to 0.75 V over the gain benches, where the lvt nfet
-* carries it. The pfet takes over near the top of the swing.
+* carries it. The pfet takes over near the top of the swing. Off in power-down,
+* standalone and follower, and L = 0.25 keeps its leakage at ff_hot inside pd_leak.
 XMSN t8 en s8 vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.25 nf=100 ad=101.5 as=103.5 pd=729 ps=743.6
 XMSP t8 enb s8 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
@@ -108,7 +113,8 @@ XMT4 ninn g4 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4
 XMT8 ninn g8 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMT16 ninn g16 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* Cancels the ladder's delay to ninn at gain 2: 1.35 pF, 26 x 26 um.
+* Makes the ladder a compensated divider at gain 2. 1.37 pF across the upper
+* 8 R_u, a little more than the lower half's 1.1 pF of poly, 26 x 26 um.
 XCF ninn out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * Decoder, static CMOS. L = 0.5 um throughout, since a 0.15 um pfet leaks about

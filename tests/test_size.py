@@ -60,7 +60,8 @@ def test_present_sizes_pass():
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"^size: all \d+ budget lines met$", r.stdout, re.M)
     found = read_cells(ROOT / "cells")
-    dev = {name: d for (_, name), d in found.items()}
+    # the core's devices; almond_gain is the PGA's and reuses names such as XMTO
+    dev = {name: d for (cell, name), d in found.items() if cell != "almond_gain"}
     # 2.0 fF/um2 at tt, and each MIM edge grows 0.15 um
     cc = sum(2.0e-15 * (d.w + 0.15) * (d.l + 0.15) for d in dev.values() if d.model == "cap_mim_m3_1")
     assert cc == pytest.approx(3.6e-12, rel=0.03)

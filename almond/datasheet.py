@@ -812,20 +812,21 @@ def read_gain_cell(path):
     if xcf is None or len(xcf) < 4 or xcf[3] != "sky130_fd_pr__cap_mim_m3_1" or set(xcf[1:3]) != {"ninn", "out"}:
         raise DatasheetError(f"{path}: no MIM capacitor XCF from ninn to out")
     gaps = [k for k in numbers[1:] if cards[f"XR{k}A"][1] != cards[f"XR{k - 1}B"][2]]
-    switch = cards.get("XMSN")
-    if (cards["XR1A"][1] != "vbot" or cards[f"XR{LADDER_UNITS}B"][2] != "out" or len(gaps) != 1 or switch is None
-            or {switch[1], switch[3]} != {cards[f"XR{gaps[0]}A"][1], cards[f"XR{gaps[0] - 1}B"][2]}):
-        raise DatasheetError(f"{path}: the ladder does not run from vbot to out through one current switch XMSN")
+    switch = cards.get("XMS")
+    foot = cards["XR1A"][1]
+    if (foot in ("vbot", "out") or cards[f"XR{LADDER_UNITS}B"][2] != "out" or gaps or switch is None
+            or {switch[1], switch[3]} != {foot, "vbot"}):
+        raise DatasheetError(f"{path}: the ladder does not run from out down to a foot that one current switch "
+                             f"XMS joins to vbot")
     taps = {}
     for code, gain in PGA_GAINS.items():
         switch = cards.get(f"XMT{gain}")
         tap = next((node for node in (switch or [])[1:4:2] if node != "ninn"), "")
-        if not re.fullmatch(r"t\d+", tap) or int(tap[1:]) * gain != LADDER_UNITS or int(tap[1:]) >= gaps[0]:
+        if not re.fullmatch(r"t\d+", tap) or int(tap[1:]) * gain != LADDER_UNITS:
             raise DatasheetError(f"{path}: gain {gain}'s tap switch XMT{gain} does not join ninn to the tap "
-                                 f"{units(LADDER_UNITS // gain)} above vbot, below the current switch")
+                                 f"{units(LADDER_UNITS // gain)} above the ladder's foot")
         taps[code] = tap
-    return {"w": w, "l": l, "cf": (card_value(xcf, "w", path), card_value(xcf, "l", path)), "taps": taps,
-            "switch": gaps[0]}
+    return {"w": w, "l": l, "cf": (card_value(xcf, "w", path), card_value(xcf, "l", path)), "taps": taps}
 
 
 def check_pga_pins(path):
@@ -1044,7 +1045,7 @@ def pga(sheet):
 
 def pga_modes(cell):
     body = [["000", "standalone", STANDALONE, "the inn pin"], ["001", "follower", "1", "out"]]
-    body += [[code, "PGA", str(gain), f"tap {cell['taps'][code]}, {units(LADDER_UNITS // gain)} above vbot"]
+    body += [[code, "PGA", str(gain), f"tap {cell['taps'][code]}, {units(LADDER_UNITS // gain)} above the foot"]
              for code, gain in PGA_GAINS.items()]
     body += [["110, 111", "standalone, as 000", STANDALONE, "the inn pin"]]
     return [
@@ -1074,10 +1075,10 @@ def pga_ladder(cell):
         f"parallel, so R_u is one element's resistance, {r_u / 1e3:.3g} kOhm at tt by the kit's res_high_po "
         f"equation, and the whole ladder is {n} R_u = {n * r_u / 1e3:.3g} kOhm. In gains 2 to 16 the ladder "
         f"draws (out - vbot)/({n} R_u) from out into vbot, {1e6 / (n * r_u):.3g} uA for each volt between them, "
-        f"and whatever drives vbot must take that current. A current switch between units {cell['switch'] - 1} "
-        f"and {cell['switch']}, above every tap, carries it, so the switch's on-resistance adds R_on/({n} R_u) "
-        f"to every gain. In standalone and follower modes and in power-down the switch is open and the ladder "
-        f"draws no current.",
+        f"and whatever drives vbot must take that current. A current switch from the ladder's foot to vbot "
+        f"carries it. Its on-resistance adds to unit 1, which lowers gain G by (G - 1) R_on/({n} R_u), about "
+        f"R_on/R_u at gain 16. It is one nfet, sized for vbot up to about 0.5 V. In standalone and follower modes "
+        f"and in power-down the switch is open and the ladder draws no current.",
         "",
         f"XCF, a {cf * 1e12:.3g} pF MIM capacitor from out to the core's inverting input, cancels the ladder's "
         f"delay in the loop. In follower mode both its ends sit at out. In standalone mode the tap switch of the "

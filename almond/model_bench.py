@@ -269,11 +269,11 @@ vm0 m0 0 {vdd}
 xgain vdd 0 0 m2 m1 m0 out vbot inn ninn almond_gain
 %(elements)s
 .control
-save out vbot ninn xgain.t1 xgain.t8 xgain.s8 vout#branch vvbot#branch %(saves)s
+save out vbot ninn xgain.t1 xgain.foot vout#branch vvbot#branch %(saves)s
 op
 let iladder = i(vvbot)
 let vladder = v(out) - v(vbot)
-let vsw = v(xgain.s8) - v(xgain.t8)
+let vsw = v(xgain.foot) - v(vbot)
 print iladder vladder vsw
 ac lin 1 1e6 1e6
 let cladder = imag(-i(vout) - i(vvbot))/(2*pi*1e6)

@@ -2,19 +2,18 @@
 
 .subckt almond_gain vdd vss pd m2 m1 m0 out vbot inn ninn
 
-* Ladder. Sixteen units of about 1 kOhm from vbot up to out, taps t1, t2, t4 and
-* t8 for gains 16, 8, 4 and 2. A unit is two strings of two 10 x 30 um elements,
+* Ladder. Sixteen units of about 1 kOhm from the foot up to out, taps t1, t2, t4
+* and t8 for gains 16, 8, 4 and 2. A unit is two strings of two 10 x 30 um elements,
 * 1,200 um2, for 0.067% sigma with the heads' 6.3%/sqrt(W) counted, so gain 16
-* spreads by 0.065% against the 0.1% row. The current switch sits between t8
-* and s8, the lowest place above every tap.
+* spreads by 0.065% against the 0.1% row.
 * R_u sets the delay from out to the gain-2 tap, R C/8 over the whole ladder's
 * 16 R_u and 2.2 pF of poly, 4.4 ns or a pole near 36 MHz. 1 kOhm keeps that
 * well above the loop's crossover while the ladder draws 49 uA at gain 2, well
 * inside pga_power.
 * unit 1
-XR1A vbot r1a vss sky130_fd_pr__res_high_po w=10 l=30
+XR1A foot r1a vss sky130_fd_pr__res_high_po w=10 l=30
 XR1B r1a t1 vss sky130_fd_pr__res_high_po w=10 l=30
-XR1C vbot r1c vss sky130_fd_pr__res_high_po w=10 l=30
+XR1C foot r1c vss sky130_fd_pr__res_high_po w=10 l=30
 XR1D r1c t1 vss sky130_fd_pr__res_high_po w=10 l=30
 * unit 2
 XR2A t1 r2a vss sky130_fd_pr__res_high_po w=10 l=30
@@ -52,9 +51,9 @@ XR8B r8a t8 vss sky130_fd_pr__res_high_po w=10 l=30
 XR8C t7 r8c vss sky130_fd_pr__res_high_po w=10 l=30
 XR8D r8c t8 vss sky130_fd_pr__res_high_po w=10 l=30
 * unit 9
-XR9A s8 r9a vss sky130_fd_pr__res_high_po w=10 l=30
+XR9A t8 r9a vss sky130_fd_pr__res_high_po w=10 l=30
 XR9B r9a t9 vss sky130_fd_pr__res_high_po w=10 l=30
-XR9C s8 r9c vss sky130_fd_pr__res_high_po w=10 l=30
+XR9C t8 r9c vss sky130_fd_pr__res_high_po w=10 l=30
 XR9D r9c t9 vss sky130_fd_pr__res_high_po w=10 l=30
 * unit 10
 XR10A t9 r10a vss sky130_fd_pr__res_high_po w=10 l=30
@@ -95,14 +94,14 @@ XR16D r16c out vss sky130_fd_pr__res_high_po w=10 l=30
 XRD1 vss vss vss sky130_fd_pr__res_high_po w=10 l=30
 XRD2 vss vss vss sky130_fd_pr__res_high_po w=10 l=30
 
-* Current switch. Its R_on adds to the whole ladder, R_on/(16 R_u) at every gain.
-* At the ladder's top it would sit at mid-supply, where at ss_cold both devices
-* are near threshold (430 Ohm per 100 um each at 1.62 V). Between t8 and s8 it
-* sits at (out + vbot)/2, 0.4 to 0.75 V over the gain benches, where the lvt nfet
-* carries it. The pfet takes over near the top of the swing. Off in power-down,
-* standalone and follower, and L = 0.25 keeps its leakage at ff_hot inside pd_leak.
-XMSN t8 en s8 vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.25 nf=100 ad=101.5 as=103.5 pd=729 ps=743.6
-XMSP t8 enb s8 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* Current switch at the ladder's foot. Its R_on adds to unit 1, so at gain G it
+* costs (G - 1) R_on/(16 R_u), almost R_on/R_u at gain 16: 0.5 Ohm is 0.05%.
+* It sits at vbot, at most 0.48 V in the gain benches, where a plain nfet keeps
+* its overdrive at ss and 1.62 V. Every other place above the taps sits near
+* mid-supply, where nfet_01v8 and pfet_01v8 are both near threshold at ss_cold.
+* 7,200 um gives 0.39 Ohm at ss_hot, and L = 0.18 leaks 11 pA/um at ff_hot in
+* power-down against 50 at 0.15. Its capacitance hangs on vbot, outside the loop.
+XMS foot en vbot vss sky130_fd_pr__nfet_01v8 w=7200 l=0.18 nf=360 ad=1044 as=1049.8 pd=7304.4 ps=7344.98
 
 * Tap switches. They feed a gate and carry no current, and every tap sits near
 * inp's level, so one small nfet each.
@@ -243,12 +242,10 @@ XMNEN0 en0 npga vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 XMNEN1 en0 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPEN0 en0_0 npga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPEN1 en0 pd en0_0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* buffers for the switch's 1.3 pF of gate
-XMNB1 enb0 en0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB1 enb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB2 en enb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB2 en enb0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNB3 enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB3 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* buffers for the switch's 15 pF of gate
+XMNB1 enb0 en0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB1 enb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB2 en enb0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMPB2 en enb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 .ends almond_gain

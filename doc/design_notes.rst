@@ -1141,3 +1141,62 @@ almond-schematic, whose pending rows hold on that run alone. After the first
 stage's redesign the run (``signoff run sweeps/schematic.toml``, at 39963af)
 reads model_settle at 1.2% to 4.2% over the five corners, and signoff failed it
 only on the pending row under which nothing failed any more. The row is gone.
+
+PGA current switch
+------------------
+
+The plan put one CMOS transmission gate between out and the ladder's top, so
+that its R_on enters the gain as R_on/(16 R_u), 0.05% at 8 Ohm. At the top the
+gate sits at out's level, mid-supply in the gain benches. At ss_cold and
+1.62 V both its devices there are near threshold. A plain ngspice deck of one
+lvt device each read about 430 Ohm per 100 um of width for the nfet and the
+pfet alike, so 8 Ohm would take several thousand um of each and leak in
+power-down at ff_hot.
+
+The first fix moved the gate between t8 and s8, the lowest place above every
+tap, where it rests at (out + vbot)/2, 0.4 to 0.75 V over the gain benches,
+with a 700 um nfet_01v8_lvt at L = 0.25 and a 200 um pfet_01v8_lvt. It held
+gain_ratio at 0.047% at ss_hot on the extracted block, but the specification
+keeps lvt devices to the output stage, the class-AB pair and their bias
+diodes, so the switch broke the specification. With nfet_01v8 and pfet_01v8 no
+size works there. The same deck read 500 Ohm per 100 um for the nfet at
+0.745 V, the gain-16 bench's upper point at ss_cold, and 9 kOhm for the pfet,
+so 8 Ohm takes about 6,000 um, whose 9 pF would sit on the gain-2 tap.
+
+The switch is now one nfet_01v8 from the ladder's foot to vbot, 7,200 um at
+L = 0.18. There it adds to unit 1, so gain G falls by (G - 1) R_on/(16 R_u),
+almost R_on/R_u at gain 16, and the error asks for 0.5 Ohm. But it rests at
+vbot, at most 0.48 V in the gain benches, where the deck read 28 Ohm per
+100 um at ss_hot and 20 at ss_cold, so 7,200 um gives 0.39 Ohm. At L = 0.18 an
+nfet_01v8 leaks 11 pA/um at ff_hot with 1.42 V across it, against 49 at 0.15,
+so the switch adds about 0.08 uA to pd_leak. Its capacitance hangs on vbot,
+which the source that drives vbot holds, so the loop no longer sees it. On the
+extracted block gain_ratio reads 0.033% at ff_hot, the largest over the five
+corners (``signoff run signoff/almond_gain.toml``).
+
+PGA phase margin at gain 2
+--------------------------
+
+The first cut of almond_gain had no capacitor from out to ninn. The pga_loop
+bench, on almond_pga with almond_gain as its schematic under the extracted core,
+read the margin at gain 2 at 49 to 52 degrees against 55, while the follower
+and the higher gains held. The ladder's 16 units carry about 2.2 pF of poly,
+and the tap at t8 sees it through 4 R_u, which delays ninn by about 4 ns at
+gain 2, near a pole at 36 MHz and close enough to the loop's crossover to cost
+the margin. At higher gains the tap lies nearer vbot and the loop crosses lower.
+
+XCF, a MIM capacitor from out to ninn, makes the ladder a compensated divider
+at gain 2. In the same bench, squares of 11, 16 and 22 um read 53 to 55, 57 to
+59 and 62 to 67 degrees at gain 2. We took 26 um (1.37 pF), a little more than
+the lower half's 1.1 pF of poly, for room at the crossings of high resistance
+with ff.
+
+PGA decoder leakage
+-------------------
+
+The first decoder used L = 0.15 um throughout. With every code line static
+and half its pfets off, those pfets leak about 20 nA per um of width at
+ff_hot, and the pga_pd bench read almond_pga's supply current with pd high at
+0.86 uA against 1 uA, where the core alone reads 0.47 uA. Every decoder device
+is now L = 0.5 um, and the break-before-make delay uses two L = 4 um
+inverters.

@@ -203,29 +203,26 @@ def main():
             mim_risers(L, m, dev[n]["nets"])
     L.row(ladder_row)
 
-    # row 1: each tap's switch beside its tap, the current switch after the one on
-    # its lower tap, and the inn pin's switch after the one on out
+    # row 1: the current switch above the ladder's foot, each tap's switch beside
+    # its tap, and the inn pin's switch after the one on out
     fets = [n for n, d in dev.items() if "fet" in d["model"]]
-    on = {n: [t for t in (dev[n]["nets"][0], dev[n]["nets"][2]) if t in tap_x] for n in fets}
-    taps = sorted((n for n in fets if len(on[n]) == 1), key=lambda n: tap_x[on[n][0]])
-    current = [n for n in fets if len(on[n]) == 2]
-    common = {t for n in taps for t in (dev[n]["nets"][0], dev[n]["nets"][2]) if t not in tap_x}
-    pin = [n for n in fets if not on[n] and common & {dev[n]["nets"][0], dev[n]["nets"][2]}]
-    if not taps or len(common) != 1 or not current:
-        fail("the switches do not share one ninn, or no switch carries the ladder's current")
+    ends = {n: (dev[n]["nets"][0], dev[n]["nets"][2]) for n in fets}
+    on = {n: [t for t in ends[n] if t in tap_x] for n in fets}
+    taps = sorted((n for n in fets if len(on[n]) == 1 and "ninn" in ends[n]), key=lambda n: tap_x[on[n][0]])
+    current = [n for n in fets if len(on[n]) == 1 and "vbot" in ends[n]]
+    pin = [n for n in fets if not on[n] and "ninn" in ends[n]]
+    if not taps or len(current) != 1:
+        fail("no tap switch to ninn, or not one switch from the ladder's foot to vbot")
 
     def switches():
         x = 0
-        for n in taps:
+        for n in current + taps:
             net = on[n][0]
+            # a tap under the wide current switch reaches its switch on the track
+            near = {net: tap_x[net]} if tap_x[net] - 300 >= x else {}
             x = max(x, tap_x[net] + 1000)
-            L.item(x, [(cell[n], wiring(n))], {net: tap_x[net]}, [n])
+            L.item(x, [(cell[n], wiring(n))], near, [n])
             x = L.edge + GAP
-            if net == min(on[current[0]], key=tap_x.get):
-                for c in current:
-                    w = cell[c].x1 - cell[c].x0
-                    L.item(x, [(cell[c], wiring(c))], {t: tap_x[t] for t in on[c] if x < tap_x[t] < x + w}, [c])
-                    x = L.edge + GAP
         plain(pin, x)
         # nets that the ladder's row already carries drop to their tracks there
         down = {n for r, n in L.tracks if r == L.row_no - 1} - {"vss"}

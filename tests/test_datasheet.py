@@ -423,8 +423,8 @@ def test_pga_modes_and_pins(project):
     section = pga_section(make(project))
     assert "| 000 | standalone | set by the network on inn | the inn pin |" in section
     assert "| 001 | follower | 1 | out |" in section
-    assert "| 010 | PGA | 2 | tap t8, 8 units above vbot |" in section
-    assert "| 101 | PGA | 16 | tap t1, 1 unit above vbot |" in section
+    assert "| 010 | PGA | 2 | tap t8, 8 units above the foot |" in section
+    assert "| 101 | PGA | 16 | tap t1, 1 unit above the foot |" in section
     assert "| 110, 111 | standalone, as 000 | set by the network on inn | the inn pin |" in section
     pins = [line.split(" | ")[0][2:] for line in section.split("### Pins of almond_pga\n", 1)[1]
             .split("###", 1)[0].splitlines() if line.startswith("| ")][1:]
@@ -443,7 +443,8 @@ def test_pga_ladder(project):
             "resistance, 1.02 kOhm at tt by the kit's res_high_po equation, and the whole ladder is "
             "16 R_u = 16.3 kOhm.") in section
     assert "draws (out - vbot)/(16 R_u) from out into vbot, 61.5 uA for each volt between them" in section
-    assert "A current switch between units 8 and 9, above every tap" in section
+    assert ("A current switch from the ladder's foot to vbot carries it. Its on-resistance adds to unit 1, "
+            "which lowers gain G by (G - 1) R_on/(16 R_u)") in section
     assert "XCF, a 1.37 pF MIM capacitor from out to the core's inverting input" in section
     assert "puts it between out and inn" in section
     assert "5.82 MHz with the benches' 20 kOhm" in section
@@ -588,12 +589,12 @@ def test_missing_pga_figure_and_thd_map_both_listed(project):
     ("almond_pga.spice", "m2 m1 m0 vbot", "m0 m1 m2 vbot",
      "almond_pga's ports are vdd vss ibias inp inn out pd m0 m1 m2 vbot, but the datasheet's pin table lists"),
     ("almond_gain.spice", "XMT16 ninn g16 t1", "XMT16 ninn g16 t2",
-     "gain 16's tap switch XMT16 does not join ninn to the tap 1 unit above vbot"),
+     "gain 16's tap switch XMT16 does not join ninn to the tap 1 unit above the ladder's foot"),
     ("almond_gain.spice", "XR5C t4 r5c", "XR5C t3 r5c", "unit 5 is not two strings of two elements in parallel"),
     ("almond_gain.spice", "XR7B r7a t7 vss sky130_fd_pr__res_high_po w=10",
      "XR7B r7a t7 vss sky130_fd_pr__res_high_po w=9",
      "the ladder's elements are not all one size of res_high_po"),
-    ("almond_gain.spice", "XMSN t8 en s8", "XMSN t8 en s7", "through one current switch XMSN"),
+    ("almond_gain.spice", "XMS foot en vbot", "XMS foot en t1", "one current switch XMS joins to vbot"),
     ("almond_gain.spice", "XCF ninn out", "XCF ninn vss", "no MIM capacitor XCF from ninn to out"),
 ])
 def test_pga_cells_that_disagree_fail(project, path, old, new, says):

@@ -110,15 +110,15 @@ def test_gain_draws_the_cell_sizes():
     assert ladder["nx"] == len(elements) == 4 * 16 + 2
 
 
-def test_ladder_runs_from_vbot_to_out_between_dummies():
+def test_ladder_runs_from_its_foot_to_out_between_dummies():
     _, dev = almond_gain.read_cell()
     elements, ends = almond_gain.ladder(dev)
     assert ends[0] is None and ends[-1] is None
     assert {dev[elements[0]]["model"], dev[elements[-1]]["model"]} == {dev["XR1A"]["model"]}
     tops = [e[0] for e in ends[1:-1]]
-    assert tops[:2] == ["vbot", "vbot"] and tops[-2:] == ["out", "out"]
+    assert tops[:2] == ["foot", "foot"] and tops[-2:] == ["out", "out"]
     assert tops[2:6] == ["t1"] * 4 and tops[6:10] == ["t2"] * 4
-    assert tops[30:34] == ["t8", "t8", "s8", "s8"]
+    assert tops[30:34] == ["t8", "t8", "t8", "t8"]
 
 
 def test_ladder_refuses_a_unit_that_is_not_two_strings(monkeypatch, tmp_path):

@@ -2,9 +2,9 @@
 * tap switches and XCF of cells/almond_gain.spice, without the decoder
 
 .subckt almond_gain vdd vss pd m2 m1 m0 out vbot inn ninn
-XR1A vbot r1a vss sky130_fd_pr__res_high_po w=10 l=30
+XR1A foot r1a vss sky130_fd_pr__res_high_po w=10 l=30
 XR1B r1a t1 vss sky130_fd_pr__res_high_po w=10 l=30
-XR1C vbot r1c vss sky130_fd_pr__res_high_po w=10 l=30
+XR1C foot r1c vss sky130_fd_pr__res_high_po w=10 l=30
 XR1D r1c t1 vss sky130_fd_pr__res_high_po w=10 l=30
 XR2A t1 r2a vss sky130_fd_pr__res_high_po w=10 l=30
 XR2B r2a t2 vss sky130_fd_pr__res_high_po w=10 l=30
@@ -34,9 +34,9 @@ XR8A t7 r8a vss sky130_fd_pr__res_high_po w=10 l=30
 XR8B r8a t8 vss sky130_fd_pr__res_high_po w=10 l=30
 XR8C t7 r8c vss sky130_fd_pr__res_high_po w=10 l=30
 XR8D r8c t8 vss sky130_fd_pr__res_high_po w=10 l=30
-XR9A s8 r9a vss sky130_fd_pr__res_high_po w=10 l=30
+XR9A t8 r9a vss sky130_fd_pr__res_high_po w=10 l=30
 XR9B r9a t9 vss sky130_fd_pr__res_high_po w=10 l=30
-XR9C s8 r9c vss sky130_fd_pr__res_high_po w=10 l=30
+XR9C t8 r9c vss sky130_fd_pr__res_high_po w=10 l=30
 XR9D r9c t9 vss sky130_fd_pr__res_high_po w=10 l=30
 XR10A t9 r10a vss sky130_fd_pr__res_high_po w=10 l=30
 XR10B r10a t10 vss sky130_fd_pr__res_high_po w=10 l=30
@@ -66,8 +66,9 @@ XR16A t15 r16a vss sky130_fd_pr__res_high_po w=10 l=30
 XR16B r16a out vss sky130_fd_pr__res_high_po w=10 l=30
 XR16C t15 r16c vss sky130_fd_pr__res_high_po w=10 l=30
 XR16D r16c out vss sky130_fd_pr__res_high_po w=10 l=30
-XMSN t8 en s8 vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.25 nf=100 ad=101.5 as=103.5 pd=729 ps=743.6
-XMSP t8 enb s8 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+XRD1 vss vss vss sky130_fd_pr__res_high_po w=10 l=30
+XRD2 vss vss vss sky130_fd_pr__res_high_po w=10 l=30
+XMS foot en vbot vss sky130_fd_pr__nfet_01v8 w=7200 l=0.18 nf=360 ad=1044 as=1049.8 pd=7304.4 ps=7344.98
 XMTI ninn gi inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMTO ninn go out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMT2 ninn g2 t8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

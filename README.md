@@ -125,8 +125,8 @@ the worst of the five corners, the same corner on both netlists.
 | current into almond_pga's out with pd high (ours) | at most 1 uA | pending run | pending run | pending run | pending run | pending run |
 | model against extracted, PGA bandwidth at gain 16 (ours) | within 10% | | pending run | | | tt only |
 
-The PGA rows run almond_pga, whose almond_gain is a schematic under the
-extracted core until it is drawn, and wait for the next make corners.
+The PGA rows run almond_pga with both leaves extracted, in signoff/almond.toml
+only, so their schematic columns stay empty.
 
 The model rows compare model/almond_drive.va, fitted at each corner by the
 model bench, with the extracted transistors in the same decks, and come from
@@ -184,6 +184,20 @@ layout/almond_drive.digest.
 
 ![layout](doc/plots/layout.png)
 
+layout/almond_gain.py draws almond_gain into build/gds/almond_gain.gds the same
+way, with the core's placing and wiring helpers, and writes its digest for
+layout/almond_gain.digest.
+
+| Group | Drawing |
+|---|---|
+| ladder | one array of 66 res_high_po elements in a row, every one alike, a dummy on vss at each end. Each unit is drawn C A B D, so that a tap joins four neighbouring heads |
+| XCF | at the ladder's top end |
+| tap switches | in the row above the ladder, each beside its tap |
+| current switch | in the row above the ladder at its foot, the tap switch of t1 after it |
+| decoder | its static CMOS in the third row |
+
+![almond_gain layout](doc/plots/layout_gain.png)
+
 Figures from `make pex`, which runs `signoff run signoff/almond_core.toml` on the
 extracted layout.
 
@@ -226,27 +240,28 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make check | make test, make thd-floor, make layout, the model compiled with OpenVAF, then signoff run on every configuration in signoff/, then prints signoff/pending |
 | make gmid | gm/ID, gm/gds and fT tables of the four MOS types at every corner, in build/gmid |
 | make size | the cells' sizes against the plan's budgets at every corner, from the gmid tables (CL=5p GBW=12e6), and the offset, noise, phase-margin and supply budgets from the follower's operating point, with the noise set against the noise bench's own listing |
-| make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml), written to doc/corners.rst. It fails while a run fails, after writing the report |
-| make mc | make layout, then 200 mismatch samples of the offset bench at tt and 30 of follower (both extracted) and oppoint (schematic) at ss_cold and ff_hot, written to doc/mc.rst with an offset histogram |
+| make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml) and signoff/almond_gain.toml, written to doc/corners.rst. It fails while a run fails, after writing the report |
+| make mc | make layout, then 200 mismatch samples of the offset bench at tt, 30 of follower (extracted) and oppoint (schematic) at ss_cold and ff_hot, and 200 of pga_sigma at tt (extracted), written to doc/mc.rst with an offset histogram |
 | make thd-sweep | make layout, then the thd row at the five corners and the model bench at tt and the thd row's worst corner at 1.62 V, then the fitted model's THD from 0.1 to 1.4 Vpp and 1 kHz to 1 MHz, written to doc/thd_sweep.csv and doc/plots/thd_sweep.png. It fails while a run or a point fails, after writing the record |
 | make datasheet | doc/datasheet.md and its plots from the last signoff run of each configuration in signoff/, the model bench's records, the wake bench's records at every corner of make corners and the THD map of make thd-sweep. It fails while that map is missing |
 | make model | build/model/almond_drive.osdi from model/almond_drive.va with OpenVAF, then the model bench at tt |
-| make layout | build/gds/almond_drive.gds and its digest build/gds/almond_drive.digest from the script, the Tcl file and cells/*.spice. It stops while PDK_ROOT does not hold sky130A |
-| make layout-digest | make layout, then copies the digest to layout/almond_drive.digest, to be committed with a change to the drawing |
-| make layout-png | doc/plots/layout.png from that GDS, with the KLayout module of the Python that PYTHON_EXE names. It stops while PYTHON_EXE is unset |
+| make layout | build/gds/almond_drive.gds and build/gds/almond_gain.gds with their digests, from the two scripts, the Tcl file and cells/*.spice. It stops while PDK_ROOT does not hold sky130A |
+| make layout-digest | make layout, then copies the digests to layout/, to be committed with a change to a drawing |
+| make layout-png | doc/plots/layout.png and doc/plots/layout_gain.png from those GDS files, with the KLayout module of the Python that PYTHON_EXE names. It stops while PYTHON_EXE is unset |
 | make pex | make layout, signoff extract and run on signoff/almond_core.toml, then the area, the wiring capacitance of each net against its estimate, and the phase margin at each corner |
 
 ## Configurations
 
 | File | Netlist | What it judges |
 |---|---|---|
-| signoff/almond.toml | extracted core, and the model fitted to it | every row of the specification at its corners, gain_swing, ncasc_kick, the five power-down rows, model_ugb, model_slew, model_thd and model_wake, the narrow bias diode fault, the Miller fault on the transistors and on the model, and the missing pair clamps fault |
+| signoff/almond.toml | extracted core, and the model fitted to it | every row of the specification at its corners, gain_swing, ncasc_kick, the five power-down rows, model_ugb, model_slew, model_thd and model_wake, the narrow bias diode fault, the Miller fault on the transistors and on the model, the missing pair clamps fault, the PGA rows on almond_pga with both leaves extracted, model_pga_bw, and the gain-16 tap drawn one unit off |
 | signoff/almond_schematic.toml | schematic with wire loads | rows of our own that read devices by name, which the extracted netlist renumbers |
 | signoff/almond_core.toml | extracted core | DRC in both decks, LVS, the follower's phase margin, and the missing via fault |
+| signoff/almond_gain.toml | extracted almond_gain | DRC, LVS, the rebuilt digest and gain_ratio, the division ratio at gain 16 on the block alone |
 | sweeps/schematic.toml | schematic with wire loads | the rows of signoff/almond.toml, for the schematic column of make corners |
 | sweeps/crossings.toml | schematic with wire loads | the shortest bench of each block at eight crossings outside CI |
 
-CI runs the three files in signoff/. make corners runs the two in sweeps/.
+CI runs the four files in signoff/. make corners runs the two in sweeps/.
 
 ## Benches
 
@@ -273,6 +288,22 @@ measured by almond/measure.py from wrdata files, as the benches' post scripts.
 | tail | tail_error_pct |
 | pd | pd_current_ua, the supply current with pd high 10 us after a supply ramp and 1 us and 10 us after pd rises, reference on and off, the largest; pd_leak_ua, the current into out forced to 0.2 V and to vdd - 0.2 V |
 | wake | wake_up_us from pd falling, noref_current_ua with pd low and no reference, noref_wake_us from the reference arriving, each wake to out within 0.5 mV of its final value |
+
+The PGA benches run almond_pga (cells/almond_pga.spice) with inp driven through
+1 kOhm, out loaded as in the standard network and inp resting at 0.5 V, vbot
+set so that out rests at mid-supply.
+
+| Bench | Figures |
+|---|---|
+| pga | each gain's error from two DC points, gain16_vbot_least_error_pct with vbot at its least value, pga_power_mw at gain 2 |
+| pga_loop | the loop's phase margin broken at ninn by Tian's method in follower mode and at each gain, pga_bw_mhz at gain 16 |
+| pga_pd | pd_current_ua and pd_leak_ua on almond_pga at gain 16 with vbot at vss |
+| pga_step | settle_ns of a 0.5 V output step at gain 16 to within 0.1% |
+| pga_mode | pga_mode_us, from a code change (standalone to gain 16, gain 2 to gain 16) to out within 0.5 mV of its final value |
+| pga_sigma | gain16_error_pct, one mismatch sample a run |
+| pga_input_range | a .dc of inp in follower mode, Vds - Vdsat of the input pair and its tail over the stated range, and vbot's least value for each gain (schematic) |
+| gain_ratio | ratio_error_pct, the division ratio of almond_gain alone at gain 16 against 1/16 |
+| model | also almond_pga at gain 16 on the transistors and on model/almond_pga_model.spice, model_pga_bw_error_pct |
 
 doc/design_notes.rst keeps the failures met during the design and
 doc/design_review.rst the review of the plan with the run that covers each case.

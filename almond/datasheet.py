@@ -1052,8 +1052,8 @@ def pga_modes(cell):
         "## PGA mode",
         "",
         f"almond_pga holds the core, almond_drive, and almond_gain, a ladder of {LADDER_UNITS} matched res_high_po "
-        f"units from out down to vbot with the switches that join one tap to the core's inverting input and the "
-        f"decoder that drives them. The mode code on m2, m1 and m0 chooses what the core's inverting input sees. "
+        f"units from out down to a current switch at vbot, with the switches that join one tap to the core's "
+        f"inverting input and the decoder that drives them. The mode code on m2, m1 and m0 chooses what the core's inverting input sees. "
         f"In gain G, out = vbot + G (inp - vbot), non-inverting about vbot.",
         "",
     ] + table(["Code m2 m1 m0", "Mode", "Gain", "Core's inverting input joined to"], body)

@@ -1189,7 +1189,11 @@ XCF, a MIM capacitor from out to ninn, makes the ladder a compensated divider
 at gain 2. In the same bench, squares of 11, 16 and 22 um read 53 to 55, 57 to
 59 and 62 to 67 degrees at gain 2. We took 26 um (1.37 pF), a little more than
 the lower half's 1.1 pF of poly, for room at the crossings of high resistance
-with ff.
+with ff. Those runs still had the current switch at t8 (previous section), whose
+2.9 pF sat on the gain-2 tap. With the switch at the foot, make corners reads
+gain 2 at 77.7 degrees at tt and 73.6 degrees at ff_hot, the least of the five
+corners, with both leaves extracted, and the crossings read at least 75.1
+degrees at gain 2 on the schematic.
 
 PGA decoder leakage
 -------------------
@@ -1199,4 +1203,6 @@ and half its pfets off, those pfets leak about 20 nA per um of width at
 ff_hot, and the pga_pd bench read almond_pga's supply current with pd high at
 0.86 uA against 1 uA, where the core alone reads 0.47 uA. Every decoder device
 is now L = 0.5 um, and the break-before-make delay uses two L = 4 um
-inverters.
+inverters. make corners reads almond_pga's supply current with pd high at
+0.67 uA at ff_hot, the largest of the five corners, with both leaves
+extracted.

@@ -269,9 +269,10 @@ Fourth review
 -------------
 
 The fourth review read the plan for the first stage's redesign after CI failed
-on a fresh machine. Its cases are covered by the redesign. Figures are from
-``make corners`` and ``make mc`` at the commits that doc/corners.rst and
-doc/mc.rst name, on the extracted core unless a case says otherwise.
+on a fresh machine. The redesign covers V1 to V5, U1 and U4, and the PGA mode
+U2, U3 and U5. Figures are from ``make corners`` and ``make mc`` at the commits
+that doc/corners.rst and doc/mc.rst name, on the extracted core, and for the PGA
+rows on almond_pga with both its leaves extracted, unless a case says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +347,31 @@ doc/mc.rst name, on the extracted core unless a case says otherwise.
        eight crossings (schematic). make size: mirror pole 30.4 MHz at tt,
        1.75 times the crossing frequency, and a margin budget that reads a
        few degrees below the bench at every corner.
+   * - U2
+     - A 5.73 x 17 um res_high_po element spreads by 0.25% with its head's
+       mismatch, so the plan's unit gives 0.12% gain sigma at gain 16
+       against the 0.1% row.
+     - blocks pga_gain_sigma
+     - Units of four 10 x 30 um elements, 1,200 um2 each, for 0.067% with
+       the heads counted (cells/almond_gain.spice). XCF, 1.37 pF from out to
+       ninn, for the phase that the ladder's 2.2 pF of poly costs at gain 2
+       (design notes, PGA phase margin at gain 2).
+     - pga_gain_sigma, 30 samples at tt: 0.064%. make mc, 200 samples of
+       pga_sigma at tt: 0.066%, mean -0.037%. pga_pm at gain 2: 74.8
+       degrees at ff_cold (make corners), 84.3 and 83.0 degrees at the
+       crossings of high resistance with ff, cold and hot (schematic).
+   * - U3
+     - With vbot at vss, inp sits at out/G, below the input pair's range at
+       gains 8 and 16, and no bench reads the input's common-mode range.
+     - a named mode misbehaves
+     - The datasheet states inp from 0.1 V to 0.62 V and vbot's least value
+       for each gain. The gain benches rest inp at 0.5 V.
+     - pga_input_range (signoff/almond_schematic.toml, schematic), inp swept
+       in follower mode at the five corners. Over 0.1 to 0.62 V the least
+       Vds - Vdsat of the pair and the tail is 78.0 mV, the pair at 0.1 V at
+       ff_hot, and 172 mV for the tail at 0.62 V at ss_cold. vbot's least
+       value at gain 16 is 0.093 V, and the pga bench there reads a gain-16
+       error of -0.041% at ff_hot.
    * - U4
      - Each uA more of tail brings 1.2 uA more in each top source, so supply
        current rises 3.4 times as fast as the tail.
@@ -355,3 +381,18 @@ doc/mc.rst name, on the extracted core unless a case says otherwise.
      - make size at tt: 3.47 uA of supply for each uA of tail, 449 uA in all
        and 469 uA with 20 uA for the PGA ladder (0.844 mW). power row:
        0.826 mW at tt against 1.1 mW.
+   * - U5
+     - A bottom switch of 0.5 Ohm needs some 3,900 um of nfet and would
+       break pd_leak at ff_hot, and a switch in every unit does not divide
+       out.
+     - blocks pd_leak or the PGA rows
+     - The plan's transmission gate at the top cannot be built from the
+       specification's nfet_01v8 and pfet_01v8, which are near threshold at
+       mid-supply at ss_cold (design notes, PGA current switch). The switch
+       is one 7,200 um nfet_01v8 at L = 0.18 from the ladder's foot to vbot,
+       0.39 Ohm at 0.48 V at ss_hot, and at L = 0.18 it leaks 11 pA/um at
+       ff_hot.
+     - pga_pd_leak on almond_pga with out at 0.2 V and vdd - 0.2 V and vbot
+       at vss: 0.281 uA at ff_hot. pga_gain_error: 0.032% at ss_cold and
+       0.081% at ff_hot, the largest. gain_ratio on the extracted block:
+       0.033% at ff_hot, the largest.

@@ -48,10 +48,10 @@ vbot + G (inp - vbot).
               │          └──────────────┘               │
               │  ┌──────────────────────────────────────┴──┐
               └──┤ almond_gain                             │
-  inn ───────────┤ 16 R_u ladder from out down to vbot,    │
-  m2 m1 m0 ──────┤ a current switch above every tap, one   │
-  pd ────────────┤ tap switch a mode, the decoder, and XCF │
-  vbot ──────────┤ from out to ninn                        │
+  inn ───────────┤ 16 R_u ladder from out down to its foot │
+  m2 m1 m0 ──────┤ a current switch from the foot to vbot, │
+  pd ────────────┤ one tap switch a mode, the decoder, and │
+  vbot ──────────┤ XCF from out to ninn                    │
                  └─────────────────────────────────────────┘
 ```
 
@@ -59,7 +59,7 @@ vbot + G (inp - vbot).
 |---|---|---|
 | 000 | standalone | the inn pin |
 | 001 | follower | out |
-| 010, 011, 100, 101 | gain 2, 4, 8, 16 about vbot | the tap 8, 4, 2 or 1 units above vbot |
+| 010, 011, 100, 101 | gain 2, 4, 8, 16 about vbot | the tap 8, 4, 2 or 1 units above the ladder's foot |
 | 110, 111 | standalone, as 000 | the inn pin |
 
 ## Blocks
@@ -114,16 +114,16 @@ the worst of the five corners, the same corner on both netlists.
 | supply current with pd low and no reference (ours) | at most 600 uA | 0.0014 uA | 0.0016 uA | 0.31 uA | 0.32 uA | ff_hot |
 | wake-up from the reference arriving (ours) | at most 5 us | 2.05 us | 3.06 us | 2.32 us | 3.36 us | ss_cold |
 | model against extracted, wake-up (ours) | at most 20% | | 0.04% | | | tt only |
-| PGA gain error, gains 2 to 16 (ours) | at most 0.2% | pending run | pending run | pending run | pending run | pending run |
-| PGA gain sigma at gain 16, 30 samples (ours) | at most 0.1% | pending run | pending run | | | tt only |
-| PGA phase margin, follower and gains 2 to 16 (ours) | at least 55 deg | pending run | pending run | pending run | pending run | pending run |
-| PGA bandwidth at gain 16 (ours) | at least 0.5 MHz | pending run | pending run | pending run | pending run | pending run |
-| PGA 0.1% settling, 0.5 V step at gain 16 (ours) | at most 2 us | pending run | pending run | pending run | pending run | pending run |
-| PGA mode change to out within 0.5 mV (ours) | at most 3 us | pending run | pending run | pending run | pending run | pending run |
-| PGA power at gain 2 (ours) | at most 1.1 mW | pending run | pending run | | | tt only |
-| almond_pga's supply current with pd high (ours) | at most 1 uA | pending run | pending run | pending run | pending run | pending run |
-| current into almond_pga's out with pd high (ours) | at most 1 uA | pending run | pending run | pending run | pending run | pending run |
-| model against extracted, PGA bandwidth at gain 16 (ours) | within 10% | | pending run | | | tt only |
+| PGA gain error, gains 2 to 16 (ours) | at most 0.2% | | 0.036% | | 0.081% | ff_hot |
+| PGA gain sigma at gain 16, 30 samples (ours) | at most 0.1% | | 0.064% | | | tt only |
+| PGA phase margin, follower and gains 2 to 16 (ours) | at least 55 deg | | 70.5 deg | | 63.0 deg | ff_hot |
+| PGA bandwidth at gain 16 (ours) | at least 0.5 MHz | | 0.85 MHz | | 0.67 MHz | ss_hot |
+| PGA 0.1% settling, 0.5 V step at gain 16 (ours) | at most 2 us | | 1.30 us | | 1.65 us | ss_hot |
+| PGA mode change to out within 0.5 mV (ours) | at most 3 us | | 1.30 us | | 1.59 us | ss_hot |
+| PGA power at gain 2 (ours) | at most 1.1 mW | | 0.867 mW | | | tt only |
+| almond_pga's supply current with pd high (ours) | at most 1 uA | | 0.49 uA | | 0.67 uA | ff_hot |
+| current into almond_pga's out with pd high (ours) | at most 1 uA | | 0.0078 uA | | 0.28 uA | ff_hot |
+| model against extracted, PGA bandwidth at gain 16 (ours) | within 10% | | 0.10% | | | tt only |
 
 The PGA rows run almond_pga with both leaves extracted, in signoff/almond.toml
 only, so their schematic columns stay empty.
@@ -197,6 +197,17 @@ layout/almond_gain.digest.
 | decoder | its static CMOS in the third row |
 
 ![almond_gain layout](doc/plots/layout_gain.png)
+
+Figures from `signoff run signoff/almond_gain.toml` in make corners, on the
+extracted block.
+
+| Check | Result |
+|---|---|
+| DRC | no errors |
+| LVS | matched |
+| area | 88,761 um2 (723.2 um x 122.7 um) |
+| gain_ratio, division at gain 16 against 1/16, at most 0.05% | 0.019% at tt, 0.033% at ff_hot (worst) |
+| planted gain-16 tap one unit off (signoff/almond.toml) | caught by pga_gain_error |
 
 Figures from `make pex`, which runs `signoff run signoff/almond_core.toml` on the
 extracted layout.

@@ -446,6 +446,26 @@ class Layout:
         self.y += self.height + 1500 + len(slots) * PITCH + 1000
         self.row_no += 1
 
+    def finish(self, dev, ports, before=None):
+        """Every device placed once, the channels drawn, and each port labelled on its lowest track.
+        before runs after the placement checks and before the channels."""
+        unplaced = sorted(set(dev) - set(self.drawn))
+        if unplaced:
+            fail(f"not placed: {' '.join(unplaced)}")
+        twice = sorted({n for n in self.drawn if self.drawn.count(n) > 1})
+        if twice:
+            fail(f"placed twice: {' '.join(twice)}")
+        if before:
+            before()
+        self.channels()
+        for net in ports:
+            rows = [r for r, n in self.tracks if n == net]
+            if not rows:
+                fail(f"port {net} reaches no track")
+            r = min(rows)
+            x = min(x for rr, n, x, _ in self.risers if rr == r and n == net)
+            self.top.add(gdstk.Label(net, (um(x), um(self.tracks[(r, net)])), layer=71, texttype=5))
+
     def channels(self):
         """Metal-3 risers to the tracks, the tracks, and metal-5 trunks between channels."""
         span = defaultdict(list)
@@ -666,18 +686,7 @@ def main():
             x = column(x, names)
     L.row(bias_pmos)
 
-    unplaced = sorted(set(dev) - set(L.drawn))
-    if unplaced:
-        fail(f"generated but not placed: {' '.join(unplaced)}")
-    twice = sorted({n for n in L.drawn if L.drawn.count(n) > 1})
-    if twice:
-        fail(f"placed twice: {' '.join(twice)}")
-    L.channels()
-    tracks = L.tracks
-    for net in PORTS:
-        r = min(rr for rr, n in tracks if n == net)
-        x = min(x for rr, n, x, _ in L.risers if rr == r and n == net)
-        top.add(gdstk.Label(net, (um(x), um(tracks[(r, net)])), layer=71, texttype=5))
+    L.finish(dev, PORTS)
     lib.write_gds(gds)
     write_digest(gds, os.path.join(OUT, "almond_drive.digest"))
     (x0, y0), (x1, y1) = top.bounding_box()

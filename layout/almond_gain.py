@@ -233,21 +233,7 @@ def main():
     decoder = [n for n in dev if n not in L.drawn]
     L.row(lambda: plain(decoder, 0))
 
-    unplaced = sorted(set(dev) - set(L.drawn))
-    if unplaced:
-        fail(f"not placed: {' '.join(unplaced)}")
-    twice = sorted({n for n in L.drawn if L.drawn.count(n) > 1})
-    if twice:
-        fail(f"placed twice: {' '.join(twice)}")
-    check_risers(L)
-    L.channels()
-    for net in ports:
-        rows = [r for r, n in L.tracks if n == net]
-        if not rows:
-            fail(f"port {net} reaches no track")
-        r = min(rows)
-        x = min(x for rr, n, x, _ in L.risers if rr == r and n == net)
-        top.add(gdstk.Label(net, (um(x), um(L.tracks[(r, net)])), layer=71, texttype=5))
+    L.finish(dev, ports, lambda: check_risers(L))
     lib.write_gds(gds)
     write_digest(gds, os.path.join(OUT, CELL + ".digest"))
     (x0, y0), (x1, y1) = top.bounding_box()

@@ -185,6 +185,6 @@ def test_layout_fails_on_unplaced_device(monkeypatch, tmp_path):
     gds.write_text("stale")
     monkeypatch.setattr(almond_drive, "ROOT", str(tmp_path))
     monkeypatch.setattr(almond_drive, "OUT", str(gds.parent))
-    with pytest.raises(SystemExit, match="generated but not placed: XMCX$"):
+    with pytest.raises(SystemExit, match="not placed: XMCX$"):
         almond_drive.main()
     assert not gds.exists()

@@ -1174,6 +1174,18 @@ which the source that drives vbot holds, so the loop no longer sees it. On the
 extracted block gain_ratio reads 0.033% at ff_hot, the largest over the five
 corners (``signoff run signoff/almond_gain.toml``).
 
+The move cost some speed at gain 16. With the switch at t8, pga_bw read
+0.70 MHz and pga_settle 1,554 ns at ss_hot, with almond_gain as its schematic.
+make corners now reads 0.67 MHz and 1,650 ns there. The switch's 2.9 pF at t8
+had delayed the upper part of the ladder, which lifted the closed loop near its
+corner. The model wrapper at ss_hot reads 0.669 MHz as built and 0.717 MHz with
+2.9 pF put back at t8 in a scratch copy.
+
+At gain 16 the pga bench, with the foot, vbot, t1, ninn and inp saved, splits
+the error at ff_hot, the worst corner, into -0.048% from the loop, ninn against
+inp, and -0.033% from the switch, whose drop reads 0.32 Ohm. At tt the two
+read -0.017% and -0.019%.
+
 PGA phase margin at gain 2
 --------------------------
 

@@ -1186,6 +1186,16 @@ the error at ff_hot, the worst corner, into -0.048% from the loop, ninn against
 inp, and -0.033% from the switch, whose drop reads 0.32 Ohm. At tt the two
 read -0.017% and -0.019%.
 
+pga_pd_current rose from 0.50 uA (almond_gain as its schematic then) to 0.67 uA
+at ff_hot, read 1 us after pd rises. With the gain block's supply brought out
+through its own source in a scratch copy of the pga_pd bench, almond_gain draws
+about 1 nA there, so the rest is the core's. Since the open switch now leaves
+the whole ladder on out, the gain-16 tap holds ninn near out as out falls, 0.17
+V at 1 us, where the switch at t8 had tied t1 to vbot through the lower half.
+With ninn held at vss by 100 Ohm in the same copy, the figure returns to 0.47 uA
+at ff_hot and 0.30 uA at ss_cold, the core's own pd bench's 0.47 and 0.31. 10 us
+after pd the two read alike.
+
 PGA phase margin at gain 2
 --------------------------
 

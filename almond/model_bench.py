@@ -37,16 +37,14 @@ the model_pga_bw row holds at tt alone.
 """
 import json
 import os
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.integrate import trapezoid
 
-from almond import measure
+from almond import measure, spice
 from almond.model_fit import (FitError, bounded_step, fit_miller, fit_small_signal, fit_stage, joint_step, load,
                               secant, slew_error, unity)
 from almond.size import SizeError, mim
@@ -303,31 +301,16 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n")
 
 
-def run(folder, name, text):
-    """One ngspice run in its own folder; its printed 'name = value' lines as floats."""
+def run(folder, name, text, every=False):
+    """One ngspice run in its own folder; the folder and the last value printed of each name, or every value."""
     d = folder / name
     d.mkdir(parents=True, exist_ok=True)
     spiceinit(d)
-    (d / "run.sp").write_text(text)
     try:
-        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past 30 minutes") from None
-    (d / "run.log").write_text(p.stdout + p.stderr)
-    bad = [line for line in (p.stdout + p.stderr).splitlines()
-           if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation(s) aborted" in line
-           or "could not find a valid modelname" in line]
-    if p.returncode or bad:
-        raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'status {p.returncode}'}); "
-                         f"see {d / 'run.log'}")
-    values = {}
-    for line in p.stdout.splitlines():
-        m = re.match(r"^\s*([\w()]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            values[m.group(1)] = float(m.group(2))
-    return d, values
+        values = spice.run(d, text)
+    except spice.SpiceError as e:
+        raise BenchError(f"{name}: {e}") from None
+    return d, values if every else {k: v[-1] for k, v in values.items()}
 
 
 def wrdata(path, ncols):
@@ -521,10 +504,8 @@ def wake_run(folder, name, text):
 
 def miller_levels(folder, name, text, n):
     """Output level and open-loop gain at 100 kHz at each of the n levels of a MILLER deck."""
-    d, _ = run(folder, name, text)
-    log = (d / "run.log").read_text()
-    vo = [float(x) for x in re.findall(r"^vo\s*=\s*(\S+)", log, re.M)]
-    gain = [float(x) for x in re.findall(r"^gain\s*=\s*(\S+)", log, re.M)]
+    _, values = run(folder, name, text, every=True)
+    vo, gain = values.get("vo", []), values.get("gain", [])
     if len(vo) != n or len(gain) != n or min(gain, default=0.0) <= 0:
         raise BenchError(f"{name}: {len(vo)} levels and {len(gain)} positive gains for {n} points")
     return np.array(vo), np.array(gain)

@@ -9,12 +9,12 @@ come from the .lib section of the corner's process, with the corner's resistor
 and MIM files in place of the nominal ones. Any failed run raises SimError.
 """
 import re
-import subprocess
 import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from almond import spice
 from almond.cells import KIT, spice_number
 from almond.measure import MeasureError, noise_contributors, read_listing
 
@@ -29,7 +29,6 @@ OP_PARAMS = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vbs", "cgg", "cdd", "css"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 # multi-finger devices wider than a model bin need ngspice's HSPICE mode, as signoff's runs use
 SPICEINIT = "set ngbehavior=hsa\n"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimError(Exception):
@@ -112,11 +111,11 @@ def probe(instance, device, name):
     return f"@m.{instance}.{device.name.lower()}.m{KIT}{device.model}[{name}]"
 
 
-def printed(log, names, tag):
-    """Values that ngspice printed as 'name = number', for every name asked for."""
+def printed(values, names, tag):
+    """The first value that ngspice printed of every name asked for."""
     found = {}
-    for m in re.finditer(rf"^(\S+) = ({NUMBER})\s*$", log, re.M):
-        found.setdefault(m.group(1).lower(), float(m.group(2)))
+    for k, v in values.items():
+        found.setdefault(k.lower(), v[0])
     missing = [n for n in names if n.lower() not in found]
     if missing:
         raise SimError(f"{tag}: ngspice printed no {', '.join(missing[:4])}"
@@ -127,19 +126,10 @@ def printed(log, names, tag):
 def run(text, tag, workdir, timeout=300):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / "run.sp").write_text(text)
     try:
-        r = subprocess.run(["ngspice", "-D", "num_threads=1", "-b", "run.sp"], cwd=workdir,
-                           capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{tag}: ngspice ran past {timeout} s") from None
-    except OSError as e:
-        raise SimError(f"{tag}: cannot run ngspice: {e.strerror}") from None
-    log = r.stdout + r.stderr
-    if r.returncode or re.search(r"\berror\b", log, re.I):
-        tail = "\n".join(log.strip().splitlines()[-8:])
-        raise SimError(f"{tag}: ngspice failed (status {r.returncode}) in {workdir}\n{tail}")
-    return log
+        return spice.run(workdir, text, timeout)
+    except spice.SpiceError as e:
+        raise SimError(f"{tag}: {e}") from None
 
 
 def fill(template, fields):
@@ -191,9 +181,9 @@ def simulate(corner, pdk_root, files, devices, alone, resistors, workdir):
     probes.append("print " + " ".join(currents))
     text = deck(fill(OP_DECK, {"RESISTORS": "\n".join(lines), "PRINTS": "\n".join(probes)}),
                 header + cells)
-    log = run(text, f"{tag}, operating point", workdir / "op")
+    figures = run(text, f"{tag}, operating point", workdir / "op")
     names = [n for v in found.values() for n in v] + currents + ["v(out)", "v(inp)"]
-    values = printed(log, names, f"{tag}, operating point")
+    values = printed(figures, names, f"{tag}, operating point")
     op = {d: {p: values[n] for p, n in zip(OP_PARAMS, probes_d)} for d, probes_d in found.items()}
     ohms = {}
     for size, c in zip(resistors, currents):
@@ -219,12 +209,12 @@ def simulate(corner, pdk_root, files, devices, alone, resistors, workdir):
                   f"print {n}_total {n}_flicker"]
     text = deck(fill(NOISE_DECK, {"DEVICES": "\n".join(lines), "PRINTS": "\n".join(prints),
                                   "NOISE": "\n".join(noise)}), header)
-    log = run(text, f"{tag}, devices alone", workdir / "lone")
+    figures = run(text, f"{tag}, devices alone", workdir / "lone")
     lone = {}
     for d in lone_devices:
         n = d.name.lower()
         idn = f"@m.{n}.m{KIT}{d.model}[id]"
-        got = printed(log, [idn, f"{n}_total", f"{n}_flicker"], f"{tag}, devices alone")
+        got = printed(figures, [idn, f"{n}_total", f"{n}_flicker"], f"{tag}, devices alone")
         # a lone device away from its current is not at the amplifier's operating point
         if abs(abs(got[idn]) / op[d.name]["id"] - 1) > 0.01:
             raise SimError(f"{tag}: {d.name} alone carries {1e6 * abs(got[idn]):.2f} uA, "
@@ -233,8 +223,8 @@ def simulate(corner, pdk_root, files, devices, alone, resistors, workdir):
 
     # the noise bench as it stands, on the same header and cells
     text = deck(BENCH.read_text(), header + cells)
-    log = run(text, f"{tag}, noise bench", workdir / "bench")
-    bench_nv = printed(log, ["noise_nv"], f"{tag}, noise bench")["noise_nv"]
+    figures = run(text, f"{tag}, noise bench", workdir / "bench")
+    bench_nv = printed(figures, ["noise_nv"], f"{tag}, noise bench")["noise_nv"]
     try:
         ranked, _ = noise_contributors(read_listing(workdir / "bench" / "noise.data"))
     except (MeasureError, OSError) as e:

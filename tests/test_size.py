@@ -356,11 +356,14 @@ def test_kit_section_of_an_unknown_process_fails():
         oppoint.kit_section(os.environ["PDK_ROOT"], corner.__class__("x", "nokit", 1.8, 27, "nom"))
 
 
-def test_printed_figures_missing_or_garbled_fail():
-    log = "@m.xa[gm] = 1.5e-03\nv(out) = 0.6\nv(inp) = not a number\n"
-    assert oppoint.printed(log, ["@m.xa[gm]", "v(out)"], "t") == {"@m.xa[gm]": 1.5e-3, "v(out)": 0.6}
+def test_printed_figures_missing_or_garbled_fail(tmp_path):
+    values = {"@m.xa[gm]": [1.5e-3], "v(out)": [0.6, 0.7]}
+    assert oppoint.printed(values, ["@m.xa[gm]", "v(out)"], "t") == {"@m.xa[gm]": 1.5e-3, "v(out)": 0.6}
     with pytest.raises(oppoint.SimError, match="ngspice printed no v\\(inp\\)"):
-        oppoint.printed(log, ["v(inp)"], "t")
+        oppoint.printed(values, ["v(inp)"], "t")
+    deck = (ROOT / "tests" / "cases" / "spice" / "garbled_word.sp").read_text()
+    with pytest.raises(oppoint.SimError, match="^t: garbled value line 'gain = abc'"):
+        oppoint.run(deck, "t", tmp_path)
 
 
 def test_wire_load_with_a_bad_value_fails(tmp_path):

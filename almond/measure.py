@@ -21,15 +21,15 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, ncols):
-    """Rows of a wr_singlescale, wr_vecnames file as an (n, ncols) array."""
+def read_wrdata(path, ncols, first="time"):
+    """Rows of a wr_singlescale, wr_vecnames file as an (n, ncols) array, its scale named first."""
     with open(path) as f:
         lines = f.read().splitlines()
     if not lines or not lines[0].strip():
         raise MeasureError(f"{path}: empty file or no header")
     names = lines[0].split()
-    if len(names) != ncols or names[0] != "time":
-        raise MeasureError(f"{path}: header {' '.join(names)!r}, expected time and {ncols - 1} vectors")
+    if len(names) != ncols or names[0] != first:
+        raise MeasureError(f"{path}: header {' '.join(names)!r}, expected {first} and {ncols - 1} vectors")
     rows = [(n, line.split()) for n, line in enumerate(lines[1:], 2) if line.strip()]
     if not rows:
         raise MeasureError(f"{path}: no data rows")
@@ -46,7 +46,7 @@ def read_wrdata(path, ncols):
         raise MeasureError(f"{path}:{rows[np.argmax(bad)][0]}: NaN or inf")
     back = np.diff(data[:, 0]) <= 0
     if back.any():
-        raise MeasureError(f"{path}:{rows[np.argmax(back) + 1][0]}: time not strictly increasing")
+        raise MeasureError(f"{path}:{rows[np.argmax(back) + 1][0]}: {first} not strictly increasing")
     return data
 
 
@@ -131,6 +131,28 @@ def step(t, vin, vout):
             raise MeasureError(f"no {name} output edge")
     return {"slew_rise_v_us": min(slew["rise"]), "slew_fall_v_us": min(slew["fall"]),
             "settle_ns": max(settle)}
+
+
+def time_below(t, v, level):
+    """Time that the piecewise-linear v spends below level."""
+    a, b, dt = v[:-1] - level, v[1:] - level, np.diff(t)
+    inside = np.where((a < 0) & (b < 0), dt, 0.0)
+    down, up = (a >= 0) & (b < 0), (a < 0) & (b >= 0)
+    inside[down] = dt[down] * b[down] / (b[down] - a[down])
+    inside[up] = dt[up] * a[up] / (a[up] - b[up])
+    return float(inside.sum())
+
+
+def excursion(t, out, gates, vdd, rail):
+    """out's range, its last level and its time within rail of each supply, and for each gate the
+    time at which it last passes half-way from its first level to its last."""
+    figures = {"low": float(out.min()), "high": float(out.max()), "final": float(out[-1]),
+               "at_vss": time_below(t, out, rail), "at_vdd": time_below(t, -out, rail - vdd)}
+    for name, gate in gates.items():
+        mid = (gate[0] + gate[-1]) / 2
+        side = gate > mid
+        figures[name] = _cross(t, gate, np.flatnonzero(side[1:] != side[:-1])[-1], mid)
+    return figures
 
 
 def read_listing(path):

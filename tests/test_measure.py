@@ -275,3 +275,16 @@ def test_thd_file_given_to_step(tmp_path):
 def test_bad_usage():
     failed(*run("thd"))
     failed(*run("thd", CASES / "measure_empty.txt", "--freq", "-1"), "bad --freq")
+
+
+def test_excursion_known_answer():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    out = np.array([0.0, 0.0, 1.8, 1.8, 0.9])
+    gates = {"rising": np.array([0.0, 0.0, 1.0, 1.0, 1.0]), "falling": np.array([1.8, 1.8, 1.8, 0.2, 0.2])}
+    f = measure.excursion(t, out, gates, 1.8, 0.05)
+    assert (f["low"], f["high"], f["final"]) == (0.0, 1.8, 0.9)
+    assert f["at_vss"] == pytest.approx(1 + 0.05 / 1.8)
+    assert f["at_vdd"] == pytest.approx(0.05 / 1.8 + 1 + 0.05 / 0.9)
+    assert (f["rising"], f["falling"]) == (pytest.approx(1.5), pytest.approx(2.5))
+    mirrored = measure.excursion(t, 1.8 - out, gates, 1.8, 0.05)
+    assert (mirrored["at_vss"], mirrored["at_vdd"]) == (pytest.approx(f["at_vdd"]), pytest.approx(f["at_vss"]))

@@ -7,20 +7,20 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CL ?= 5p
 GBW ?= 12e6
 
-BENCHES := openloop follower step thd offset power noise swing
-SCHEMATIC_BENCHES := oppoint tail thd_peaks
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: typ test check thd-floor gmid size corners mc thd-sweep datasheet layout layout-digest layout-png pex model $(BENCHES) $(SCHEMATIC_BENCHES)
+.PHONY: typ test check thd-floor gmid size corners mc thd-sweep datasheet layout layout-digest layout-png pex model
 
-typ: $(BENCHES) $(SCHEMATIC_BENCHES)
+# the [[bench]] names of a configuration, in its order
+benches = $(shell $(PYTHON) -c 'import sys, tomllib; print(*(b["name"] for b in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(1))
 
-$(BENCHES): $(VENV)/ready layout
-	signoff sim signoff/almond.toml $@ --corner tt
-
-$(SCHEMATIC_BENCHES): $(VENV)/ready
-	signoff sim signoff/almond_schematic.toml $@ --corner tt
+# Every bench of the two configurations that judge the core, at tt. The model bench
+# needs the compiled model, the PGA benches almond_gain's layout.
+typ: $(VENV)/ready layout build/model/almond_drive.osdi
+	signoff sim -j $(JOBS) --out build/typ/almond signoff/almond.toml $(call benches,signoff/almond.toml) --corner tt
+	signoff sim -j $(JOBS) --out build/typ/almond_schematic signoff/almond_schematic.toml \
+		$(call benches,signoff/almond_schematic.toml) --corner tt
 
 test: $(VENV)/ready
 	python -m pytest -q tests
@@ -105,10 +105,10 @@ thd-sweep: $(VENV)/ready layout build/model/almond_drive.osdi
 	python -m almond.thd_sweep run --thd build/thd_sweep/thd --model build/thd_sweep/model \
 		--csv doc/thd_sweep.csv --png doc/plots/thd_sweep.png
 
-# doc/datasheet.md and its plots from the last signoff runs of the three configurations
-# in signoff/, the model bench's records, the wake bench's records at every corner of
-# make corners and the THD map of make thd-sweep. While the map is missing, the
-# datasheet says so and the target fails.
+# doc/datasheet.md and its plots, doc/datasheet.md.j2 filled from the last signoff runs
+# of the four configurations in signoff/, the wake bench's records at every corner of
+# make corners, the THD map of make thd-sweep, make mc's histogram and the layout
+# picture. A missing run or figure fails the target and writes nothing.
 datasheet: $(VENV)/ready
 	python -m almond.datasheet
 

@@ -6,7 +6,8 @@ common-source push-pull output through a Monticelli floating class-AB control,
 and two Miller capacitors with nulling resistors set the dominant pole. It gives
 more than 80 dB of loaded open-loop gain and 8 MHz of unity-gain bandwidth, and
 swings to within 0.2 V of either rail into 5 pF in parallel with 20 kOhm. The
-input common mode is always 0.6 V. A power-down pin, pd, turns every branch off
+input common mode is 0.6 V in the standalone amplifier, while the follower and
+PGA modes of almond_pga carry the signal on inp from 0.1 to 0.62 V. A power-down pin, pd, turns every branch off
 and leaves out high-impedance, and the core holds itself off while no reference
 flows into ibias.
 
@@ -132,8 +133,8 @@ The model rows compare model/almond_drive.va, fitted at each corner by the
 model bench, with the extracted transistors in the same decks, and come from
 `signoff run signoff/almond.toml`. doc/design_notes.rst records how the model
 came to meet them.
-doc/datasheet.md, made by `make datasheet`, collects every figure with its
-netlist and run.
+doc/datasheet.md, made by `make datasheet` from the template
+doc/datasheet.md.j2, collects every figure with its netlist and run.
 
 The 200-sample mismatch run of make mc gives an offset sigma of 0.99 mV at tt
 on the extracted core, where the first cut read 1.56 mV, and make size predicts
@@ -235,7 +236,7 @@ every row of the specification at every corner. Only a last line of
 reads `SIGNOFF OPEN`.
 
 ```
-make typ      # every bench at tt through signoff sim
+make typ      # every bench of the core's two configurations at tt
 make check    # tests, the THD floor, then signoff run on every configuration
 ```
 
@@ -245,7 +246,7 @@ Both commands create a Python venv in .venv from requirements.txt first.
 
 | Target | What it does |
 |---|---|
-| make typ | every bench at the typical corner, one at a time |
+| make typ | every bench of signoff/almond.toml and signoff/almond_schematic.toml at the typical corner, the model bench included, into build/typ. The faults, DRC, LVS and the other corners are left to make check |
 | make test | the measurement and sizing tests (pytest) |
 | make thd-floor | the THD bench on an ideal linear amplifier, which must read below -95 dBc |
 | make check | make test, make thd-floor, make layout, the model compiled with OpenVAF, then signoff run on every configuration in signoff/, then prints signoff/pending |
@@ -254,7 +255,7 @@ Both commands create a Python venv in .venv from requirements.txt first.
 | make corners | make layout, then signoff run of signoff/almond.toml (extracted), sweeps/schematic.toml and signoff/almond_schematic.toml at the five corners, then the crossings outside CI (sweeps/crossings.toml) and signoff/almond_gain.toml, written to doc/corners.rst. It fails while a run fails, after writing the report |
 | make mc | make layout, then 200 mismatch samples of the offset bench at tt, 30 of follower (extracted) and oppoint (schematic) at ss_cold and ff_hot, and 200 of pga_sigma at tt (extracted), written to doc/mc.rst with an offset histogram |
 | make thd-sweep | make layout, then the thd row at the five corners and the model bench at tt and the thd row's worst corner at 1.62 V, then the fitted model's THD from 0.1 to 1.4 Vpp and 1 kHz to 1 MHz, written to doc/thd_sweep.csv and doc/plots/thd_sweep.png. It fails while a run or a point fails, after writing the record |
-| make datasheet | doc/datasheet.md and its plots from the last signoff run of each configuration in signoff/, the model bench's records, the wake bench's records at every corner of make corners and the THD map of make thd-sweep. It fails while that map is missing |
+| make datasheet | doc/datasheet.md and its plots, the template doc/datasheet.md.j2 filled from the last signoff run of each configuration in signoff/, the wake bench's records at every corner of make corners, the THD map of make thd-sweep, make mc's histogram and the layout picture. A missing run, figure or placeholder fails it, and it then writes nothing |
 | make model | build/model/almond_drive.osdi from model/almond_drive.va with OpenVAF, then the model bench at tt |
 | make layout | build/gds/almond_drive.gds and build/gds/almond_gain.gds with their digests, from the two scripts, the Tcl file and cells/*.spice. It stops while PDK_ROOT does not hold sky130A |
 | make layout-digest | make layout, then copies the digests to layout/, to be committed with a change to a drawing |
@@ -313,7 +314,7 @@ set so that out rests at mid-supply.
 | pga_mode | pga_mode_us, from a code change (standalone to gain 16, gain 2 to gain 16) to out within 0.5 mV of its final value |
 | pga_sigma | gain16_error_pct, one mismatch sample a run |
 | pga_input_range | a .dc of inp in follower mode, Vds - Vdsat of the input pair and its tail over the stated range, and vbot's least value for each gain (schematic) |
-| gain_ratio | ratio_error_pct, the division ratio of almond_gain alone at gain 16 against 1/16 |
+| gain_ratio | ratio_error_pct, the division ratio of almond_gain alone at gain 16 against 1/16, r_ladder_ohm and r_unit_ohm, the ladder from out to its foot, and xcf_pf, XCF with its wiring from the charge that a step of out pushes into inn at code 000 |
 | model | also almond_pga at gain 16 on the transistors and on model/almond_pga_model.spice, model_pga_bw_error_pct |
 
 doc/design_notes.rst keeps the failures met during the design and

@@ -17,7 +17,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from almond import measure
+from almond import measure, spice
 from almond.records import RecordError, commit, limit_text, load_config, read_report, read_values, row_status
 
 TEMPLATE = "doc/datasheet.md.j2"
@@ -44,8 +44,6 @@ BENCH_RF = 20e3  # the feedback resistors of the standard network
 PGA_FIGURES = ([("follower", None, "pm_follower_deg")]
                + [(f"gain {g}", f"gain{g}_error_pct", f"pm_gain{g}_deg") for g in GAINS.values()]
                + [("gain 16, vbot at its least value", "gain16_vbot_least_error_pct", None)])
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
-NGSPICE_ERROR = re.compile(r"^\s*error\b", re.M | re.I)
 
 
 class DatasheetError(Exception):
@@ -53,7 +51,7 @@ class DatasheetError(Exception):
 
 
 class Figures(dict):
-    """The figures that one record gives, by name, each as the strings it gave.
+    """The figures that one record gives, by name, each with every value it gave.
 
     Reading a figure that the record gives no time, twice or not as a finite number fails and
     names the record and the command that makes it, so the template can ask for any figure.
@@ -168,10 +166,11 @@ def row_line(run, row):
     kinds = {v["kind"] for v in entries} or {run["kind"]}
     if len(kinds) != 1:
         raise DatasheetError(f"row {row['name']} of {run['path']} mixes the {' and '.join(sorted(kinds))} netlists")
-    line = {"name": row["name"], "label": row["name"], "about": row.get("about", ""), "limit": limit_text(row),
+    kind = kinds.pop()
+    line = {"name": row["name"], "label": row["name"], "kind": kind, "about": row.get("about", ""), "limit": limit_text(row),
             "unit": row.get("unit", ""), "status": row_status(run["report"], row["name"]), "tt": "", "min": "",
             "max": "", "worst": "", "at_tt": "none at tt",
-            "source": f"{'model against ' if row['figure'].startswith('model.') else ''}{kinds.pop()}, {run['path']}"}
+            "source": f"{'model against ' if row['figure'].startswith('model.') else ''}{kind}, {run['path']}"}
     if not entries:
         return line
     conditions = sorted({v["condition"] for v in entries if v["condition"]})
@@ -180,6 +179,7 @@ def row_line(run, row):
     w = worst(row, entries)
     return line | {
         "label": row["name"] + (f" ({', '.join(conditions)})" if conditions else ""),
+        "tt_value": at_tt[0] if len(at_tt) == 1 else None,
         "tt": number(at_tt[0]) if len(at_tt) == 1 else f"{number(min(at_tt))} to {number(max(at_tt))}" if at_tt else "",
         "at_tt": ", ".join(map(number, at_tt)) or "none at tt",
         "min": f"{number(low['value'])} ({low['corner']})" if len(entries) > 1 else f"{low['corner']} only",
@@ -215,11 +215,12 @@ def bench(run, name, corners=None):
     for corner in corners or run["corners"]:
         log = base / corner / "run.log"
         text = read_text(log, run["maker"])
-        if NGSPICE_ERROR.search(text):
-            raise DatasheetError(f"bench {name}: {log} holds an ngspice error: run {run['maker']} again")
-        said = {}
-        for m in filter(None, map(FIGURE.match, text.splitlines())):
-            said.setdefault(m.group(1), []).append(m.group(2))
+        try:
+            if spice.error_lines(text):
+                raise spice.SpiceError(f"ngspice error {spice.error_lines(text)[0]!r}")
+            said = spice.figures(text)
+        except spice.SpiceError as e:
+            raise DatasheetError(f"bench {name}: {log}: {e}: run {run['maker']} again") from None
         found[corner] = Figures(f"bench {name}: {log}", run["maker"], said)
     return found
 
@@ -329,7 +330,7 @@ def ladder(path):
 
 def pga(args, main, gain):
     errors, loop = bench(main, "pga"), bench(main, "pga_loop")
-    kinds = {row_line(main, r)["source"].split(",")[0] for r in main["config"]["rows"]
+    kinds = {row_line(main, r)["kind"] for r in main["config"]["rows"]
              if r["figure"].split(".")[0] in ("pga", "pga_loop")} or {main["kind"]}
     if len(kinds) != 1:
         raise DatasheetError(f"the benches pga and pga_loop of {main['path']} run on different netlists")
@@ -338,7 +339,7 @@ def pga(args, main, gain):
     bw = across(loop, "pga_bw_mhz")
     return {
         "units": LADDER_UNITS, "element": element, "gains": gains, "kind": kinds.pop(),
-        "r_ladder": measured.r_ladder_ohm, "xcf_pf": measured.xcf_pf, "bench_rf": BENCH_RF,
+        "r_ladder": measured.r_ladder_ohm, "r_unit": measured.r_unit_ohm, "xcf_pf": measured.xcf_pf, "bench_rf": BENCH_RF,
         "xcf_pole_mhz": 1e6 / (2 * math.pi * BENCH_RF * measured.xcf_pf),
         "modes": [[mode] + (tt_and_worst(across(errors, e), False) if e else ["", ""])
                   + (tt_and_worst(across(loop, m), True) if m else ["", ""]) for mode, e, m in PGA_FIGURES],
@@ -426,7 +427,8 @@ def context(args):
     wake_path = main["folder"] / "spec" / "wake" / "tt" / "wake.data"
     wake_data, edge = read_wake(wake_path, main["maker"])
     settled = valued_row(main, "wake_up", "wake-up plot")
-    settled_us = next(v["value"] for v in main["values"] if v["row"] == "wake_up" and v["corner"] == "tt")
+    if settled["tt_value"] is None:
+        raise DatasheetError(f"{main['folder']}: no one wake_up value at tt: run {main['maker']}")
     records = wake_corners(corners)
     worst_corners = plotted_corners(main)
     step_path = fits["tt"].folder / "tr_step" / "step.data"
@@ -436,7 +438,7 @@ def context(args):
               read_columns(fits[corner].folder / "tr_openloop" / "ac.data", 3, main["maker"], "frequency")
               for corner, names in [("tt", [])] + worst_corners}
     drawings = [
-        (plots / "wake.png", draw_wake, {}, wake_data, edge, settled_us * 1e-6, settled["source"].split(",")[0],
+        (plots / "wake.png", draw_wake, {}, wake_data, edge, settled["tt_value"] * 1e-6, settled["kind"],
          main["path"]),
         (plots / "datasheet_openloop.png", draw_openloop, {"nrows": 2, "sharex": True}, curves, main["path"]),
         (plots / "datasheet_step.png", draw_step, {"ncols": 2, "sharey": True}, tr_step, model_step,
@@ -454,9 +456,9 @@ def context(args):
         "spec_rows": rows,
         "pd_rows": [row_line(main, config_row(main, name, "power-down section")) for name in PD_ROWS],
         "model_tt": fits["tt"],
-        "wake": {"kind": settled["source"].split(",")[0], "folder": wake_path.parent, "edge": edge,
-                 "settled_us": settled_us, "png": link(plots / "wake.png")},
-        "excursion": {"kind": row_line(corners, config_row(corners, "wake_up", "excursion"))["source"].split(",")[0],
+        "wake": {"kind": settled["kind"], "folder": wake_path.parent, "edge": edge,
+                 "settled_us": settled["tt_value"], "png": link(plots / "wake.png")},
+        "excursion": {"kind": row_line(corners, config_row(corners, "wake_up", "excursion"))["kind"],
                       "folder": records[0]["path"].parent.parent, "rail_mv": RAIL * 1e3, "records": records,
                       "worst": max(records, key=lambda r: r["at_vss"] + r["at_vdd"]),
                       "low": min(r["low"] for r in records), "high": max(r["high"] for r in records)},

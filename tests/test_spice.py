@@ -25,6 +25,12 @@ def test_printed_figures_read_back(tmp_path):
     assert (tmp_path / "run.log").read_text()
 
 
+def test_the_word_error_in_a_title_is_no_error_line(tmp_path):
+    values = spice.run(tmp_path, deck("error_in_title.sp"))
+    assert "gain error of a divider" in (tmp_path / "run.log").read_text()
+    assert values["gain_error_pct"] == [pytest.approx(0.0, abs=1e-9)]
+
+
 def test_status_fails(tmp_path, failing_ngspice):
     with pytest.raises(spice.SpiceError, match=r"status 1\).*\n.*cannot read the deck"):
         spice.run(tmp_path, deck("good.sp"))

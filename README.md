@@ -7,9 +7,9 @@ and two Miller capacitors with nulling resistors set the dominant pole. It gives
 more than 80 dB of loaded open-loop gain and 8 MHz of unity-gain bandwidth, and
 swings to within 0.2 V of either rail into 5 pF in parallel with 20 kOhm. The
 input common mode is 0.6 V in the standalone amplifier, while the follower and
-PGA modes of almond_pga carry the signal on inp from 0.1 to 0.62 V. A power-down pin, pd, turns every branch off
-and leaves out high-impedance, and the core holds itself off while no reference
-flows into ibias.
+PGA modes of almond_pga carry the signal on inp from 0.1 to 0.62 V. A power-down
+pin, pd, turns every branch off and leaves out high-impedance, and the core
+holds itself off while no reference flows into ibias.
 
 ```
   ibias                   pbias pcasc ncasc nbias

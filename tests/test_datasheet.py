@@ -467,11 +467,11 @@ def test_pga_section_follows_power_down(project):
 
 def test_pga_modes_and_pins(project):
     section = pga_section(make(project))
-    assert "| 000 | standalone | set by the network on inn | the inn pin |" in section
+    assert "| 000 | standalone (misses the slew row, see XCF) | set by the network on inn | the inn pin |" in section
     assert "| 001 | follower | 1 | out |" in section
     assert "| 010 | PGA | 2 | tap t8, 8 units above the foot |" in section
     assert "| 101 | PGA | 16 | tap t1, 1 unit above the foot |" in section
-    assert "| 110, 111 | standalone, as 000 | set by the network on inn | the inn pin |" in section
+    assert "| 110, 111 | standalone, as 000 (misses the slew row, see XCF) | set by the network on inn | the inn pin |" in section
     pins = [line.split(" | ")[0][2:] for line in section.split("### Pins of almond_pga\n", 1)[1]
             .split("###", 1)[0].splitlines() if line.startswith("| ")][1:]
     assert pins == ["vdd", "vss", "ibias", "inp", "inn", "out", "pd", "m2", "m1", "m0", "vbot"]

@@ -58,10 +58,10 @@ vbot + G (inp - vbot).
 
 | m2 m1 m0 | Mode | ninn joined to |
 |---|---|---|
-| 000 | standalone | the inn pin |
+| 000 | standalone (misses the slew row, see XCF in the datasheet) | the inn pin |
 | 001 | follower | out |
 | 010, 011, 100, 101 | gain 2, 4, 8, 16 about vbot | the tap 8, 4, 2 or 1 units above the ladder's foot |
-| 110, 111 | standalone, as 000 | the inn pin |
+| 110, 111 | standalone, as 000 (misses the slew row, see XCF in the datasheet) | the inn pin |
 
 ## Blocks
 
@@ -125,6 +125,10 @@ the worst of the five corners, the same corner on both netlists.
 | almond_pga's supply current with pd high (ours) | at most 1 uA | | 0.49 uA | | 0.67 uA | ff_hot |
 | current into almond_pga's out with pd high (ours) | at most 1 uA | | 0.0078 uA | | 0.28 uA | ff_hot |
 | model against extracted, PGA bandwidth at gain 16 (ours) | within 10% | | 0.10% | | | tt only |
+
+The slew rate rows read the steepest rate of each edge over any 10% of the step
+between its 10% and 90% points. The start-up row reads from vdd at 90% of a 1 us
+ramp to out within 1% of its final value.
 
 The PGA rows run almond_pga with both leaves extracted, in signoff/almond.toml
 only, so their schematic columns stay empty.
